@@ -1,0 +1,15 @@
+# ---------------------------------------------------------------------------
+# sg13g2.tcl   SG13G2 devices, supply and units
+# ---------------------------------------------------------------------------
+
+# Sizes in the parameter file are in um and the models take metres, so
+# every length is written with the suffix u.
+dict create \
+    name         sg13g2 \
+    pdk          ihp-sg13g2 \
+    supply       1.2 \
+    nmos         sg13_lv_nmos \
+    pmos         sg13_lv_pmos \
+    cap          cap_cmim \
+    logic        sg13g2_stdcell \
+    length_unit  u

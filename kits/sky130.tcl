@@ -1,0 +1,15 @@
+# ---------------------------------------------------------------------------
+# sky130.tcl   SKY130 devices, supply and units
+# ---------------------------------------------------------------------------
+
+# Sizes in the parameter file are in um. The kit's ngspice models run under
+# scale=1u, so lengths are written without a unit.
+dict create \
+    name         sky130 \
+    pdk          sky130A \
+    supply       1.8 \
+    nmos         sky130_fd_pr__nfet_01v8 \
+    pmos         sky130_fd_pr__pfet_01v8 \
+    cap          sky130_fd_pr__cap_mim_m3_1 \
+    logic        sky130_fd_sc_hd \
+    length_unit  ""

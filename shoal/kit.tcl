@@ -1,0 +1,31 @@
+# ---------------------------------------------------------------------------
+# kit.tcl   kit descriptions and lookup
+# ---------------------------------------------------------------------------
+
+namespace eval ::shoal::kit {
+    namespace export names load
+}
+
+# Known kits
+proc ::shoal::kit::names {} {
+    set names {}
+    foreach file [lsort [glob -nocomplain -directory [file join $::shoal::home kits] *.tcl]] {
+        lappend names [file rootname [file tail $file]]
+    }
+    return $names
+}
+
+# Description of one kit as a dict
+proc ::shoal::kit::load {kit} {
+    set file [file join $::shoal::home kits $kit.tcl]
+    if {![file exists $file]} {
+        error "unknown kit '$kit': known kits are [join [names] {, }]"
+    }
+    set description [namespace eval ::shoal::kit::reader [list source $file]]
+    foreach key {name supply nmos pmos cap length_unit} {
+        if {![dict exists $description $key]} {
+            error "kit '$kit': description has no '$key'"
+        }
+    }
+    return $description
+}
