@@ -3,7 +3,8 @@
 # ---------------------------------------------------------------------------
 
 # Sizes in the parameter file are in um and the models take metres, so
-# every length is written with the suffix u.
+# every length is written with the suffix u. The models need the kit's
+# .spiceinit, which loads the compiled PSP model, beside the deck.
 dict create \
     name         sg13g2 \
     pdk          ihp-sg13g2 \
@@ -12,4 +13,6 @@ dict create \
     pmos         sg13_lv_pmos \
     cap          cap_cmim \
     logic        sg13g2_stdcell \
+    models       {.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_{process}} \
+    spiceinit    {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit} \
     length_unit  u

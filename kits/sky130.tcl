@@ -12,4 +12,5 @@ dict create \
     pmos         sky130_fd_pr__pfet_01v8 \
     cap          sky130_fd_pr__cap_mim_m3_1 \
     logic        sky130_fd_sc_hd \
+    models       {.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {process}} \
     length_unit  ""

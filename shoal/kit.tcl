@@ -15,7 +15,7 @@ proc ::shoal::kit::names {} {
     return $names
 }
 
-# Description of one kit as a dict
+# Description of one kit as a dict, with $PDK_ROOT filled in
 proc ::shoal::kit::load {kit} {
     set file [file join $::shoal::home kits $kit.tcl]
     if {![file exists $file]} {
@@ -27,5 +27,13 @@ proc ::shoal::kit::load {kit} {
             error "kit '$kit': description has no '$key'"
         }
     }
-    return $description
+    return [string map [list {$PDK_ROOT} [pdk_root]] $description]
+}
+
+# Root of the installed kits
+proc ::shoal::kit::pdk_root {} {
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        return $::env(PDK_ROOT)
+    }
+    return /opt/pdk
 }

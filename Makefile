@@ -1,0 +1,58 @@
+# ---------------------------------------------------------------------------
+# Makefile   build, test and sign off the SAR converter
+# ---------------------------------------------------------------------------
+
+KIT      ?= sky130
+TCLSH    ?= tclsh
+MAGIC    ?= magic
+SIGNOFF  ?= signoff
+PYTHON   ?= $(or $(PYTHON_EXE),python3)
+PDK_ROOT ?= /opt/pdk
+
+CELLS    := sar8_comparator
+BUILD    := build
+NETLISTS  = $(foreach cell,$(CELLS),$(BUILD)/netlist/$(KIT)/$(cell).spice)
+LAYOUTS  := $(BUILD)/layout/sky130/sar8_comparator.gds
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SHOAL    := $(wildcard shoal/*.tcl) $(wildcard kits/*.tcl)
+
+.PHONY: all netlist layout rules test check signoff-sky130 signoff-sg13g2 clean
+
+# ---------------------------------------------------------------------------
+# Main job
+# ---------------------------------------------------------------------------
+
+all: netlist layout
+
+netlist: $(NETLISTS)
+
+$(BUILD)/netlist/$(KIT)/%.spice: xschem/%.sch params/$(KIT).param $(SHOAL) bin/shoal
+	$(TCLSH) bin/shoal netlist --kit $(KIT) --cell $* --out $(BUILD)/netlist/$(KIT)
+
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/sky130/%.gds: layout/sky130/%.tcl params/sky130.param $(SHOAL)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sky130/$*.tcl < /dev/null
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+
+test:
+	$(TCLSH) tests/all.tcl
+
+rules: $(LAYOUTS)
+	$(PYTHON) rules/structure.py $(BUILD)/layout/sky130/sar8_comparator.gds --cell sar8_comparator
+
+signoff-sky130:
+	$(MAKE) KIT=sky130 netlist layout
+	$(SIGNOFF) run signoff/sar8_sky130.toml
+
+signoff-sg13g2:
+	$(MAKE) KIT=sg13g2 netlist
+	$(SIGNOFF) run signoff/sar8_sg13g2.toml
+
+check: test rules signoff-sky130 signoff-sg13g2
+
+clean:
+	rm -rf $(BUILD)
