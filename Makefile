@@ -15,6 +15,7 @@ NETLISTS  = $(foreach cell,$(CELLS),$(BUILD)/netlist/$(KIT)/$(cell).spice)
 LAYOUTS  := $(BUILD)/layout/sky130/sar8_comparator.gds
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SHOAL    := $(wildcard shoal/*.tcl) $(wildcard kits/*.tcl)
+XSCHEM   := xschem/xschemrc $(wildcard xschem/symbols/*.sym) $(wildcard xschem/kits/*/kit.tcl)
 
 .PHONY: all netlist layout rules test check signoff-sky130 signoff-sg13g2 clean
 
@@ -26,7 +27,7 @@ all: netlist layout
 
 netlist: $(NETLISTS)
 
-$(BUILD)/netlist/$(KIT)/%.spice: xschem/%.sch params/$(KIT).param $(SHOAL) bin/shoal
+$(BUILD)/netlist/$(KIT)/%.spice: xschem/%.sch params/$(KIT).param $(SHOAL) $(XSCHEM) bin/shoal
 	$(TCLSH) bin/shoal netlist --kit $(KIT) --cell $* --out $(BUILD)/netlist/$(KIT)
 
 layout: $(LAYOUTS)

@@ -4,7 +4,8 @@
 # ---------------------------------------------------------------------------
 
 # Run by signoff after a deck, in the project's root. Reads the deck's log
-# and prints decision_cpu_s, or exits non-zero when the log has no time.
+# and prints decision_cpu_s and decision_timepoints, or exits non-zero
+# when the log lacks either.
 
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require shoal
@@ -22,10 +23,12 @@ if {[catch {
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    set seconds [shoal::bench::transient_seconds $text]
+    set seconds [shoal::bench::rusage_value $text {Transient analysis time}]
+    set points  [shoal::bench::rusage_value $text {Transient timepoints}]
 } message]} {
     puts stderr "cpu_time: $log: $message"
     exit 1
 }
 
 puts "decision_cpu_s = $seconds"
+puts "decision_timepoints = $points"

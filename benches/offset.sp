@@ -42,7 +42,7 @@ reset
 tran 10p 8n
 let out = v(OUTP)[length(v(OUTP)) - 1] gt $supply / 2
 set out_low = "$&out"
-rusage trantime
+rusage trantime tranpoints
 destroy all
 
 alterparam vdiff = $high

@@ -3,21 +3,22 @@
 # ---------------------------------------------------------------------------
 
 namespace eval ::shoal::bench {
-    namespace export transient_seconds
+    namespace export rusage_value
 }
 
-# CPU seconds of the first transient in an ngspice log, from the line that
-# 'rusage trantime' prints
-proc ::shoal::bench::transient_seconds {text} {
+# First value that 'rusage' printed under a label, such as 'Transient
+# analysis time' or 'Transient timepoints'
+proc ::shoal::bench::rusage_value {text label} {
     foreach line [split $text \n] {
-        if {![string match {*Transient analysis time*} $line]} {
+        if {![string match "$label*" [string trim $line]]} {
             continue
         }
-        if {![regexp {Transient analysis time\s*=\s*(\S+)\s*$} $line -> seconds]
-                || ![string is double -strict $seconds] || $seconds < 0} {
-            error "unreadable transient time line: [string trim $line]"
+        set pattern "^[string map {( \\( ) \\)} $label]\\s*=\\s*(\\S+)\\s*$"
+        if {![regexp $pattern [string trim $line] -> value]
+                || ![string is double -strict $value] || $value < 0} {
+            error "unreadable line: [string trim $line]"
         }
-        return $seconds
+        return $value
     }
-    error "no transient time in the log"
+    error "no '$label' in the log"
 }

@@ -22,45 +22,57 @@ proc write_log {name text} {
 }
 
 # ---------------------------------------------------------------------------
-# Transient time
+# Values printed by rusage
 # ---------------------------------------------------------------------------
 
-test transient-1.1 {the first of two transient times is taken} -body {
-    shoal::bench::transient_seconds "x\nTransient analysis time = 0.25\nTransient analysis time = 0.5\n"
+set time {Transient analysis time}
+
+test rusage-1.1 {the first of two transient times is taken} -body {
+    shoal::bench::rusage_value "x\nTransient analysis time = 0.25\nTransient analysis time = 0.5\n" $time
 } -result 0.25
 
-test transient-1.2 {the first is taken in the other order too} -body {
-    shoal::bench::transient_seconds "Transient analysis time = 0.5\nTransient analysis time = 0.25\n"
+test rusage-1.2 {the first is taken in the other order too} -body {
+    shoal::bench::rusage_value "Transient analysis time = 0.5\nTransient analysis time = 0.25\n" $time
 } -result 0.5
 
-test transient-1.3 {a log with no time fails} -body {
-    shoal::bench::transient_seconds "Doing analysis at TEMP = 27\n"
-} -returnCodes error -result {no transient time in the log}
+test rusage-1.3 {time points and time are told apart} -body {
+    set text "Transient timepoints = 814\nTransient analysis time = 0.13\n"
+    list [shoal::bench::rusage_value $text $time] [shoal::bench::rusage_value $text {Transient timepoints}]
+} -result {0.13 814}
 
-test transient-1.4 {a garbled time fails} -body {
-    shoal::bench::transient_seconds "Transient analysis time = fast\n"
-} -returnCodes error -match glob -result {unreadable transient time line*}
+test rusage-1.4 {a log with no time fails} -body {
+    shoal::bench::rusage_value "Doing analysis at TEMP = 27\n" $time
+} -returnCodes error -result {no 'Transient analysis time' in the log}
 
-test transient-1.5 {a negative time fails} -body {
-    shoal::bench::transient_seconds "Transient analysis time = -0.1\n"
-} -returnCodes error -match glob -result {unreadable transient time line*}
+test rusage-1.5 {a garbled time fails} -body {
+    shoal::bench::rusage_value "Transient analysis time = fast\n" $time
+} -returnCodes error -match glob -result {unreadable line*}
+
+test rusage-1.6 {a negative time fails} -body {
+    shoal::bench::rusage_value "Transient analysis time = -0.1\n" $time
+} -returnCodes error -match glob -result {unreadable line*}
 
 # ---------------------------------------------------------------------------
 # Script
 # ---------------------------------------------------------------------------
 
-test cpu_time-1.1 {prints the figure} -body {
-    set log [write_log ok.log "Transient analysis time = 0.0784\n"]
+test cpu_time-1.1 {prints both figures} -body {
+    set log [write_log ok.log "Transient analysis time = 0.0784\nTransient timepoints = 814\n"]
     exec tclsh [file join $root benches cpu_time.tcl] $log
-} -result {decision_cpu_s = 0.0784}
+} -result "decision_cpu_s = 0.0784\ndecision_timepoints = 814"
 
 test cpu_time-1.2 {a missing log exits non-zero} -body {
     exec tclsh [file join $root benches cpu_time.tcl] [file join $scratch absent.log]
 } -returnCodes error -match glob -result {*absent.log*}
 
-test cpu_time-1.3 {a log without the line exits non-zero} -body {
+test cpu_time-1.3 {a log without the time exits non-zero} -body {
     set log [write_log empty.log "nothing here\n"]
     exec tclsh [file join $root benches cpu_time.tcl] $log
-} -returnCodes error -match glob -result {*no transient time in the log*}
+} -returnCodes error -match glob -result {*no 'Transient analysis time' in the log*}
+
+test cpu_time-1.4 {a log without the time points exits non-zero} -body {
+    set log [write_log nopoints.log "Transient analysis time = 0.1\n"]
+    exec tclsh [file join $root benches cpu_time.tcl] $log
+} -returnCodes error -match glob -result {*no 'Transient timepoints' in the log*}
 
 cleanupTests

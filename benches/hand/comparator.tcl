@@ -161,6 +161,9 @@ if {![file exists $netlist]} {
     exit 1
 }
 set spiceinit [expr {[dict exists $kit spiceinit] ? [dict get $kit spiceinit] : ""}]
+
+# The SG13G2 .spiceinit finds its compiled models through PDK
+set env(PDK)  [dict get $kit pdk]
 set pair      [pair_lines $netlist]
 
 puts "| Corner | Process | VDD (V) | T (C) | ID (uA) | gm (uS) | gm/ID (1/V) | t_int (ps) | noise (mV) | noise (LSB) | t_dec 0.5 LSB (ps) | t_dec 0.01 LSB (ps) |"

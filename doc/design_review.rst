@@ -1,0 +1,173 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst   findings on the plan and where they stand
+   ---------------------------------------------------------------------------
+
+=============================
+shoal-sizer design review
+=============================
+
+1 Scope
+=======
+
+This table follows the findings of the design review of the architecture,
+section 1, and the cases of the second review of the plan. Each row gives
+the finding's severity, the fix that the project adopts, the test or run
+that covers it, and its state in this repository. A state of *not run*
+means that the part the test needs is not built yet, and the row of
+``signoff/pending`` that holds the part is named.
+
+The severities follow the order in which the review lists its findings.
+Findings that would let a wrong design sign off, or keep CI from ending,
+are *high*. Findings that would fail a correct design, or let one planted
+fault go uncaught, are *medium*. The rest are *low*.
+
+2 Findings of the review
+========================
+
+The nine findings are listed below in the review's order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 30 20
+
+   * - No
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - CI cannot end within 60 minutes as first budgeted
+     - high
+     - budget kept in conversions of at most 10 s, fewest logic cells, no
+       decap cells, per-conversion time measured on the first extracted top
+     - CPU time per conversion printed by the first top-level bench, and
+       the CI wall time in each closing note
+     - not run, no top yet (``shoal:layout:sky130_top``). The offset bench
+       prints the CPU time of one decision transient of the extracted
+       comparator, the first per-device figure (comparator datasheet,
+       section 5)
+   * - 2
+     - the unit rule returns the kit minimum and the top-plate parasitic
+       clips the input
+     - high
+     - a fourth bound in the unit step keeps Cp below (k - 1) Cu
+     - a sizer case in which this bound wins, and cp_ratio printed by the
+       linearity bench
+     - not run (``shoal:sizer:unit_cap``, ``sar8_sky130:spec:dnl``)
+   * - 3
+     - top-plate sampling alone cannot reach a 2 VREF p-p input
+     - high
+     - T, C0 and C1 sample the input on their bottom plates
+     - tcltest cases at Cp of 1 % and 3 %, and range_ratio printed by the
+       linearity bench
+     - not run (``shoal:model:enumerator``, ``sar8_sky130:spec:sndr``)
+   * - 4
+     - the VCM switches, the comparator pair and the timeout were sized
+       only at the slow hot corner
+     - high
+     - every mid-rail device, delay and timeout sized at -40 C and 125 C
+       at the low supply, with the slow-cold corner in the locked corners
+     - picker tests with hot and cold values in both orders, the group A
+       reset residue at ss and -40 C, carry and sweep at ss_cold_low
+     - partly run. The comparator's hand calculation covers both slow
+       corners and finds the slowest decision at ss_cold_low (comparator
+       datasheet, section 3). The picker, switches and timeout are not
+       built (``shoal:sizer:corner_picker``, ``shoal:sizer:switches``)
+   * - 5
+     - the energy ratio charged bottom-plate parasitics in the numerator
+       only
+     - medium
+     - each group's bottom-plate capacitance is charged from VREF in both
+       schemes, model against transistor level held to 3 %
+     - a model case at 5 % expecting 0.840, and the one-point comparison
+       at typical
+     - not run (``shoal:model:savings``, ``sar8_sky130:spec:dac_energy``)
+   * - 6
+     - LVS of the top cannot match a schematic taken from the Yosys
+       netlist
+     - medium
+     - the logic schematic is the flow's final netlist with power pins,
+       and the flow adds no decap cells
+     - lvs of the first built top, and a test comparing the logic
+       subcircuit with the routed DEF
+     - not run (``shoal:layout:sky130_top``)
+   * - 7
+     - the first-compare fault, planted the simplest way, lowers the
+       energy
+     - medium
+     - the patch moves B and C together at compare 2 and continues in
+       binary order
+     - the model run on the patched order, and the faults check
+     - not run (``shoal:fault:first_compare_half``)
+   * - 8
+     - fault entries added before their target passes make CI fail
+     - low
+     - each entry lands with the first clean pass of its target, and group
+       and top-plate nets are labelled on metal in the top cell
+     - signoff's faults check on the landing of each entry
+     - run for the removed guard ring, which landed with the comparator
+       layout and the rule script. The other four entries wait for their
+       targets (``shoal:fault:*``)
+   * - 9
+     - the 64-point SNDR leaves under 2 dB at an unlucky phase
+     - low
+     - fixed bin and phase, noise drawn from the sample's seed, comparator
+       sized for 0.1 LSB
+     - loop cases at 0.15 and 0.1 LSB at the worst phase, and two runs
+       with the same seeds
+     - not run (``sar8_sky130:spec:sndr``). The comparator's noise
+       estimate stays under 0.1 LSB at every corner of both kits
+       (comparator datasheet, section 3)
+
+3 Cases of the second review
+============================
+
+The second review of the plan found five cases by reading, without
+simulation. None of the parts they concern is built yet, so each case is
+recorded below as the rule that its part must follow, and stays on the
+pending list as a ``shoal:miss`` row until a test of that part holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 40 20
+
+   * - No
+     - Case
+     - Rule for the part
+     - Pending row
+   * - 1
+     - the carry bisection saturates inside its 1 LSB window, so an error
+       of several LSB passes both carry rows
+     - the carry bench converts at the ends of its window whenever a
+       result lies in an end eighth, widens the window until the
+       transition is bracketed, and fails the run when it cannot
+     - ``shoal:miss:carry_window``
+   * - 2
+     - no row checks most output codes, so a wrong code mapping in the SAR
+       logic passes
+     - CI simulates the final logic netlist with a behavioural comparator
+       and array at the centre of all 256 codes and requires D to match
+       exactly, for both signs of the input
+     - ``shoal:miss:code_mapping``
+   * - 3
+     - the CLK high time is set by the sizer but not given to the user, so
+       an ordinary 50 % clock breaks the conversion
+     - the converter's pin table gives the least and greatest CLK high
+       time, the settling benches run at the least and the busy benches
+       at the greatest
+     - ``shoal:miss:clock_high_time``
+   * - 4
+     - the range rule for Cp leaves the end codes unreachable at full-scale
+       input
+     - k and the layout keep Cp/Cu between k - 1 and k at every corner,
+       and the linearity bench fails when code 0 or 255 needs an input
+       beyond VREF
+     - ``shoal:miss:end_codes``
+   * - 5
+     - the valid window of D is undefined at both edges of DONE
+     - DONE rises only after D has settled, and both hold until CLK falls.
+       The pin table states this, and the benches capture D at the DONE
+       rise and at the next CLK rise
+     - ``shoal:miss:done_window``
