@@ -19,6 +19,11 @@ XSCHEM   := xschem/xschemrc $(wildcard xschem/symbols/*.sym) $(wildcard xschem/k
 
 .PHONY: all netlist layout rules test check signoff-sky130 signoff-sg13g2 clean
 
+KITS     := $(basename $(notdir $(wildcard kits/*.tcl)))
+ifeq ($(filter $(KIT),$(KITS)),)
+$(error unknown kit '$(KIT)': known kits are $(KITS))
+endif
+
 # ---------------------------------------------------------------------------
 # Main job
 # ---------------------------------------------------------------------------

@@ -81,6 +81,10 @@ test kit-1.3 {an unknown kit fails and names the kit} -body {
     shoal::kit::load nokit
 } -returnCodes error -match glob -result {unknown kit 'nokit'*}
 
+test kit-1.4 {make refuses an unknown kit before building} -body {
+    exec make -n netlist KIT=nokit 2>@1
+} -returnCodes error -match glob -result {*unknown kit 'nokit': known kits are sg13g2 sky130*}
+
 # ---------------------------------------------------------------------------
 # Parameter files
 # ---------------------------------------------------------------------------

@@ -164,6 +164,9 @@ set spiceinit [expr {[dict exists $kit spiceinit] ? [dict get $kit spiceinit] : 
 
 # The SG13G2 .spiceinit finds its compiled models through PDK
 set env(PDK)  [dict get $kit pdk]
+
+# One thread a ngspice run
+set env(OMP_NUM_THREADS) 1
 set pair      [pair_lines $netlist]
 
 puts "| Corner | Process | VDD (V) | T (C) | ID (uA) | gm (uS) | gm/ID (1/V) | t_int (ps) | noise (mV) | noise (LSB) | t_dec 0.5 LSB (ps) | t_dec 0.01 LSB (ps) |"

@@ -21,6 +21,9 @@ set models   [string map {{{process}} tt_mm} [dict get $kit models]]
 set nmos     [dict get $kit nmos]
 file mkdir $work
 
+# One thread a ngspice run
+set env(OMP_NUM_THREADS) 1
+
 set pairs {
     input  cmp_pair_w cmp_pair_l
     latch  cmp_latn_w cmp_latn_l
