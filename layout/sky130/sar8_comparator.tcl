@@ -20,6 +20,7 @@
 #     MT        tail row over VSS row, gate horizontal, CLK at both ends
 #     M1 | M2   [xn  |INP |tail|INN |xp  ]      pads below
 #     M3 | M4   [latn|latp|xn]  [xp|latn|latp]  pads above
+#               latch crossing, three met1 tracks
 #     MBN1|MBN2 [OUTP|latn|VSS |latp|OUTN]
 #     MNA | MNB [validb|OUTP|VSS|OUTN|validb]   MVN [VALID|validb|VSS]
 #   n-well with a ring of n+ taps (VDD rail on its top side)
@@ -34,12 +35,26 @@
 # at x = -B(i) (left) and +B(i) (right):
 #
 #   bus      0      1      2       3      4     5
-#   left     xn     latn   latpg   OUTP   CLK
+#   left     xn     latn   latpg   OUTP   CLK   validb
 #   right    xp     latp   latng   OUTN   CLK   validb
 #
-# latpg and latng carry the cross-coupled gates (M3 M5, M4 M6) and meet
-# latp and latn on two met1 tracks across the core. VALID has its own
-# bus over the drains of MVN and MVP.
+# latpg and latng carry the cross-coupled gates (M3 M5, M4 M6). They
+# meet latp and latn in an X across the core, where each net runs on
+# the lower track on its own side of the axis and on the upper track on
+# the other. VALID has its own bus over the drains of MVN and MVP.
+#
+# Any difference between the capacitance of latn and latp, or of xn and
+# xp, is offset. The wiring of each of these nets is therefore the
+# mirror image of its partner's, and CLK is routed on both sides. The
+# left validb bus, with a dummy stub at MPB's height, gives both halves
+# the same validb wiring. The layout is still not symmetric in these
+# places.
+#
+#   X at the axis      latn climbs on one met2 jog on the axis, latp
+#                      passes under it between two met2 jogs
+#   NOR pull-up stack  MPA's source is VDD, MPB's drain is validb
+#   MVN, MVP           beyond the right validb bus, with the VALID bus
+#   rings              wider on the right, around MVN and MVP
 # ---------------------------------------------------------------------------
 
 # ---------------------------------------------------------------------------
@@ -133,6 +148,7 @@ set PAIR_GAP      700   ;# MT's diff to the pair's (pads between)
 set LAT_GAP       600   ;# pair's diff to M3 | M4's
 set CROSS_GAP     800   ;# M3 | M4's diff top to the first crossing track
 set CROSS_PITCH   450   ;# crossing tracks, and the last one to MBN's diff
+set CROSS_JOG     460   ;# axis to latp's met2 jogs, least for met1 spacing
 set VALID_GAP     600   ;# validb bus to the VALID column
 set RING_TOP      850   ;# last diff top (pads above) to the ring's tap
 set NW_TAP        250   ;# n-well past the n-tap ring
@@ -289,12 +305,27 @@ proc via_at {x y} {
     rect via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
+# met2 jog at X from Y1 to Y2, between two via1 landings
+proc m2v {x y1 y2} {
+    global V1 V1_M_END
+    set h [expr {$V1 / 2}]
+    set e [expr {$h + $V1_M_END}]
+    rect m2 [expr {$x - $h}] [expr {min($y1, $y2) - $e}] \
+            [expr {$x + $h}] [expr {max($y1, $y2) + $e}]
+}
+
 # A connection to a bus; the buses and their vias are drawn at the end
 array set bus_span {}
 array set bus_vias {}
 proc bus_via {name x y} {
-    global bus_span bus_vias
+    global bus_vias
     lappend bus_vias($name) $y
+    bus_reach $name $x $y
+}
+
+# A bus run on to height Y, with no via there
+proc bus_reach {name x y} {
+    global bus_span
     if {![info exists bus_span($name)]} {
         set bus_span($name) [list $x $y $y]
     } else {
@@ -359,7 +390,8 @@ set M4        [strip MX n $x_m3 $y $W(latn) $L(latn) 2 {t}]
 
 # Crossing tracks of the latch (met1), above the pads of M3 | M4
 set y_cross_a [expr {[top $M3] + $CROSS_GAP}]
-set y_cross_b [expr {$y_cross_a + $CROSS_PITCH}]
+set y_cross_m [expr {$y_cross_a + $CROSS_PITCH}]
+set y_cross_b [expr {$y_cross_m + $CROSS_PITCH}]
 
 # MBN1 | MBN2, then MNA | MNB
 set y         [expr {$y_cross_b + $CROSS_PITCH}]
@@ -383,7 +415,7 @@ set x_mv      [expr {$x_valid + [half $p_logic]}]
 set MVN       [strip R0 n $x_mv [bot $NORN] $W(invn) $L(logic) 2 {t}]
 
 # Ring boxes and the n-well
-set pr_x1     [expr {-($B(4) + $V1 / 2 + $RING_MARGIN)}]
+set pr_x1     [expr {-($B(5) + $V1 / 2 + $RING_MARGIN)}]
 set pr_x2     [expr {max([col $MVN 1] + $HC + $CT_DIFF + $RING_GAP,
                          $B(5) + $V1 / 2 + $RING_MARGIN)}]
 set pr_y2     [expr {max([top $NORN], [top $MVN]) + $RING_TOP}]
@@ -513,18 +545,39 @@ pad_to_bus [pad $INVN 1]               latp   $B(1)
 pad_to_bus [pad $INVP 0]               latn   [expr {-$B(1)}]
 pad_to_bus [pad $INVP 1]               latp   $B(1)
 
-# -- latpg, latng (bus 2): the cross-coupled gates, and the two met1
-#    tracks across the core that tie them to latp and latn
+# -- latpg, latng (bus 2): the cross-coupled gates, and the X across
+#    the core that ties them to latp and latn. Each net takes the lower
+#    track on its own side of the axis and the upper track on the other.
+#    At the axis latn climbs on met2 and latp passes under it on the
+#    middle track, between two met2 jogs.
 pad_to_bus [pad $M3 0]                 latpg  [expr {-$B(2)}]
 pad_to_bus [pad $M4 0]                 latng  $B(2)
 pad_to_bus [pad $LATP 0]               latpg  [expr {-$B(2)}]
 pad_to_bus [pad $LATP 1]               latng  $B(2)
-m1h     $y_cross_a [expr {-$B(1)}] $B(2)
-bus_via latn       [expr {-$B(1)}] $y_cross_a
-bus_via latng      $B(2)           $y_cross_a
-m1h     $y_cross_b $B(1)           [expr {-$B(2)}]
-bus_via latp       $B(1)           $y_cross_b
-bus_via latpg      [expr {-$B(2)}] $y_cross_b
+
+set jog       $CROSS_JOG
+
+# latn
+m1h        $y_cross_a  [expr {-$B(1)}]  0
+bus_via    latn        [expr {-$B(1)}]  $y_cross_a
+via_at     0           $y_cross_a
+m2v        0           $y_cross_a       $y_cross_b
+via_at     0           $y_cross_b
+m1h        $y_cross_b  0                $B(2)
+bus_via    latng       $B(2)            $y_cross_b
+
+# latp
+m1h        $y_cross_a  $jog             $B(1)
+bus_via    latp        $B(1)            $y_cross_a
+via_at     $jog        $y_cross_a
+m2v        $jog        $y_cross_a       $y_cross_m
+via_at     $jog        $y_cross_m
+m1h        $y_cross_m  -$jog            $jog
+via_at     -$jog       $y_cross_m
+m2v        -$jog       $y_cross_m       $y_cross_b
+via_at     -$jog       $y_cross_b
+m1h        $y_cross_b  [expr {-$B(2)}]  -$jog
+bus_via    latpg       [expr {-$B(2)}]  $y_cross_b
 
 # -- OUTP, OUTN (bus 3): inverter drains, NOR gates
 col_to_bus [col $INVN 0]  [mid $INVN]  outp   [expr {-$B(3)}]
@@ -547,14 +600,23 @@ foreach dev [list $RST34 $RST12] {
     bus_via clkr   $B(4)           $y_clk
 }
 
-# -- validb (bus 5, right): both drains of MNA | MNB across, MPB's drain,
+# -- validb (bus 5, both sides): both drains of MNA | MNB, MPB's drain,
 #    the gates of MVN and MVP
-mcon_at    [col $NORN 0]  [mid $NORN]
-m1h        [mid $NORN]    [col $NORN 0] [col $NORN 2]
-col_to_bus [col $NORN 2]  [mid $NORN]  validb $B(5)
-col_to_bus [col $NORP 2]  [mid $NORP]  validb $B(5)
-pad_to_bus [pad $MVN 0]                validb $B(5)
-pad_to_bus [pad $MVP 0]                validb $B(5)
+col_to_bus [col $NORN 0]  [mid $NORN]  validbl  [expr {-$B(5)}]
+m1h        [mid $NORN]    [col $NORN 0]         [col $NORN 2]
+col_to_bus [col $NORN 2]  [mid $NORN]  validbr  $B(5)
+col_to_bus [col $NORP 2]  [mid $NORP]  validbr  $B(5)
+pad_to_bus [pad $MVN 0]                validbr  $B(5)
+pad_to_bus [pad $MVP 0]                validbr  $B(5)
+
+# The left bus spans the right one, and its stub at MPB's height is a
+# dummy that ends over MPA's source with no contact. The nets of both
+# halves then cross the same validb wiring.
+lassign $bus_span(validbr) x_bus y_low y_high
+bus_reach  validbl        [expr {-$B(5)}]       $y_low
+bus_reach  validbl        [expr {-$B(5)}]       $y_high
+m1h        [mid $NORP]    [col $NORP 0]         [expr {-$B(5)}]
+bus_via    validbl        [expr {-$B(5)}]       [mid $NORP]
 
 # -- VALID: its own bus straight over the drains of MVN and MVP
 foreach dev [list $MVN $MVP] {
