@@ -92,25 +92,27 @@ The input pair alone gives an offset of 2.8 mV, or 0.20 LSB, one sigma. The latc
 
 The SKY130 cell is drawn by a Magic Tcl generator from the sizes of the parameter file, with the kit's device rules but no kit cell. The NMOS devices sit in the lower half inside a closed ring of p+ taps tied to VSS, and the PMOS devices sit in an n-well in the upper half inside a closed ring of n+ taps tied to VDD. The rows are mirrored about the vertical axis of the input pair, with the tail on the axis. Every port is labelled on metal in the cell.
 
-The cell measures 11.15 um by 27.79 um as drawn, and signoff reports an area of 311.39 um^2 with 51.9 fF of extracted wiring capacitance, in the run of section 5.
+The two latch gate wires cross the axis as an X on three tracks, so that each latch node runs the same length beside the same neighbours, and the bus of the VALID gate's internal node runs on both sides. The remaining asymmetries are the X itself, the series pull-up stack of the NOR, and the output inverter of VALID, which sits on the right. The cell measures 11.65 um by 28.24 um as drawn, and signoff reports an area of 330.59 um^2 with 54.96 fF of extracted wiring capacitance, in the run of section 5.
 
 The project's rule script checks that each ring is closed and holds all devices of its kind. A copy of the generator with the substrate ring removed is a planted fault, and the rule script must fail on it.
 
 ## 5 Verification
 
-The results below come from `bash .ci/run` at commit 5fe0f29, in a fresh clone on 8 cores, which runs `signoff run signoff/sar8_sky130.toml` and `signoff run signoff/sar8_sg13g2.toml`.
+The results below come from `bash .ci/run` at commit 71a67ed, in a fresh clone on 8 cores, which runs `signoff run signoff/sar8_sky130.toml` and `signoff run signoff/sar8_sg13g2.toml`.
 
 | Check or figure                                   | SKY130                         | SG13G2                       |
 |---------------------------------------------------|--------------------------------|------------------------------|
 | DRC, Magic full rules and the kit's KLayout deck  | pass, no violation             | not laid out                 |
 | LVS with sizes                                    | pass, 21 devices and 8 ports   | not laid out                 |
-| extraction                                        | pass, 51.9 fF of wiring        | not laid out                 |
+| extraction                                        | pass, 54.96 fF of wiring       | not laid out                 |
 | guard-ring fault caught by the rule script        | pass                           | not laid out                 |
-| offset, worst of 40 samples at tt                 | 1.17 LSB, extracted            | 1.52 LSB, schematic          |
-| offset, sigma and mean of 40 samples              | 4.43 mV and -3.20 mV           | 6.54 mV and 0.32 mV          |
+| offset, worst of 40 samples at tt                 | 1.42 LSB, extracted            | 1.52 LSB, schematic          |
+| offset, sigma and mean of 40 samples              | 5.23 mV and -0.92 mV           | 6.54 mV and 0.32 mV          |
 
-The offset bench bisects the trip point of the comparator alone, 16 steps in a window of 16 LSB that it first checks to bracket the trip point. It holds each trial input steady through the reset phase and reads OUTP at the end of the evaluation. On the schematic the trip point without mismatch is within 2 uV of zero. On the extracted SKY130 layout it is -2.1 mV at tt and -2.8 mV at ff_cold_high, by `signoff sim signoff/sar8_sky130.toml offset --samples 0` at commit 5fe0f29. This systematic part comes from the wiring, whose latch cross-over and VALID gate are not symmetric, and it explains most of the mean of the 40 samples.
+The offset bench bisects the trip point of the comparator alone, 16 steps in a window of 16 LSB that it first checks to bracket the trip point. It holds each trial input steady through the reset phase and reads OUTP at the end of the evaluation. Without mismatch, the trip point is within 2 uV of zero on the schematic, and between 0.05 mV and 0.08 mV at the four corners on the extracted SKY130 layout, by `signoff sim signoff/sar8_sky130.toml offset --samples 0` at commit 71a67ed. An earlier layout, whose latch wires crossed at two heights and whose VALID bus ran on one side only, tripped at -2.1 mV at tt by the same command at commit 5fe0f29.
 
-The bench also prints the CPU time and the time points of its first transient, 8 ns of the extracted cell. In the run above this took 0.153 s for 814 time points of 21 transistors, which is 9.0 us of CPU per transistor and time point. The plan's budget assumes 7.5 us. The run shared the machine with other simulations, so this is a first reading of the budget and not yet a measurement of it.
+The worst SKY130 sample is 19.9 mV, nearly four times the sigma, and the hand estimate of section 3.3 puts most of the spread in the latch NMOS of 1 um by 0.15 um. A longer latch NMOS is the first change to make if the offset row is to gain margin.
+
+The bench also prints the CPU time and the time points of its first transient, 8 ns of the extracted cell. In the SKY130 run above this took 0.119 s for 814 time points of 21 transistors, which is 7.0 us of CPU per transistor and time point, against the 7.5 us that the plan's budget assumes. The run shared the machine with other simulations, so this is a first reading of the budget and not yet a measurement of it.
 
 The following are not yet done. The noise estimate has not been checked against a transient-noise simulation, which is part of the sizer. SG13G2 is not laid out, so its figures are from the schematic. The latch noise is not included in the estimate of section 3.1.
