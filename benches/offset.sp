@@ -3,12 +3,11 @@
 * The comparator alone, with its inputs at VCM. Each trial holds the
 * differential input steady while the clock is low, so the input has settled
 * before the decision, then reads OUTP at the end of the evaluate phase. The
-* search window of 16 LSB, centred on zero, is checked to bracket the trip point first, and a
-* window that does not bracket it voids the run.
+* search window of 16 LSB, centred on zero, is first checked to bracket the
+* trip point, and a window that does not bracket it voids the run.
 * ---------------------------------------------------------------------------
 
 .param vcm    = {vdd/2}
-.param lsb    = {2*vdd/256}
 .param vdiff  = 0
 
 VDD   VDD   0  {vdd}
