@@ -20,6 +20,19 @@ if {![info exists env(SHOAL_KIT)] || $env(SHOAL_KIT) ni $shoal_kits} {
     exit 1
 }
 set shoal_kit $env(SHOAL_KIT)
+
+# Device names and length unit of a kit, from its description in the
+# shoal package, so that each is given once
+proc shoal_use_kit {kit} {
+    lappend ::auto_path [file dirname $::shoal_xschem]
+    package require shoal
+    set description [shoal::kit::load $kit]
+    set ::shoal_nmos [dict get $description nmos]
+    set ::shoal_pmos [dict get $description pmos]
+    set ::shoal_cap  [dict get $description cap]
+    set ::shoal_unit [dict get $description length_unit]
+}
+
 source [file join $shoal_xschem kits $shoal_kit kit.tcl]
 
 # Size field of the symbols, a name or number in braces and the kit's unit

@@ -3,7 +3,5 @@
 # ---------------------------------------------------------------------------
 
 # The kit's models take metres, so sizes in um carry the suffix u.
-set shoal_nmos  sg13_lv_nmos
-set shoal_pmos  sg13_lv_pmos
-set shoal_cap   cap_cmim
-set shoal_unit  u
+# Names and unit come from the kit description of the shoal package.
+shoal_use_kit sg13g2

@@ -3,7 +3,5 @@
 # ---------------------------------------------------------------------------
 
 # The kit's ngspice models run under scale=1u, so sizes carry no unit.
-set shoal_nmos  sky130_fd_pr__nfet_01v8
-set shoal_pmos  sky130_fd_pr__pfet_01v8
-set shoal_cap   sky130_fd_pr__cap_mim_m3_1
-set shoal_unit  ""
+# Names and unit come from the kit description of the shoal package.
+shoal_use_kit sky130
