@@ -62,7 +62,11 @@ The nine findings are listed below in the review's order.
      - T, C0 and C1 sample the input on their bottom plates
      - tcltest cases at Cp of 1 % and 3 %, and range_ratio printed by the
        linearity bench
-     - not run (``shoal:model:enumerator``, ``sar8_sky130:spec:sndr``)
+     - partly run. The energy model's input range clips a full-scale input
+       at Cp of 1 % and 3 % under top-plate sampling alone, and holds it
+       with two and four bottom-sampled units (tests/energy.test,
+       energy-5.1 to 5.4). The linearity bench is not built
+       (``sar8_sky130:spec:sndr``)
    * - 4
      - the VCM switches, the comparator pair and the timeout were sized
        only at the slow hot corner
@@ -83,7 +87,14 @@ The nine findings are listed below in the review's order.
        schemes, model against transistor level held to 3 %
      - a model case at 5 % expecting 0.840, and the one-point comparison
        at typical
-     - not run (``shoal:model:savings``, ``sar8_sky130:spec:dac_energy``)
+     - partly run. The model case runs and misses. It gives 0.843 with the
+       share in both schemes, against 0.840, and 0.907 with the share in
+       the asymmetric scheme alone, which fails the row of 0.9 as the
+       finding says (tests/energy.test, ``shoal:miss:energy_bottom_share``).
+       The model's charge accounting agrees with an ngspice testbench of
+       ideal switches within 0.002 % on three conversions
+       (tests/energy_spice.test). The comparison with the transistor level
+       waits for the sweep bench (``sar8_sky130:spec:dac_energy``)
    * - 6
      - LVS of the top cannot match a schematic taken from the Yosys
        netlist
@@ -100,7 +111,10 @@ The nine findings are listed below in the review's order.
      - the patch moves B and C together at compare 2 and continues in
        binary order
      - the model run on the patched order, and the faults check
-     - not run (``shoal:fault:first_compare_half``)
+     - partly run. The model gives 1.000 for B and C together at compare 2
+       followed by binary order, and 0.825 for A and B together
+       (tests/energy.test, energy-4.5 and 4.6). The faults check waits for
+       the logic and the sweep bench (``shoal:fault:first_compare_half``)
    * - 8
      - fault entries added before their target passes make CI fail
      - low
@@ -163,7 +177,9 @@ pending list as a ``shoal:miss`` row until a test of that part holds it.
        input
      - k and the layout keep Cp/Cu between k - 1 and k at every corner,
        and the linearity bench fails when code 0 or 255 needs an input
-       beyond VREF
+       beyond VREF. The energy model's input range already holds both ends
+       of the window (tests/energy.test, energy-5.5 to 5.7), but the sizer
+       and the linearity bench are not built
      - ``shoal:miss:end_codes``
    * - 5
      - the valid window of D is undefined at both edges of DONE

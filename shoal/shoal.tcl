@@ -12,7 +12,7 @@ namespace eval ::shoal {
 # Parts
 # ---------------------------------------------------------------------------
 
-foreach part {kit params corners netlist bench} {
+foreach part {kit params corners netlist bench energy} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 

@@ -10,6 +10,47 @@ lappend auto_path $root
 
 ::tcltest::configure -testdir [file join $root tests] -singleproc 1 {*}$argv
 
+# ---------------------------------------------------------------------------
+# Listed misses
+# ---------------------------------------------------------------------------
+
+# A test named by a shoal:miss row of signoff/pending is run as usual. If it
+# fails it counts as missed, not failed. If it passes it fails the run,
+# since its row must then be dropped.
+set misses {}
+set channel [open [file join $root signoff pending] r]
+foreach line [split [read $channel] \n] {
+    if {[regexp {^shoal:miss:(\S+)} $line -> name]} {
+        lappend misses $name
+    }
+}
+close $channel
+set missed {}
+
+rename ::tcltest::test ::tcltest::ListedTest
+proc ::tcltest::test {name args} {
+    variable numTests
+    set failed $numTests(Failed)
+    set passed $numTests(Passed)
+    uplevel 1 [list ::tcltest::ListedTest $name {*}$args]
+    if {$name ni $::misses} {
+        return
+    }
+    if {$numTests(Failed) > $failed} {
+        incr numTests(Failed) -1
+        lappend ::missed $name
+        puts "==== $name missed, as listed in signoff/pending"
+    } elseif {$numTests(Passed) > $passed} {
+        incr numTests(Passed) -1
+        incr numTests(Failed)
+        puts "==== $name passes but is listed as a miss: drop its row from signoff/pending"
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Test files
+# ---------------------------------------------------------------------------
+
 # Each file's cleanup hands its counts to the hook before clearing them. A
 # file that stops with an error counts as one failure.
 array set counts {Passed 0 Failed 0 Skipped 0}
@@ -30,5 +71,8 @@ foreach file [lsort [glob -directory [file join $root tests] *.test]] {
 }
 
 set failed [expr {$counts(Failed) + [llength $broken]}]
+if {[llength $missed]} {
+    puts "listed misses: [join $missed {, }]"
+}
 puts "$counts(Passed) passed, $failed failed, $counts(Skipped) skipped"
 exit [expr {$failed > 0 || $counts(Passed) == 0}]

@@ -20,6 +20,7 @@ The other targets are listed below.
 | `make netlist KIT=name` | netlists every schematic for the kit `sky130` or `sg13g2`   |
 | `make layout`           | generates the SKY130 layouts with Magic                     |
 | `make test`             | runs the tcltest files under tests/ only                    |
+| `make energy-report`    | writes the energy model report and its plot into doc/       |
 | `make signoff-sky130`   | builds and signs off the SKY130 configuration               |
 | `make signoff-sg13g2`   | builds and signs off the SG13G2 configuration               |
 
@@ -30,6 +31,8 @@ The project needs the following tools on the PATH. The EDA tools and both kits c
 | Tool                  | Use                                                           |
 |-----------------------|---------------------------------------------------------------|
 | tclsh 8.6, tcllib     | the `shoal` package and its tcltest files                     |
+| gnuplot               | the plot of the energy model report                           |
+| git                   | the commit named in every generated report                    |
 | ngspice 45            | every bench, one thread a run                                 |
 | xschem 3.4            | schematics, netlisted in batch mode                           |
 | Magic 8.3             | layout generators                                             |
