@@ -52,32 +52,21 @@ proc ::shoal::energy::ideal {scheme bits args} {
     switch $kind {
         split {
             set quarter [expr {1 << ($bits - 3)}]
-            set groups [list A B C]
-            set units  [list $quarter $quarter $quarter]
-            for {set bit [expr {$bits - 4}]} {$bit >= 0} {incr bit -1} {
-                lappend groups C$bit
-                lappend units [expr {1 << $bit}]
-            }
+            set pairs [concat [list A $quarter B $quarter C $quarter] [Binary C [expr {$bits - 4}]]]
         }
         binary {
-            set groups {}
-            set units  {}
-            for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
-                lappend groups M$bit
-                lappend units [expr {1 << $bit}]
-            }
+            set pairs [Binary M [expr {$bits - 1}]]
         }
         unit {
-            set groups {}
-            set units  {}
+            set pairs {}
             for {set index 1} {$index < (1 << ($bits - 1))} {incr index} {
-                lappend groups U$index
-                lappend units 1
+                lappend pairs U$index 1
             }
         }
     }
-    lappend groups T
-    lappend units 1
+    lappend pairs T 1
+    set groups [dict keys $pairs]
+    set units  [dict values $pairs]
 
     set unit [dict get $options -unit]
     set share [dict get $options -bottom]
@@ -93,6 +82,15 @@ proc ::shoal::energy::ideal {scheme bits args} {
         top [dict create p $top n $top] bottom [dict create p $bottom n $bottom] \
         cp [dict create p $cp n $cp] sampled 0]
     return [Sampled $array [dict get $options -sampled]]
+}
+
+# Binary groups from bit top down to bit 0, as name and unit count
+proc ::shoal::energy::Binary {prefix top} {
+    set pairs {}
+    for {set bit $top} {$bit >= 0} {incr bit -1} {
+        lappend pairs $prefix$bit [expr {1 << $bit}]
+    }
+    return $pairs
 }
 
 # An ideal array with measured capacitances. Top and bottom are dicts of side
@@ -340,7 +338,7 @@ proc ::shoal::energy::Plan {array scheme arguments} {
         }
         set indexes {}
         foreach group $step {
-            if {$group eq "T" && [lindex $groups end] eq "T"} {
+            if {$group eq [lindex $groups end]} {
                 error "the order moves T, which stays at its rest level"
             }
             set index [lsearch -exact $movable $group]
@@ -569,6 +567,11 @@ proc ::shoal::energy::Array {array} {
             if {[llength [dict get $array $name $side]] != $count} {
                 error "the array's $name capacitances of side $side do not match its groups"
             }
+        }
+    }
+    foreach side {p n} {
+        if {[Sum [dict get $array top $side]] <= 0} {
+            error "the array has no top capacitance on side $side"
         }
     }
 }

@@ -470,4 +470,25 @@ test energy-6.20 {an average of no results is refused} -body {
     mean {} energy
 } -returnCodes error -result {no results to average}
 
+test energy-6.21 {a unit capacitance of zero is refused} -body {
+    list [dict get [ideal asymmetric 4 -unit 1e-15] top p] [catch {ideal asymmetric 4 -unit 0} message] $message
+} -result {{2e-15 2e-15 2e-15 1e-15 1e-15} 1 {the unit capacitance must be positive, not 0}}
+
+proc zeroed {kept} {
+    set array [ideal asymmetric 4]
+    set values [dict create]
+    foreach group [dict get $array groups] {
+        dict set values $group [expr {$group in $kept ? 1 : 0}]
+    }
+    measured $array [dict create p $values n $values] [dict create p $values n $values] {p 0 n 0}
+}
+
+test energy-6.22 {an array without top capacitance is refused} -body {
+    convert [zeroed {}] asymmetric 0.3
+} -returnCodes error -result {the array has no top capacitance on side p}
+
+test energy-6.23 {a reference that draws no energy is refused} -body {
+    ratio [zeroed T] [sweep 4]
+} -returnCodes error -result {the Vcm-based reference draws no energy}
+
 cleanupTests
