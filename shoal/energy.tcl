@@ -411,7 +411,6 @@ proc ::shoal::energy::Run {plan input} {
     set state(nominal)  0
     set state(scale)    [expr {double($half) / [dict get $plan total_units]}]
     set state(low)      [expr {-$half}]
-    set state(high)     $half
     set state(compares) 0
     set state(moves)    {}
 
@@ -484,16 +483,16 @@ proc ::shoal::energy::Switch {name step} {
     lappend state(moves) $record
 }
 
-# Compare, and narrow the code interval at the nominal threshold in LSB
+# Compare. The code is the highest nominal threshold, in LSB, that the input
+# was found above, as the logic maps it.
 proc ::shoal::energy::Decide {name} {
     upvar 1 $name state
     incr state(compares)
-    set threshold [expr {$state(nominal) * $state(scale) * 0.5}]
     if {$state(voltage,p) - $state(voltage,n) >= 0} {
+        set threshold [expr {$state(nominal) * $state(scale) * 0.5}]
         set state(low) [expr {max($state(low), $threshold)}]
         return 1
     }
-    set state(high) [expr {min($state(high), $threshold)}]
     return 0
 }
 
