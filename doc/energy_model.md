@@ -33,7 +33,7 @@ The second table gives the mean compare count over the same codes.
 | 9 | 9.00 | 9.00 | 9.25 | 129.50 |
 | 10 | 10.00 | 10.00 | 10.25 | 257.50 |
 
-Both tables were made by `bin/shoal energy` at commit 10dc9d5.
+Both tables were made by `bin/shoal energy` at commit 1be2b41.
 
 ## 3 Energy of every 8-bit code
 
@@ -41,7 +41,7 @@ The plot gives the energy of each 8-bit code under each scheme. The asymmetric s
 
 ![Energy of every 8-bit code](energy_model.png)
 
-Made by `bin/shoal energy --bits 8 --codes` at commit 10dc9d5, plotted by doc/energy_model.gp.
+Made by `bin/shoal energy --bits 8 --codes` at commit 1be2b41, plotted by doc/energy_model.gp.
 
 ## 4 Savings at 8 bits
 
@@ -52,7 +52,7 @@ The savings of the asymmetric search over the Vcm-based scheme are taken over ev
 | 2 VREF p-p | 15.4 % | 16.5 % |
 | 0.5 VREF p-p | 46.0 % | 46 % |
 
-Made by `bin/shoal energy` at commit 10dc9d5.
+Made by `bin/shoal energy` at commit 1be2b41.
 
 ## 5 Ratios over the 32-point sweep
 
@@ -66,7 +66,7 @@ The sweep bench converts the midpoints of 32 equal slices of the full range (arc
 | B and C together at compare 2, then binary order | 1.000 |
 | A and B together at compare 2, the rest unchanged | 0.825 |
 
-Made by doc/energy_model.tcl with the shoal package at commit 10dc9d5.
+Made by doc/energy_model.tcl with the shoal package at commit 1be2b41.
 
 The architecture (section 10) gives 0.840 for a bottom-plate share of 5 % in both schemes, and the design review (finding 5) gives 0.903 with the share in the asymmetric scheme alone. The model gives 0.843 and 0.907, so the test of the 0.840 figure is a listed miss (energy_bottom_share in signoff/pending). Both conclusions of finding 5 hold in the model, since the first ratio passes the row of 0.9 and the second fails it.
 
@@ -82,4 +82,4 @@ A full-scale input is held as 128 - k + Cp/Cu DAC units when k units sample it o
 | 3.84 | 3.0 | 4 | 127.84 | yes | yes |
 | 1.50 | 1.2 | 4 | 125.50 | no | yes |
 
-Made by doc/energy_model.tcl with the shoal package at commit 10dc9d5.
+Made by doc/energy_model.tcl with the shoal package at commit 1be2b41.
