@@ -5,6 +5,9 @@
 # Sizes in the parameter file are in um and the models take metres, so
 # every length is written with the suffix u. The models need the kit's
 # .spiceinit, which loads the compiled PSP model, beside the deck.
+#
+# The MIM capacitor's least width, area and spacing are rules MIM.a, MIM.f
+# and MIM.b.
 dict create \
     name         sg13g2 \
     pdk          ihp-sg13g2 \
@@ -15,4 +18,7 @@ dict create \
     logic        sg13g2_stdcell \
     models       {.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_{process}} \
     spiceinit    {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit} \
+    cap_width    1.14 \
+    cap_area     1.3 \
+    cap_space    0.6 \
     length_unit  u

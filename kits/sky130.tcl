@@ -4,6 +4,8 @@
 
 # Sizes in the parameter file are in um. The kit's ngspice models run under
 # scale=1u, so lengths are written without a unit.
+#
+# The MIM capacitor's least width and spacing are rules capm.1 and capm.2a.
 dict create \
     name         sky130 \
     pdk          sky130A \
@@ -13,4 +15,7 @@ dict create \
     cap          sky130_fd_pr__cap_mim_m3_1 \
     logic        sky130_fd_sc_hd \
     models       {.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {process}} \
+    cap_width    1.0 \
+    cap_area     1.0 \
+    cap_space    0.84 \
     length_unit  ""
