@@ -232,7 +232,7 @@ proc ::shoal::unit::Plan {kit use measured corners side} {
     set cu        [Capacitance $table $side]
     set wanted    [expr {($k - 0.5 - ($greatest + $least) / 2.0) * $cu}]
     set candidates [list 0]
-    if {$wanted > 0} {
+    if {$wanted > 0 && $wanted <= [lindex $table end]} {
         set first [lindex $table 0]
         set exact [expr {max($first, [Side $table $wanted])}]
         lappend candidates [OnGrid $exact]
