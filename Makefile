@@ -17,7 +17,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SHOAL    := $(wildcard shoal/*.tcl) $(wildcard kits/*.tcl)
 XSCHEM   := xschem/xschemrc $(wildcard xschem/symbols/*.sym) $(wildcard xschem/kits/*/kit.tcl)
 
-.PHONY: all netlist layout rules test check energy-report signoff-sky130 signoff-sg13g2 clean
+.PHONY: all netlist layout rules test check energy-report size sizer-report signoff-sky130 signoff-sg13g2 clean
 
 KITS     := $(basename $(notdir $(wildcard kits/*.tcl)))
 ifeq ($(filter $(KIT),$(KITS)),)
@@ -41,11 +41,23 @@ $(BUILD)/layout/sky130/%.gds: layout/sky130/%.tcl params/sky130.param $(SHOAL)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sky130/$*.tcl < /dev/null
 
 # ---------------------------------------------------------------------------
+# Sizer
+# ---------------------------------------------------------------------------
+
+# The only target that rewrites a parameter file, so a fault planted in a
+# copy of one survives the build of that copy
+size: netlist
+	$(TCLSH) bin/shoal size --kit $(KIT)
+
+# ---------------------------------------------------------------------------
 # Reports
 # ---------------------------------------------------------------------------
 
 energy-report:
 	$(TCLSH) doc/energy_model.tcl --out doc
+
+sizer-report:
+	$(TCLSH) doc/sizer.tcl --out doc
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

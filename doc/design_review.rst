@@ -11,7 +11,8 @@ shoal-sizer design review
 =======
 
 This table follows the findings of the design review of the architecture,
-section 1, and the cases of the second review of the plan. Each row gives
+section 1, the cases of the second review of the plan and the findings
+of its third review (section 4 of the design review). Each row gives
 the finding's severity, the fix that the project adopts, the test or run
 that covers it, and its state in this repository. A state of *not run*
 means that the part the test needs is not built yet, and the row of
@@ -52,10 +53,15 @@ The nine findings are listed below in the review's order.
      - the unit rule returns the kit minimum and the top-plate parasitic
        clips the input
      - high
-     - a fourth bound in the unit step keeps Cp below (k - 1) Cu
+     - a fourth bound in the unit step keeps Cp/Cu within the window of
+       k bottom-sampled units (finding 13 corrects the sense)
      - a sizer case in which this bound wins, and cp_ratio printed by the
        linearity bench
-     - not run (``shoal:sizer:unit_cap``, ``sar8_sky130:spec:dnl``)
+     - partly run. The window bound wins the unit step on both kits, and
+       tests/unit.test has a case in which each of the four bounds wins
+       (sizer report, section 3). Cp is an estimate until the array is
+       extracted, and the linearity bench is not built
+       (``sar8_sky130:spec:dnl``)
    * - 3
      - top-plate sampling alone cannot reach a 2 VREF p-p input
      - high
@@ -77,8 +83,13 @@ The nine findings are listed below in the review's order.
        reset residue at ss and -40 C, carry and sweep at ss_cold_low
      - partly run. The comparator's hand calculation covers both slow
        corners and finds the slowest decision at ss_cold_low (comparator
-       datasheet, section 3). The picker, switches and timeout are not
-       built (``shoal:sizer:corner_picker``, ``shoal:sizer:switches``)
+       datasheet, section 3). The picker is tested with hot and cold values
+       in both orders (tests/pick.test), and every array switch, the VCM
+       switches among them, is sized at ss_hot_low and ss_cold_low with the
+       picker taking the larger width (sizer report, section 4). The group
+       A restore residue is printed there. The timeout and the comparator
+       pair wait for the second part of the sizer and the logic
+       (``shoal:sizer:comparator``), and carry and sweep for the top
    * - 5
      - the energy ratio charged bottom-plate parasitics in the numerator
        only
@@ -170,16 +181,23 @@ pending list as a ``shoal:miss`` row until a test of that part holds it.
        an ordinary 50 % clock breaks the conversion
      - the converter's pin table gives the least and greatest CLK high
        time, the settling benches run at the least and the busy benches
-       at the greatest
+       at the greatest. The sizer now sets t_track from the VCM restore at
+       both slow corners and fails when it exceeds 250 ns (sizer report,
+       section 4). The sampling switch adds its settling in the second
+       part of the sizer, and the pin table comes with the top
      - ``shoal:miss:clock_high_time``
    * - 4
      - the range rule for Cp leaves the end codes unreachable at full-scale
        input
-     - k and the layout keep Cp/Cu between k - 1 and k at every corner,
-       and the linearity bench fails when code 0 or 255 needs an input
-       beyond VREF. The energy model's input range already holds both ends
-       of the window (tests/energy.test, energy-5.5 to 5.7), but the sizer
-       and the linearity bench are not built
+     - k and the layout keep Cp/Cu between (k - 1) Cu + 0.1 Cu and
+       k Cu - 0.1 Cu at every corner, and the linearity bench fails when
+       code 0 or 255 needs an input beyond VREF. The energy model's input
+       range holds both ends of the window (tests/energy.test, energy-5.5
+       to 5.7). The sizer now chooses k and the top-plate padding so that
+       every locked corner lies in the window, and checks both end codes
+       and clipping through the model's input range (tests/unit.test,
+       unit-2.1 to 2.5 and 4.1). Its Cp is an estimate, and the check on
+       the extracted array waits for the linearity bench
      - ``shoal:miss:end_codes``
    * - 5
      - the valid window of D is undefined at both edges of DONE
@@ -187,3 +205,67 @@ pending list as a ``shoal:miss`` row until a test of that part holds it.
        The pin table states this, and the benches capture D at the DONE
        rise and at the next CLK rise
      - ``shoal:miss:done_window``
+
+4 Findings of the third review
+==============================
+
+The third review of the plan reported seven findings. Finding 18 changes
+no part, and the others are entered below with the test or run that
+covers each, or will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 40 20
+
+   * - No
+     - Finding
+     - Covered by, and state
+     - Pending row
+   * - 15
+     - the residue carry bench cannot bracket a transition that the
+       comparator moves
+     - carry-search cases on stored conversions with an offset of 0.2 LSB
+       and a transition 3 LSB away. Not run, the carry bench is not built
+     - ``shoal:miss:carry_window``
+   * - 16
+     - the k bottom-sampled units settle from VIN to VCM inside the loop
+       through switches sized only for tracking
+     - the sizer's settling bench of the k bottom-sampled units at
+       ss_hot_low and ss_cold_low sizes their VCM switches to settle to
+       1/16 LSB within the delay before the sign compare, and prints that
+       delay (sizer report, section 4; tests/switches.test). Run. The
+       carry rows at both slow corners wait for the top
+     - ``sar8_sky130:spec:dnl_carry``
+   * - 17
+     - the CI budget did not close
+     - the per-conversion figures of the logic step and of the first
+       extracted top, and the CI wall time in every closing note. Not run,
+       the logic is not built
+     - ``shoal:layout:sky130_top``
+   * - 18
+     - the end codes ignore comparator offset
+     - no change to the window. The offset row holds the offset, and the
+       end-code check of the linearity bench is made on the DAC alone. The
+       offset row runs, the end-code check waits for the linearity bench
+     - ``shoal:miss:end_codes``
+   * - 19
+     - the sweep read D at the very edge that it guards
+     - the sweep bench reads D at the rising edge of DONE and 1 ns before
+       the next falling edge of CLK, and the Icarus code test checks the
+       same window. Not run, the logic is not built
+     - ``shoal:miss:done_window``
+   * - 20
+     - the weights of A, B and C were given as fractions of the
+       differential full scale
+     - the weights are fractions of VREF, so A, B and C are steps of
+       32 LSB. The energy model and the sizer's rail settling bench use
+       this step. The quartered-switch fault waits for the carry rows
+     - ``shoal:fault:msb_switch_quarter``
+   * - 21
+     - a fault planted in the parameter file could be overwritten by the
+       build
+     - only ``make size`` rewrites a parameter file. tests/sizer.test
+       plants a quartered switch width in a copy of the project, builds
+       the copy, and requires the planted line to survive. Run
+     - none
+

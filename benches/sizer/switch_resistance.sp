@@ -1,0 +1,36 @@
+* ---------------------------------------------------------------------------
+* switch_resistance.sp   on-resistance of the rail switch to VSS
+* ---------------------------------------------------------------------------
+* The sizer puts the model header of one corner and the generated switch
+* ahead of this file. The switch sits where its step ends, with its gate
+* at VDD as its driver leaves it, its source and bulk at VSS, and 10 mV
+* across it. One operating point a width of the grid.
+* ---------------------------------------------------------------------------
+
+.param drain_volts = 10m
+.csparam drain = {drain_volts}
+
+VDRAIN hand_drain 0 {drain_volts}
+VGATE  hand_gate  0 {vdd}
+
+.control
+set noaskquit
+set num_threads=1
+setplot const
+let index = 0
+while index < sweep_count
+  set i = "$&index"
+  let width = grid_$i
+  set width = "$&width"
+  alterparam w_vss = $width
+  reset
+  op
+  let ron = drain / abs(i(vdrain))
+  echo "hand_{$i}_w = $width"
+  echo "hand_{$i}_ron = $&ron"
+  destroy all
+  let index = index + 1
+end
+.endc
+
+.end

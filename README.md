@@ -13,13 +13,15 @@ make                  # netlists and layout of the default kit, into build/
 make check            # tcltest, then signoff on SKY130 and SG13G2
 ```
 
-The other targets are listed below.
+The other targets are listed below. `make size` runs outside CI, takes its kit's models through ngspice, and is the only target that rewrites a parameter file, so a fault planted in a copy of one survives the build of that copy.
 
 | Target                  | Does                                                        |
 |-------------------------|-------------------------------------------------------------|
 | `make netlist KIT=name` | netlists every schematic for the kit `sky130` or `sg13g2`   |
 | `make layout`           | generates the SKY130 layouts with Magic                     |
 | `make test`             | runs the tcltest files under tests/ only                    |
+| `make size KIT=name`    | sizes the kit's array and rewrites its parameter file       |
+| `make sizer-report`     | writes the sizer report into doc/ from both kits' results   |
 | `make energy-report`    | writes the energy model report and its plot into doc/       |
 | `make signoff-sky130`   | builds and signs off the SKY130 configuration               |
 | `make signoff-sg13g2`   | builds and signs off the SG13G2 configuration               |
@@ -52,13 +54,13 @@ The folders follow the plan of the converter.
 | shoal/      | the Tcl package                                            |
 | bin/shoal   | command line of the tool                                   |
 | kits/       | one Tcl description a kit                                  |
-| params/     | parameter files, one a kit                                 |
+| params/     | parameter files, one a kit, written by `make size` only    |
 | xschem/     | schematics, symbols, kit symbol folders, xschemrc          |
-| benches/    | signoff benches                                            |
+| benches/    | signoff benches, and the sizer's benches under sizer/      |
 | layout/     | Magic Tcl generators, one folder a kit                     |
 | rules/      | the structural rule script                                 |
 | signoff/    | configurations, locked limits, pending list                |
 | tests/      | tcltest files, cases/ written here, faults/ planted bugs   |
-| doc/        | datasheets and the design review table                     |
+| doc/        | datasheets, reports and the design review table            |
 
 Built files go to `build/`, which is not committed.
