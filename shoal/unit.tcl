@@ -315,11 +315,11 @@ proc ::shoal::unit::size {kit measured mismatch {overrides {}}} {
     set coefficient [expr {[dict get $mismatch unit_coefficient] / 100.0}]
     set sigma [expr {[dict get $use dnl_lsb] / (3.0 * sqrt([dict get $use worst_units] / 2.0))}]
     dict set bounds mismatch [dict create side [OnGrid [expr {$coefficient / $sigma}]] \
-        corner all sigma $sigma]
+        corner tt sigma $sigma]
 
     # kit minimum
     set grid_sides [sides $kit]
-    dict set bounds minimum [dict create side [lindex $grid_sides 0] corner all]
+    dict set bounds minimum [dict create side [lindex $grid_sides 0] corner none]
 
     # top-plate window, searched from the grid's first step so that it may
     # fall below the kit minimum
@@ -328,7 +328,8 @@ proc ::shoal::unit::size {kit measured mismatch {overrides {}}} {
     set last [expr {int(round([dict get $use largest] / $grid))}]
     for {set step 1} {$step <= $last} {incr step} {
         set side [format %.2f [expr {$step * $grid}]]
-        if {[dict size [Plan $kit $use $measured $corners $side]]} {
+        set plan [Plan $kit $use $measured $corners $side]
+        if {[dict size $plan]} {
             set window $side
             break
         }
@@ -336,7 +337,7 @@ proc ::shoal::unit::size {kit measured mismatch {overrides {}}} {
     if {$window eq ""} {
         error "unit step: no unit up to [dict get $use largest] um keeps Cp within its window with k up to [dict get $use largest_k]"
     }
-    dict set bounds window [dict create side $window corner all]
+    dict set bounds window [dict create side $window corner [dict get $plan least_corner]]
 
     # the largest bound wins
     set unit 0
