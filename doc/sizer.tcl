@@ -140,7 +140,17 @@ foreach kit $kits {
     set unit [dict get $result($kit) unit]
     lappend chosen "[dict get $unit side] um on [kit_name $kit], where the [join [dict get $unit winners] { and }] bound wins"
 }
-say "" "The unit is [join $chosen {, and }]. The window bound wins on both kits because the kit's capacitance corners move Cu by more than ten percent while the routing estimate stays fixed, so the spread of Cp/Cu over the corners only fits the window of 0.8 Cu above a certain unit." ""
+set reasons {}
+foreach kit $kits {
+    set limit [dict get $result($kit) unit bounds window limit]
+    set step  [format %.2f [expr {[dict get $result($kit) unit bounds window side] - [dict get $settings grid]}]]
+    if {$limit eq "spread"} {
+        lappend reasons "on [kit_name $kit] a unit of $step um spreads Cp/Cu over the corners more widely than the window of 0.8 Cu"
+    } elseif {[string match "top at *" $limit]} {
+        lappend reasons "on [kit_name $kit] a unit of $step um puts Cp/Cu above the window of k = [dict get $settings largest_k] at [string range $limit 7 end]"
+    }
+}
+say "" "The unit is [join $chosen {, and }]. One grid step below, [join $reasons {, and }]. The kit's capacitance corners move Cu by 10 to 15 % while the routing estimate stays fixed, which widens the spread." ""
 foreach kit $kits {
     set unit [dict get $result($kit) unit]
     set measured [dict get $result($kit) measured]
@@ -173,7 +183,7 @@ say "" "## 4 Array switches" "" \
     [row "reserve" [dict get $budget reserve] "timeout and margin"] \
     "" \
     "The benches and their limits are these." "" \
-    "- Rail settling. One group moves from VCM to VREF on one side and to VSS on the other, with the top plates floating and the other groups held at VCM. The differential top-plate voltage must settle to 1/4 LSB of its final value within t_dac = [dict get $budget t_dac] ns from the driver's input edge, where the LSB is the group's final step over its units. The switch to VREF and the switch to VSS are judged each on its own side." \
+    "- Rail settling. One group moves from VCM to VREF on one side and to VSS on the other, with the top plates floating and the other groups held at VCM. Each top plate must settle to 1/8 LSB of its final value within t_dac = [dict get $budget t_dac] ns from the driver's input edge, so that the two sides, which approach from opposite directions, leave at most 1/4 LSB of differential error. The LSB is the group's final differential step over its units. The switch to VREF and the switch to VSS are each judged on their own side." \
     "- Bottom-sampled step. After the top plates open, the k units of T, C0 and C1 step from the input to VCM, from VREF on one side and from VSS on the other at full scale, with the top plates floating. The differential top-plate voltage must settle to 1/16 LSB within t_first = [dict get $budget t_first] ns, and the delay it needs at the chosen width is the delay that the logic must give before the sign compare (third review of the plan, finding 16)." \
     "- VCM restore. With the top plates held at VCM, every group returns from VREF or VSS. The differential error that the array then samples is the sum over the groups of their units times the difference of the two sides' bottom-plate errors over VREF, in LSB. The 1/4 LSB allowed is shared in proportion to the units, so every bottom plate must come within VREF / (8 x 127) of VCM, within t_restore = [dict get $budget t_restore] ns. t_track is the longest restore at the chosen widths and must not exceed [dict get $budget t_track_max] ns. A VCM switch of T, C0 or C1 takes the larger of its restore width and its bottom-sampled width."
 foreach kit $kits {

@@ -207,18 +207,24 @@ proc ::shoal::unit::window {k ratio {margin 0.1}} {
     return [expr {min($ratio - ($k - 1 + $margin), ($k - $margin) - $ratio)}]
 }
 
-# Bottom-sampled units k and padding at one side, or an empty dict where
-# no k up to the largest keeps Cp within its window at every corner. The
-# padding is a kit capacitor on each top plate, so it tracks the unit
-# over the corners. It is chosen to centre the corners in the window.
-proc ::shoal::unit::Plan {kit use measured corners side} {
-    set margin [dict get $use margin]
+# Cp/Cu without padding at every corner
+proc ::shoal::unit::Ratios {kit use measured corners side} {
     set ratios [dict create]
     foreach corner $corners {
         set values [dict get $measured $corner]
         set cu [Capacitance [dict get $values units] $side]
         dict set ratios $corner [expr {[Parasitic $kit $use $values $side] / $cu}]
     }
+    return $ratios
+}
+
+# Bottom-sampled units k and padding at one side, or an empty dict where
+# no k up to the largest keeps Cp within its window at every corner. The
+# padding is a kit capacitor on each top plate, so it tracks the unit
+# over the corners. It is chosen to centre the corners in the window.
+proc ::shoal::unit::Plan {kit use measured corners side} {
+    set margin [dict get $use margin]
+    set ratios [Ratios $kit $use $measured $corners $side]
     set greatest [dict get [::shoal::pick::worst cp_ratio $ratios greatest $corners] value]
     set least    [dict get [::shoal::pick::worst cp_ratio $ratios least $corners] value]
     set k [expr {max(1, int(ceil($greatest + $margin - 1e-9)))}]
@@ -267,6 +273,21 @@ proc ::shoal::unit::Plan {kit use measured corners side} {
         }
     }
     return $best
+}
+
+# What keeps a side from the window: Cp/Cu above the top of the window of
+# the largest k at some corner, or a spread over the corners wider than
+# the window
+proc ::shoal::unit::WindowLimit {kit use measured corners side} {
+    if {$side <= 0} {
+        return none
+    }
+    set ratios [Ratios $kit $use $measured $corners $side]
+    set greatest [::shoal::pick::worst cp_ratio $ratios greatest $corners]
+    if {[dict get $greatest value] > [dict get $use largest_k] - [dict get $use margin]} {
+        return "top at [dict get $greatest corner]"
+    }
+    return spread
 }
 
 # ---------------------------------------------------------------------------
@@ -337,7 +358,8 @@ proc ::shoal::unit::size {kit measured mismatch {overrides {}}} {
     if {$window eq ""} {
         error "unit step: no unit up to [dict get $use largest] um keeps Cp within its window with k up to [dict get $use largest_k]"
     }
-    dict set bounds window [dict create side $window corner [dict get $plan least_corner]]
+    dict set bounds window [dict create side $window corner [dict get $plan least_corner] \
+        limit [WindowLimit $kit $use $measured $corners [expr {$window - $grid}]]]
 
     # the largest bound wins
     set unit 0

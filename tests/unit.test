@@ -136,6 +136,13 @@ test unit-3.2 {stored SG13G2 figures: the top-plate window wins} -body {
     list [dict get $result winners] [dict get $result side] [dict get $result k]
 } -result {window 5.35 4}
 
+test unit-3.11 {one step below the window bound, SKY130 spreads and SG13G2 leaves the top} -body {
+    lmap {kit coefficient} {sky130 0.47 sg13g2 1.0} {
+        set measured [shoal::unit::analyse $kit [::unit_test::logs $kit]]
+        dict get [shoal::unit::size $kit $measured [list unit_coefficient $coefficient]] bounds window limit
+    }
+} -result {spread {top at ff_cold_high}}
+
 test unit-3.3 {a tight noise budget makes kT/C win} -body {
     set measured [shoal::unit::analyse sky130 [::unit_test::logs sky130]]
     set result [shoal::unit::size sky130 $measured {unit_coefficient 0.47} {noise_lsb 0.002}]
