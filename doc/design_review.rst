@@ -87,7 +87,9 @@ The nine findings are listed below in the review's order.
        in both orders (tests/pick.test), and every array switch, the VCM
        switches among them, is sized at ss_hot_low and ss_cold_low with the
        picker taking the larger width (sizer report, section 4). The group
-       A restore residue is printed there. The timeout and the comparator
+       A restore is sized to leave at most VREF/1016 on each bottom plate
+       within 150 ns at both corners, and its restore time at each corner
+       is printed there, not the residue itself. The timeout and the comparator
        pair wait for the second part of the sizer and the logic
        (``shoal:sizer:comparator``), and carry and sweep for the top
    * - 5
