@@ -144,37 +144,37 @@ proc ::shoal::unit::Increasing {corner table} {
 # Bounds
 # ---------------------------------------------------------------------------
 
-# Unit capacitance at a side, interpolated in a corner's table. Below the
-# table the capacitance is taken to scale with the area.
-proc ::shoal::unit::Capacitance {table side} {
-    lassign $table lower lower_value
-    if {$side <= $lower} {
-        return [expr {$lower_value * ($side / $lower) ** 2}]
+# Linear interpolation in a corner's table of side and unit capacitance,
+# from column FROM (0 side, 1 capacitance) to the other. Below the table
+# the capacitance is taken to scale with the area.
+proc ::shoal::unit::Interpolate {table value from} {
+    set to [expr {1 - $from}]
+    set lower [lrange $table 0 1]
+    if {$value <= [lindex $lower $from]} {
+        lassign $lower side capacitance
+        return [expr {$from == 0 ? $capacitance * ($value / $side) ** 2
+                                 : $side * sqrt($value / $capacitance)}]
     }
-    foreach {upper value} [lrange $table 2 end] {
-        if {$side <= $upper} {
-            return [expr {$lower_value + ($value - $lower_value) * ($side - $lower) / ($upper - $lower)}]
+    foreach {side capacitance} [lrange $table 2 end] {
+        set upper [list $side $capacitance]
+        if {$value <= [lindex $upper $from]} {
+            set fraction [expr {($value - [lindex $lower $from])
+                / ([lindex $upper $from] - [lindex $lower $from])}]
+            return [expr {[lindex $lower $to] + $fraction * ([lindex $upper $to] - [lindex $lower $to])}]
         }
-        set lower       $upper
-        set lower_value $value
+        set lower $upper
     }
-    error "side $side um lies beyond the bench's grid"
+    error [expr {$from == 0 ? "side $value um lies beyond the bench's grid"
+        : "a unit of [format %.3g $value] F lies beyond the bench's grid"}]
 }
 
-# Least side whose unit reaches a capacitance, the inverse of Capacitance
+proc ::shoal::unit::Capacitance {table side} {
+    return [Interpolate $table $side 0]
+}
+
+# Least side whose unit reaches a capacitance
 proc ::shoal::unit::Side {table capacitance} {
-    lassign $table lower lower_value
-    if {$capacitance <= $lower_value} {
-        return [expr {$lower * sqrt($capacitance / $lower_value)}]
-    }
-    foreach {upper value} [lrange $table 2 end] {
-        if {$capacitance <= $value} {
-            return [expr {$lower + ($upper - $lower) * ($capacitance - $lower_value) / ($value - $lower_value)}]
-        }
-        set lower       $upper
-        set lower_value $value
-    }
-    error "a unit of [format %.3g $capacitance] F lies beyond the bench's grid"
+    return [Interpolate $table $capacitance 1]
 }
 
 # Side rounded up to the grid

@@ -227,4 +227,22 @@ test unit-4.3 {parameter lines name the winning bound and the corner of least ma
     lrange [shoal::unit::params [shoal::unit::size sg13g2 $measured {unit_coefficient 1.0}]] 0 2
 } -result {{unit_w 5.35 {unit capacitor, window bound}} {unit_l 5.35 {unit capacitor, square}} {cdac_k 4 {top-plate window, least margin at ff_cold_high}}}
 
+# ---------------------------------------------------------------------------
+# Interpolation in the unit grid
+# ---------------------------------------------------------------------------
+
+test unit-5.1 {side to capacitance and back, inside and below the grid} -body {
+    set table {1.0 2e-15 2.0 8e-15}
+    list [format %.3g [shoal::unit::Capacitance $table 1.5]] [format %.3g [shoal::unit::Side $table 5e-15]] \
+        [format %.3g [shoal::unit::Capacitance $table 0.5]] [format %.3g [shoal::unit::Side $table 0.5e-15]]
+} -result {5e-15 1.5 5e-16 0.5}
+
+test unit-5.2 {a capacitance beyond the grid fails} -body {
+    shoal::unit::Side {1.0 2e-15 2.0 8e-15} 9e-15
+} -returnCodes error -result {a unit of 9e-15 F lies beyond the bench's grid}
+
+test unit-5.3 {a side beyond the grid fails} -body {
+    shoal::unit::Capacitance {1.0 2e-15 2.0 8e-15} 2.5
+} -returnCodes error -result {side 2.5 um lies beyond the bench's grid}
+
 cleanupTests
