@@ -6,16 +6,21 @@
 # scale=1u, so lengths are written without a unit.
 #
 # The MIM capacitor's least width and spacing are rules capm.1 and capm.2a.
+#
+# The least core device is W 0.42 um by L 0.15 um, the smallest bin of
+# nfet_01v8 and pfet_01v8 (wmin and lmin in models_fet.spice).
 dict create \
-    name         sky130 \
-    pdk          sky130A \
-    supply       1.8 \
-    nmos         sky130_fd_pr__nfet_01v8 \
-    pmos         sky130_fd_pr__pfet_01v8 \
-    cap          sky130_fd_pr__cap_mim_m3_1 \
-    logic        sky130_fd_sc_hd \
-    models       {.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {process}} \
-    cap_width    1.0 \
-    cap_area     1.0 \
-    cap_space    0.84 \
-    length_unit  ""
+    name          sky130 \
+    pdk           sky130A \
+    supply        1.8 \
+    nmos          sky130_fd_pr__nfet_01v8 \
+    pmos          sky130_fd_pr__pfet_01v8 \
+    cap           sky130_fd_pr__cap_mim_m3_1 \
+    logic         sky130_fd_sc_hd \
+    models        {.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {process}} \
+    device_width  0.42 \
+    device_length 0.15 \
+    cap_width     1.0 \
+    cap_area      1.0 \
+    cap_space     0.84 \
+    length_unit   ""

@@ -57,20 +57,16 @@ proc ::shoal::switches::budget {} {
 # Kit devices
 # ---------------------------------------------------------------------------
 
-# Minimum switch sizes in um. SKY130 from the smallest bin of
-# nfet_01v8 and pfet_01v8 (wmin 0.42u, lmin 0.15u in models_fet.spice).
-# SG13G2 from wmin of sg13_lv_nmos and sg13_lv_pmos (sg13g2_moslv_mod.lib)
-# and the rules Act.a (0.15 um) and Gat.a (0.13 um).
+# Least switch size in um, the least core device of the kit
 proc ::shoal::switches::minimum {kit} {
-    ::shoal::kit::load $kit
-    set table {
-        sky130 {width 0.42 length 0.15}
-        sg13g2 {width 0.15 length 0.13}
+    set description [::shoal::kit::load $kit]
+    foreach key {device_width device_length} {
+        if {![dict exists $description $key]} {
+            error "kit '$kit' has no '$key' in its description"
+        }
     }
-    if {![dict exists $table $kit]} {
-        error "kit '$kit' has no minimum switch size in switches.tcl"
-    }
-    return [dict get $table $kit]
+    return [dict create width [dict get $description device_width] \
+        length [dict get $description device_length]]
 }
 
 # Candidate widths in um, on a 0.01 um step

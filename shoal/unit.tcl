@@ -62,7 +62,7 @@ proc ::shoal::unit::deck {kit corner netlist} {
         lappend prints [format "print c_unit_%d" $index]
     }
     set switch [format "%s w=%s%s l=%s%s" [dict get $description nmos] \
-        [dict get $settings switch_width] $unit [MinimumLength $kit] $unit]
+        [dict get $settings switch_width] $unit [dict get [::shoal::switches::minimum $kit] length] $unit]
 
     set bench [string map [list \
         "* @grid"  [join $grid \n] \
@@ -70,15 +70,6 @@ proc ::shoal::unit::deck {kit corner netlist} {
         "@switch"  $switch] $bench]
     set title "* top-plate bench, $kit [dict get $corner name]"
     return "$title\n[::shoal::spice::header $kit $corner]\n.include $netlist\n$bench"
-}
-
-# Least channel length of the kit's core devices
-proc ::shoal::unit::MinimumLength {kit} {
-    switch -- $kit {
-        sky130  { return 0.15 }
-        sg13g2  { return 0.13 }
-    }
-    error "kit '$kit' has no least channel length"
 }
 
 # Runs the bench at every locked corner
