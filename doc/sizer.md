@@ -21,7 +21,7 @@ Wherever a step meets a quantity at more than one corner, the worst-corner picke
 
 The bench places pairs of the kit's MIM capacitor at three square sizes under the kit's mismatch models, with four fixed seeds, one ngspice run a seed, and measures each capacitance from its AC current at 1 MHz. The mismatch models of both kits do not depend on the process corner, so the bench runs at tt. With 200 pairs a size, each sigma is known to about 5 %. The fit sigma(dC/C) = A_C / sqrt(W L) is a least-squares line through the origin over the drawn sizes, and its spread is the largest relative distance of one size's A_C from the fit. A run whose capacitances do not spread, or whose log lacks a sample, fails.
 
-The SKY130 run, `make size KIT=sky130` at commit c9a9a7e, gave the following figures.
+The SKY130 run, `make size KIT=sky130` at commit a8c4ce1, gave the following figures.
 
 | W x L (um) | pairs | sigma(dC/C) (%) | A_C (% um) |
 |---|---|---|---|
@@ -30,7 +30,7 @@ The SKY130 run, `make size KIT=sky130` at commit c9a9a7e, gave the following fig
 | 8 x 8 | 200 | 0.0781 | 0.6249 |
 | fit |  |  | 0.6149, spread 3.8 % |
 
-The SG13G2 run, `make size KIT=sg13g2` at commit c9a9a7e, gave the following figures.
+The SG13G2 run, `make size KIT=sg13g2` at commit a8c4ce1, gave the following figures.
 
 | W x L (um) | pairs | sigma(dC/C) (%) | A_C (% um) |
 |---|---|---|---|
@@ -70,7 +70,7 @@ The bounds came out as follows, from the runs named in section 2.
 
 The unit is 5.10 um on SKY130, where the window bound wins, and 5.35 um on SG13G2, where the window bound wins. One grid step below, on SKY130 a unit of 5.05 um spreads Cp/Cu over the corners more widely than the window of 0.8 Cu, and on SG13G2 a unit of 5.30 um puts Cp/Cu above the window of k = 4 at ff_cold_high. The kit's capacitance corners move Cu by 10 to 15 % while the routing estimate stays fixed, which widens the spread.
 
-The SKY130 array takes k = 4 and a padding capacitor of 4.50 um square, with the least room of 0.004 Cu at ff_cold_high, `make size KIT=sky130` at commit c9a9a7e.
+The SKY130 array takes k = 4 and a padding capacitor of 4.50 um square, with the least room of 0.004 Cu at ff_cold_high, `make size KIT=sky130` at commit a8c4ce1.
 
 | Corner | comparator (fF) | switch (fF) | route (fF) | padding (fF) | Cp (fF) | Cu (fF) | Cp/Cu | room (Cu) | range_ratio |
 |---|---|---|---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ The SKY130 array takes k = 4 and a padding capacitor of 4.50 um square, with the
 | ss_cold_low | 8.75 | 2.03 | 136.86 | 50.21 | 197.84 | 63.71 | 3.105 | 0.005 | 0.9930 |
 | ff_cold_high | 8.65 | 1.84 | 136.86 | 36.93 | 184.28 | 47.30 | 3.896 | 0.004 | 0.9992 |
 
-The SG13G2 array takes k = 4 and no padding, with the least room of 0.010 Cu at ff_cold_high, `make size KIT=sg13g2` at commit c9a9a7e.
+The SG13G2 array takes k = 4 and no padding, with the least room of 0.010 Cu at ff_cold_high, `make size KIT=sg13g2` at commit a8c4ce1.
 
 | Corner | comparator (fF) | switch (fF) | route (fF) | padding (fF) | Cp (fF) | Cu (fF) | Cp/Cu | room (Cu) | range_ratio |
 |---|---|---|---|---|---|---|---|---|---|
@@ -110,7 +110,7 @@ The benches and their limits are these.
 - Bottom-sampled step. After the top plates open, the k units of T, C0 and C1 step from the input to VCM, from VREF on one side and from VSS on the other at full scale, with the top plates floating. The differential top-plate voltage must settle to 1/16 LSB within t_first = 40 ns, and the delay it needs at the chosen width is the delay that the logic must give before the sign compare (third review of the plan, finding 16).
 - VCM restore. With the top plates held at VCM, every group returns from VREF or VSS. The differential error that the array then samples is the sum over the groups of their units times the difference of the two sides' bottom-plate errors over VREF, in LSB. The 1/4 LSB allowed is shared in proportion to the units, so every bottom plate must come within VREF / (8 x 127) of VCM, within t_restore = 150 ns. t_track is the longest restore at the chosen widths and must not exceed 250 ns. A VCM switch of T, C0 or C1 takes the larger of its restore width and its bottom-sampled width.
 
-The SKY130 rail switches came out as follows, `make size KIT=sky130` at commit c9a9a7e. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
+The SKY130 rail switches came out as follows, `make size KIT=sky130` at commit a8c4ce1. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
 
 | Group | units | to VREF (um) | settling (ns) | set at | to VSS (um) | settling (ns) | set at |
 |---|---|---|---|---|---|---|---|
@@ -139,7 +139,7 @@ Its VCM switches follow, with the bench that set each width.
 
 With k = 4, the bottom-sampled step needs a delay of 39.7 ns before the sign compare, set at ss_cold_low (1.7 ns at ss_hot_low and 39.7 ns at ss_cold_low), which the logic will provide. The restore sets t_track to 148.3 ns at ss_cold_low, within the 250 ns allowed. The converter's pin table will give the CLK high time from t_track to 500 ns once the top is built.
 
-The SG13G2 rail switches came out as follows, `make size KIT=sg13g2` at commit c9a9a7e. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
+The SG13G2 rail switches came out as follows, `make size KIT=sg13g2` at commit a8c4ce1. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
 
 | Group | units | to VREF (um) | settling (ns) | set at | to VSS (um) | settling (ns) | set at |
 |---|---|---|---|---|---|---|---|
