@@ -267,7 +267,8 @@ covers each, or will.
      - a fault planted in the parameter file could be overwritten by the
        build
      - only ``make size`` rewrites a parameter file. tests/sizer.test
-       plants a quartered switch width in a copy of the project, builds
-       the copy, and requires the planted line to survive. Run
+       applies a deliberate-bug patch that quarters group B's rail switch
+       to VREF in a copy of the project, builds the copy, and requires the
+       planted line to survive. Run
      - none
 
