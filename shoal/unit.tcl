@@ -43,8 +43,10 @@ proc ::shoal::unit::sides {kit} {
     return $sides
 }
 
-# Deck of one corner: header, comparator, bench and the typed-out grid
-proc ::shoal::unit::deck {kit corner netlist} {
+# Deck of one corner: header, comparator, bench and the typed-out grid.
+# The sampling switch is the provisional width of the settings at the
+# kit's least length, or a dict of width and length in um.
+proc ::shoal::unit::deck {kit corner netlist {switch ""}} {
     variable settings
     set description [::shoal::kit::load $kit]
     set unit [dict get $description length_unit]
@@ -61,8 +63,18 @@ proc ::shoal::unit::deck {kit corner netlist} {
         lappend prints [format "let c_unit_%d = imag(i(VSU%d)) / w" $index $index]
         lappend prints [format "print c_unit_%d" $index]
     }
+    if {$switch eq ""} {
+        set switch [dict create width [dict get $settings switch_width] \
+            length [dict get [::shoal::switches::minimum $kit] length]]
+    }
+    foreach key {width length} {
+        if {![dict exists $switch $key] || ![string is double -strict [dict get $switch $key]]
+                || [dict get $switch $key] <= 0} {
+            error "top-plate bench: the sampling switch has no positive $key"
+        }
+    }
     set switch [format "%s w=%s%s l=%s%s" [dict get $description nmos] \
-        [dict get $settings switch_width] $unit [dict get [::shoal::switches::minimum $kit] length] $unit]
+        [dict get $switch width] $unit [dict get $switch length] $unit]
 
     set bench [string map [list \
         "* @grid"  [join $grid \n] \
@@ -73,13 +85,13 @@ proc ::shoal::unit::deck {kit corner netlist} {
 }
 
 # Runs the bench at every locked corner
-proc ::shoal::unit::measure {kit folder netlist {workers 4}} {
+proc ::shoal::unit::measure {kit folder netlist {workers 4} {switch ""}} {
     if {![file exists $netlist]} {
         error "comparator netlist '$netlist' is missing: run make netlist KIT=$kit"
     }
     set jobs {}
     foreach corner [::shoal::spice::corners $kit] {
-        lappend jobs [dict get $corner name] [deck $kit $corner [file normalize $netlist]]
+        lappend jobs [dict get $corner name] [deck $kit $corner [file normalize $netlist] $switch]
     }
     return [analyse $kit [::shoal::spice::batch $kit $folder $jobs $workers]]
 }
