@@ -9,7 +9,7 @@ SIGNOFF  ?= signoff
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 PDK_ROOT ?= /opt/pdk
 
-CELLS    := sar8_comparator
+CELLS    := sar8_comparator sar8_sample
 BUILD    := build
 NETLISTS  = $(foreach cell,$(CELLS),$(BUILD)/netlist/$(KIT)/$(cell).spice)
 LAYOUTS  := $(BUILD)/layout/sky130/sar8_comparator.gds
@@ -45,8 +45,9 @@ $(BUILD)/layout/sky130/%.gds: layout/sky130/%.tcl params/sky130.param $(SHOAL)
 # ---------------------------------------------------------------------------
 
 # The only target that rewrites a parameter file, so a fault planted in a
-# copy of one survives the build of that copy
-size: netlist
+# copy of one survives the build of that copy. It needs the comparator
+# alone, since the other cells take sizes that it writes.
+size: $(BUILD)/netlist/$(KIT)/sar8_comparator.spice
 	$(TCLSH) bin/shoal size --kit $(KIT)
 
 # ---------------------------------------------------------------------------

@@ -332,9 +332,11 @@ proc ::shoal::comparator::size {kit folder} {
         lappend attempts [dict create round $round kind noise sizes $sizes \
             noise [dict get $worst value] corner [dict get $worst corner]]
         if {[choose_pair [list [list $pair [dict get $worst value]]]] ne ""} {
-            return [dict create sizes [dict merge [hand $kit] $sizes] netlist $netlist \
+            set result [dict create sizes [dict merge [hand $kit] $sizes] netlist $netlist \
                 noise $measured worst_noise $worst noise_limit $limit \
                 offsets $offsets attempts $attempts rounds $round]
+            dict set result params [params $kit $result]
+            return $result
         }
         set latch $chosen
         incr start

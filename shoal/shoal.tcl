@@ -12,7 +12,7 @@ namespace eval ::shoal {
 # Parts
 # ---------------------------------------------------------------------------
 
-foreach part {kit params corners netlist bench energy spice pick mismatch unit switches comparator sizer} {
+foreach part {kit params corners netlist bench energy spice pick mismatch unit switches sampling noise comparator sizer} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 

@@ -9,83 +9,151 @@ namespace eval ::shoal::sizer {
     # until the array is extracted (architecture, section 6)
     variable bottom_share 0.05
 
-    # Comparator sizes in um, set by hand in the comparator datasheet,
-    # section 3, until the second part of the sizer derives them
-    variable comparator [dict create \
-        sky130 {
-            cmp_tail_w 4    cmp_tail_l 0.15  cmp_pair_w 8   cmp_pair_l 0.5
-            cmp_latn_w 1    cmp_latn_l 0.15  cmp_latp_w 1   cmp_latp_l 0.15
-            cmp_rst_w  0.5  cmp_rst_l  0.15  cmp_invn_w 0.5 cmp_invp_w 1
-            cmp_norn_w 0.5  cmp_norp_w 2     cmp_logic_l 0.15
-        } \
-        sg13g2 {
-            cmp_tail_w 4    cmp_tail_l 0.13  cmp_pair_w 8   cmp_pair_l 0.5
-            cmp_latn_w 1    cmp_latn_l 0.13  cmp_latp_w 1   cmp_latp_l 0.13
-            cmp_rst_w  0.5  cmp_rst_l  0.13  cmp_invn_w 0.5 cmp_invp_w 1
-            cmp_norn_w 0.5  cmp_norp_w 2     cmp_logic_l 0.13
-        }]
+    # Passes of the top plate, unit, switches and sampling switch until
+    # the sampling switch drain on the top plate is the one sized
+    variable passes 3
 }
 
 # ---------------------------------------------------------------------------
 # Steps
 # ---------------------------------------------------------------------------
 
-# Every step of the first part for one kit, in build/size/KIT. Returns the
-# results: each step's figures and the parameter lines.
+# Every step for one kit, in build/size/KIT. Returns the results: each
+# step's figures and the parameter lines.
+#
+# The top plate carries the sampling switch's drain, and the switch is
+# sized for the array that the top plate sets, so the array steps repeat
+# from a provisional switch until the switch they are given is the one
+# that comes out.
 proc ::shoal::sizer::run {kit {folder ""}} {
     variable bottom_share
+    variable passes
     ::shoal::kit::load $kit
     if {$folder eq ""} {
         set folder [file join $::shoal::home build size $kit]
     }
-    set netlist [file join $::shoal::home build netlist $kit sar8_comparator.spice]
     set started [clock milliseconds]
+
+    puts "sizer: $kit comparator"
+    set comparator [::shoal::comparator::size $kit [file join $folder comparator]]
+    set netlist [dict get $comparator netlist]
+    set noise [dict get $comparator noise]
+
+    puts "sizer: $kit noise source"
+    set source   [::shoal::noise::trnoise $kit $noise]
+    set check    [::shoal::noise::check $kit [file join $folder noise check] $netlist $source]
+    set decision [Decision $kit [file join $folder noise decision] $netlist $source $noise]
 
     puts "sizer: $kit mismatch"
     set mismatch [::shoal::mismatch::run $kit [file join $folder mismatch]]
 
-    puts "sizer: $kit top plate"
-    set measured [::shoal::unit::measure $kit [file join $folder top_plate] $netlist]
-    set unit [::shoal::unit::size $kit $measured $mismatch]
+    set switch ""
+    set history {}
+    for {set pass 1} {$pass <= $passes} {incr pass} {
+        set here [file join $folder pass_$pass]
 
-    puts "sizer: $kit switches"
-    set cp [dict create]
-    dict for {corner row} [dict get $unit corners] {
-        dict set cp $corner [dict get $row cp0]
+        puts "sizer: $kit top plate, pass $pass"
+        set measured [::shoal::unit::measure $kit [file join $here top_plate] $netlist 4 $switch]
+        set unit [::shoal::unit::size $kit $measured $mismatch]
+
+        puts "sizer: $kit switches, pass $pass"
+        set cp [dict create]
+        set cu [dict create]
+        set drain [dict create]
+        dict for {corner row} [dict get $unit corners] {
+            dict set cp $corner [dict get $row cp0]
+            dict set cu $corner [dict get $row cu]
+            dict set drain $corner [dict get $measured $corner c_switch]
+        }
+        set design [dict create unit_w [dict get $unit side] k [dict get $unit k] \
+            pad_w [dict get $unit pad] cp $cp bottom_share $bottom_share]
+        set switches [::shoal::switches::size $kit [file join $here switches] $design]
+
+        puts "sizer: $kit sampling switch, pass $pass"
+        set sampled [dict merge $design [dict create cu $cu switch_cap $drain \
+            t_track [dict get $switches t_track time]]]
+        set sampling [::shoal::sampling::size $kit [file join $here sampling] $sampled]
+        set sized [dict create width [Value $sampling smp_w] length [Value $sampling smp_l]]
+
+        lappend history [dict create pass $pass switch $switch sized $sized \
+            unit_w [dict get $unit side] k [dict get $unit k] pad_w [dict get $unit pad]]
+        if {$switch ne "" && [dict get $switch width] == [dict get $sized width]
+                && [dict get $switch length] == [dict get $sized length]} {
+            return [dict create kit $kit comparator $comparator \
+                noise [dict create source $source check $check decision $decision] \
+                mismatch $mismatch measured $measured unit $unit design $design \
+                switches $switches sampling $sampling passes $history \
+                seconds [expr {([clock milliseconds] - $started) / 1000.0}]]
+        }
+        set switch $sized
     }
-    set design [dict create unit_w [dict get $unit side] k [dict get $unit k] \
-        pad_w [dict get $unit pad] cp $cp bottom_share $bottom_share]
-    set switches [::shoal::switches::size $kit [file join $folder switches] $design]
+    error "sizer: the sampling switch did not settle in $passes passes ([join [lmap row $history {dict get $row sized}] {, }])"
+}
 
-    return [dict create kit $kit mismatch $mismatch measured $measured unit $unit \
-        design $design switches $switches \
-        seconds [expr {([clock milliseconds] - $started) / 1000.0}]]
+# Decision-probability check. A fitted sigma outside the tolerance is a
+# miss to list, not a failure of the sizer, so its figures are kept.
+proc ::shoal::sizer::Decision {kit folder netlist source noise} {
+    if {![catch {::shoal::noise::decision $kit $folder $netlist $source $noise} result options]} {
+        return [dict merge $result {met 1}]
+    }
+    lassign [dict get $options -errorcode] system part check figures
+    if {"$system $part $check" ne "SHOAL NOISE DECISION"} {
+        return -options $options $result
+    }
+    puts "sizer: MISS $result"
+    return [dict merge $figures [dict create met 0 miss $result]]
+}
+
+# One parameter of a step's parameter entries
+proc ::shoal::sizer::Value {result name} {
+    foreach entry [dict get $result params] {
+        if {[lindex $entry 0] eq $name} {
+            return [lindex $entry 1]
+        }
+    }
+    error "sizer: the step gave no parameter '$name'"
 }
 
 # ---------------------------------------------------------------------------
 # Parameter file
 # ---------------------------------------------------------------------------
 
-# Writes params/KIT.param from the results. The comparator block keeps
+# Writes params/KIT.param from the results. The comparator's lines keep
 # the alignment of the hand-written file, which the netlist tests edit.
 proc ::shoal::sizer::write_params {kit results path} {
-    variable comparator
-    if {![dict exists $comparator $kit]} {
-        error "kit '$kit' has no comparator sizes"
-    }
+    ::shoal::kit::load $kit
     set rule "* [string repeat - 75]"
     set lines [list \
-        "* params/$kit.param   generated by make size KIT=$kit (shoal/sizer.tcl), do not edit" \
-        $rule \
-        "* Comparator sizes in um, set by hand (comparator datasheet, section 3)" \
-        $rule]
-    dict for {name value} [dict get $comparator $kit] {
+        "* params/$kit.param   generated by make size KIT=$kit (shoal/sizer.tcl), do not edit"]
+
+    # hand sizes in one block, sized ones each under its comment
+    set hand {}
+    set sized {}
+    foreach entry [dict get $results comparator params] {
+        if {[string match "set by hand*" [lindex $entry 2]]} {
+            lappend hand $entry
+        } else {
+            lappend sized $entry
+        }
+    }
+    lappend lines $rule "* Comparator sizes in um, set by hand (comparator datasheet, section 3)" $rule
+    foreach entry $hand {
+        lassign $entry name value
+        Number $name $value
         lappend lines [format ".param %-12s = %s" $name $value]
+    }
+    lappend lines $rule "* Comparator sizes in um, from noise and offset" $rule
+    foreach entry $sized {
+        lassign $entry name value comment
+        Number $name $value
+        lappend lines "* $comment" [format ".param %-12s = %s" $name $value]
     }
 
     foreach {title entries} [list \
+            "Comparator noise source of the behavioural loop" [dict get $results noise source params] \
             "Unit capacitor and top plate, sizes in um" [::shoal::unit::params [dict get $results unit]] \
-            "Array switches and drivers, widths in um" [dict get $results switches params]] {
+            "Array switches and drivers, widths in um" [dict get $results switches params] \
+            "Bootstrapped input switch, sizes in um" [dict get $results sampling params]] {
         lappend lines $rule "* $title" $rule
         set width 0
         foreach entry $entries {
@@ -93,15 +161,19 @@ proc ::shoal::sizer::write_params {kit results path} {
         }
         foreach entry $entries {
             lassign $entry name value comment
-            if {![string is double -strict $value]} {
-                error "parameter '$name' is not a number: $value"
-            }
+            Number $name $value
             lappend lines "* $comment" [format ".param %-*s = %s" $width $name $value]
         }
     }
     ::shoal::spice::write $path "[join $lines \n]\n"
     ::shoal::params::read $kit $path
     return $path
+}
+
+proc ::shoal::sizer::Number {name value} {
+    if {![string is double -strict $value]} {
+        error "parameter '$name' is not a number: $value"
+    }
 }
 
 # ---------------------------------------------------------------------------
