@@ -24,6 +24,7 @@ CVAL  VALID 0  5f
 
 .control
 set noaskquit
+set num_threads=1
 
 * Vectors live in the plot of the last analysis, so the search state is kept
 * in shell variables between the transients.

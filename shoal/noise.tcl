@@ -283,7 +283,7 @@ proc ::shoal::noise::decision_noise {spectrum t_int source} {
     if {$f_first > $f_low || $f_last < $f_top} {
         error "$source: the spectrum from $f_first to $f_last Hz does not cover $f_low to $f_top Hz"
     }
-    if {![string is double -strict $t_int] || $t_int <= 0} {
+    if {![string is double -strict $t_int] || [string match -nocase *n* $t_int] || $t_int <= 0} {
         error "$source: integration time is not a positive time: '$t_int'"
     }
     if {1.0 / ($pi * $pi * $t_int * $f_top) > [dict get $settings tail_share]} {

@@ -61,8 +61,27 @@ proc ::tcltest::cleanupTestsHook {} {
     }
 }
 
+# -file and -notfile of tcltest choose the files
+proc chosen {name} {
+    set match 0
+    foreach pattern [::tcltest::matchFiles] {
+        if {[string match $pattern $name]} {
+            set match 1
+        }
+    }
+    foreach pattern [::tcltest::skipFiles] {
+        if {[string match $pattern $name]} {
+            set match 0
+        }
+    }
+    return $match
+}
+
 set broken {}
 foreach file [lsort [glob -directory [file join $root tests] *.test]] {
+    if {![chosen [file tail $file]]} {
+        continue
+    }
     puts [file tail $file]
     if {[catch {uplevel #0 [list source -encoding utf-8 $file]} message]} {
         puts "test file error in [file tail $file]: $message"

@@ -19,6 +19,7 @@ VA  a  0  dc 0 ac 1
 
 .control
 set noaskquit
+set num_threads=1
 set numdgt = 10
 ac lin 1 1e6 1e6
 

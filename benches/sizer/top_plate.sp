@@ -36,6 +36,7 @@ XSMP  DRAIN  VSS   CM  VSS  @switch
 
 .control
 set noaskquit
+set num_threads=1
 ac lin 1 1meg 1meg
 let w = 2 * pi * 1e6
 let c_comparator = imag(i(VSCMP)) / w
