@@ -95,6 +95,25 @@ proc ::shoal::comparator::grid {kit what} {
     return $values
 }
 
+# Latch NMOS width at a length of the latch grid. The width grows with
+# the length, so the device keeps the W/L and drive of its hand size and
+# each step of the grid doubles its area. On SG13G2 a longer device of
+# the hand width left the worst sample at the crossing unchanged from
+# 0.26 um to 0.37 um, while twice the width at 0.26 um took it from 1.82
+# to 1.43 LSB (seed 20).
+proc ::shoal::comparator::latch_width {kit length} {
+    set least [dict get [::shoal::switches::minimum $kit] length]
+    set width [dict get [hand $kit] cmp_latn_w]
+    return [expr {round(100 * $width * $length / $least) / 100.0}]
+}
+
+# Sizes of one candidate
+proc ::shoal::comparator::Sizes {kit pair latch} {
+    variable pair_length
+    return [dict create cmp_pair_w $pair cmp_pair_l $pair_length \
+        cmp_latn_w [latch_width $kit $latch] cmp_latn_l $latch]
+}
+
 # Netlist of the comparator with some sizes changed. The other lines of
 # the kit's parameter file are kept, so the netlister sees a whole file.
 proc ::shoal::comparator::candidate {kit folder sizes} {
@@ -251,10 +270,13 @@ proc ::shoal::comparator::choose_latch {tried} {
 # Sizing
 # ---------------------------------------------------------------------------
 
-# Pair width from the noise of one decision, then the latch NMOS length
-# from the offset at every point, then the noise again at the final sizes.
-# Each round widens the pair where the latch has moved its noise.
+# Pair width from the noise of one decision, then the latch NMOS length,
+# its width growing with it, from the offset at every point, then the
+# noise again at the final sizes. Each round widens the pair where the
+# latch has moved its noise. Where no latch on the grid holds the offset,
+# the least worst stays with offset_met 0, a miss to list.
 proc ::shoal::comparator::size {kit folder} {
+    variable offset_target
     variable rounds
     variable pair_length
     variable noise_lsb
@@ -273,7 +295,7 @@ proc ::shoal::comparator::size {kit folder} {
         set pair ""
         for {set index $start} {$index < [llength $pairs]} {incr index} {
             set width [lindex $pairs $index]
-            set sizes [dict create cmp_pair_w $width cmp_pair_l $pair_length cmp_latn_l $latch]
+            set sizes [Sizes $kit $width $latch]
             set netlist [candidate $kit [file join $folder pair_$width latch_$latch] $sizes]
             set measured [::shoal::noise::measure $kit [file join $folder pair_$width latch_$latch noise] $netlist]
             set worst [pair_noise $kit $measured]
@@ -297,7 +319,7 @@ proc ::shoal::comparator::size {kit folder} {
             if {$length < $latch} {
                 continue
             }
-            set sizes [dict create cmp_pair_w $pair cmp_pair_l $pair_length cmp_latn_l $length]
+            set sizes [Sizes $kit $pair $length]
             set here [file join $folder pair_$pair latch_$length]
             set netlist [candidate $kit $here $sizes]
             set offsets [dict create]
@@ -319,12 +341,34 @@ proc ::shoal::comparator::size {kit folder} {
                 break
             }
         }
+        # none holds: the least worst offset stays, every point run, as a miss
+        set met 1
         if {$chosen eq ""} {
-            error "comparator: no latch NMOS up to [lindex $latches end] um holds the offset"
+            set met 0
+            set least ""
+            foreach attempt $attempts {
+                if {[dict get $attempt round] == $round && [dict get $attempt kind] eq "offset"
+                        && ($least eq "" || [dict get $attempt worst] < [dict get $least worst])} {
+                    set least $attempt
+                }
+            }
+            set chosen [dict get $least sizes cmp_latn_l]
+            set here [file join $folder pair_$pair latch_$chosen]
+            set netlist [candidate $kit $here [dict get $least sizes]]
+            set offsets [dict get $least offsets]
+            foreach point [points $kit] {
+                if {![dict exists $offsets [dict get $point name]]} {
+                    dict set offsets [dict get $point name] \
+                        [offset_run $kit [file join $here offset] $netlist $point]
+                }
+            }
+            puts [format "sizer: %s MISS no latch NMOS up to %s um holds the offset to %s LSB,\
+                the least worst is %.2f LSB at %s um" $kit [lindex $latches end] $offset_target \
+                [dict get $least worst] $chosen]
         }
 
         # noise again at the final sizes
-        set sizes [dict create cmp_pair_w $pair cmp_pair_l $pair_length cmp_latn_l $chosen]
+        set sizes [Sizes $kit $pair $chosen]
         set here [file join $folder pair_$pair latch_$chosen]
         set netlist [candidate $kit $here $sizes]
         set measured [::shoal::noise::measure $kit [file join $here noise] $netlist]
@@ -334,7 +378,7 @@ proc ::shoal::comparator::size {kit folder} {
         if {[choose_pair [list [list $pair [dict get $worst value]]]] ne ""} {
             set result [dict create sizes [dict merge [hand $kit] $sizes] netlist $netlist \
                 noise $measured worst_noise $worst noise_limit $limit \
-                offsets $offsets attempts $attempts rounds $round]
+                offsets $offsets offset_met $met attempts $attempts rounds $round]
             dict set result params [params $kit $result]
             return $result
         }
@@ -360,6 +404,7 @@ proc ::shoal::comparator::params {kit result} {
         switch -- $name {
             cmp_pair_w {set comment "input pair, noise at [dict get $worst corner]"}
             cmp_pair_l {set comment "input pair, fixed length"}
+            cmp_latn_w {set comment "latch NMOS, with its length at the W/L of its hand size"}
             cmp_latn_l {set comment "latch NMOS, offset at $point"}
             default    {set comment "set by hand (comparator datasheet, section 3)"}
         }

@@ -53,6 +53,12 @@ test comparator-1.2 {latch grid starts at the kit's least length} -body {
         [lrange [::shoal::comparator::grid sg13g2 latch] 0 2]
 } -result {{0.15 0.21 0.3} {0.13 0.18 0.26}}
 
+test comparator-1.6 {the latch NMOS width grows with its length at the hand W/L} -body {
+    lmap {kit length} {sky130 0.15 sky130 0.3 sg13g2 0.13 sg13g2 0.26 sg13g2 0.37} {
+        ::shoal::comparator::latch_width $kit $length
+    }
+} -result {1.0 2.0 1.0 2.0 2.85}
+
 test comparator-1.3 {an unknown grid fails} -body {
     ::shoal::comparator::grid sky130 tail
 } -returnCodes error -result {comparator grid: unknown grid 'tail'}
