@@ -3,7 +3,11 @@
 # ---------------------------------------------------------------------------
 
 # Sizes in the parameter file are in um. The kit's ngspice models run under
-# scale=1u, so lengths are written without a unit.
+# scale=1u, so lengths are written without a unit. The kit's spinit goes
+# beside each deck as its .spiceinit. It selects the hsa compatibility
+# mode, without which the same deck and seed draw another mismatch sample
+# (tt sample 18 of the offset bench gave 0.61 LSB without it and 0.90 LSB
+# with it, as signoff runs it).
 #
 # The MIM capacitor's least width and spacing are rules capm.1 and capm.2a.
 #
@@ -18,6 +22,7 @@ dict create \
     cap           sky130_fd_pr__cap_mim_m3_1 \
     logic         sky130_fd_sc_hd \
     models        {.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {process}} \
+    spiceinit     {$PDK_ROOT/sky130A/libs.tech/ngspice/spinit} \
     device_width  0.42 \
     device_length 0.15 \
     cap_width     1.0 \
