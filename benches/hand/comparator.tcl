@@ -67,6 +67,7 @@ VD    drain 0 $vdd
 VG    gate  0 [expr {$vdd / 2.0}]
 $pair
 .control
+set num_threads=1
 op
 let id_low = -i(VD) / 2
 set id_low = \"\$&id_low\"
@@ -99,6 +100,7 @@ COUTP OUTP 0 5f
 COUTN OUTN 0 5f
 CVAL  VALID 0 5f
 .control
+set num_threads=1
 "
     foreach {name fraction} {half 0.5 tenth 0.1 hundredth 0.01} {
         set vdiff [expr {$fraction * $lsb}]

@@ -54,11 +54,14 @@ for {set seed 1} {$seed <= $samples} {incr seed} {
         append lets "let d_$name = @[format $device a]\[vth\] - @[format $device b]\[vth\]\n"
         append lets "print d_$name\n"
     }
-    append deck ".control\nop\n$lets.endc\n.end\n"
+    append deck ".control\nset num_threads=1\nop\n$lets.endc\n.end\n"
     set path [file join $work seed_$seed.sp]
     write_text $path $deck
     lappend decks $path
 }
+
+# The kit's spinit beside the decks, as every SKY130 run takes it
+file copy -force [dict get $kit spiceinit] [file join $work .spiceinit]
 
 # Four ngspice runs at a time, one thread each
 exec sh -c "cd [list $work] && ls seed_*.sp | xargs -P 4 -I{} sh -c 'ngspice -b {} > {}.log 2>&1'"

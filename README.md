@@ -20,7 +20,7 @@ The other targets are listed below. `make size` runs outside CI, takes its kit's
 | `make netlist KIT=name` | netlists every schematic for the kit `sky130` or `sg13g2`   |
 | `make layout`           | generates the SKY130 layouts with Magic                     |
 | `make test`             | runs the tcltest files under tests/ only                    |
-| `make size KIT=name`    | sizes the kit's array and rewrites its parameter file       |
+| `make size KIT=name`    | sizes the kit's comparator, array and input switch          |
 | `make sizer-report`     | writes the sizer report into doc/ from both kits' results   |
 | `make energy-report`    | writes the energy model report and its plot into doc/       |
 | `make signoff-sky130`   | builds and signs off the SKY130 configuration               |
