@@ -3,25 +3,169 @@
 
 ## 1 Sizer
 
-The sizer turns the kit's own capacitor and transistor models into the sizes of the converter's capacitor array. This report covers its first part, which sizes the unit capacitor, the number k of units that sample the input on their bottom plates, the padding of the top plates and every bottom-plate switch with its driver. The comparator keeps the hand sizes of its datasheet, section 3, until the second part of the sizer replaces them.
+The sizer turns the kit's own capacitor and transistor models into the sizes of the converter's comparator, capacitor array and input switch. It sizes the comparator's input pair from .noise and its latch NMOS from the offset, writes the comparator's noise as a trnoise source for the behavioural loop and checks that source twice, then sizes the unit capacitor, the number k of units that sample the input on their bottom plates, the padding of the top plates, every bottom-plate switch with its driver, and the bootstrapped input switch. The delays of the SAR loop come with the logic.
 
-`make size KIT=sky130` and `make size KIT=sg13g2` run the steps below in order, each with its own ngspice bench under benches/sizer/, and write params/KIT.param and the results from which `make sizer-report` writes this report. The runs are outside CI. Each ngspice run loads its corner's models once and runs all its cases in one control script, with KLU and one thread, and takes the same model lines that signoff writes for that corner. The mismatch step takes one run a seed, the unit step one a corner, and the switch step one a bench and corner.
+`make size KIT=sky130` and `make size KIT=sg13g2` run the steps below in order, each with its own ngspice bench under benches/sizer/ or the offset bench of signoff, and write params/KIT.param and the results from which `make sizer-report` writes this report. The runs are outside CI. Each ngspice run loads its corner's models once and runs all its cases in one control script, with KLU and one thread, and takes the same model lines that signoff writes for that corner. .noise runs with the Sparse solver, the only one with which ngspice 45 runs it.
 
-The steps and their outputs are listed below.
+The top plate carries the drain of the input switch, and the input switch is sized for the array that the top plate sets, so the unit, switch and input switch steps repeat, from a provisional switch of 5.0 um, until the input switch they are given is the one that comes out. The steps and their outputs are listed below.
 
 | Step | Bench | Corners | Output |
 |---|---|---|---|
+| comparator noise | comparator_noise.sp, .noise at a static bias and one evaluation | all four | pair width, decision noise |
+| comparator offset | offset.sp of signoff, Monte Carlo with fixed seeds | all four and the crossing | latch NMOS length |
+| noise source | trnoise_check.sp and comparator_decision.sp, transients | all four, and tt for the decisions | trnoise rms and step |
 | capacitor mismatch | cap_mismatch.sp, Monte Carlo of capacitor pairs | tt | A_C in % um |
 | unit capacitor | top_plate.sp, AC at the operating point | all four | unit side, k, padding |
 | array switches | switch_settle.sp and switch_resistance.sp, transients and operating points | ss_hot_low, ss_cold_low | switch and driver widths, delay before the sign compare, t_track |
+| input switch | sample_gate.sp, sample_settle.sp, sample_resistance.sp and sample_linearity.sp | ss_hot_low, ss_cold_low, and all four for the linearity | input switch sizes, boot capacitor |
 
 Wherever a step meets a quantity at more than one corner, the worst-corner picker of the shoal package takes the corner with the least margin, the greatest requirement or the least room. Tied corners are named together.
 
-## 2 Capacitor mismatch
+## 2 Comparator
+
+The comparator step sizes the StrongARM's input pair for noise and its latch NMOS for offset. The other devices keep the hand sizes of the comparator datasheet, section 3. The pair's input-referred noise must stay within 0.0707 LSB at every locked corner, which leaves half of the power of the specification's 0.1 LSB to the latch that the static bench does not see. The offset must stay within 1.5 LSB in every one of 40 Monte Carlo samples at the four locked corners and at the fast, hot, low-supply crossing, against the stretch row of 2.0 LSB, so that the extracted wiring keeps some room.
+
+The pair width runs up a grid of four steps an octave from 2.0 um at a length of 0.5 um, and the first width that holds the noise is taken. The latch NMOS length then runs up a grid of two steps an octave from the kit's least length, its width growing with it at the W/L of the hand size so that each step doubles its area and keeps its drive, until the worst sample holds, and the noise is measured once more at the final sizes. On SG13G2 a longer latch NMOS of the hand width had left the worst sample at the crossing at 1.82 LSB from 0.26 um to 0.37 um, which is why the width grows too. A latch change that breaks the noise starts a new round from the next pair width.
+
+### 2.1 Noise
+
+comparator_noise.sp holds the tail and the input pair as the netlist draws them at a static bias, the state at the start of evaluation, with the tail on, both gates at VCM and both drains at VDD. .noise takes the differential drain current as its output, so its gain is the transconductance gm of one pair device, and the same run times one evaluation of the whole comparator from reset. The integration time T_int runs from the CLK edge to the moment the common mode of the latch nodes has fallen 50 mV from VDD.
+
+The static density is turned into the noise of one decision through the integration window. The pair integrates its current over T_int before the latch takes over, against an input that is static, so one decision sees the output current density, referred to the input by the low-frequency gm, through the window sinc^2(pi f T_int). For white noise this gives S_in / (2 T_int), the hand formula 4 k T gamma / (gm T_int) of the comparator datasheet, section 3. The integral runs from 15.6 kHz, the sample rate over the 64-point SNDR record, since slower noise moves the offset of a whole record and leaves its SNDR unchanged, up to 100 GHz. Both kits' models raise the drain noise above some tens of GHz, where they are not meant to be used, so above that the least density of the band is taken as white. A T_int so short that this tail exceeds 3 % of the white variance fails.
+
+The SKY130 comparator at its final sizes gave the following, `make size KIT=sky130` at commit 695cc5b. gamma is the white density times gm over 8 k T, the hand figure is the formula with gamma 1, and the flicker share is the part of the variance above the white floor below its frequency.
+
+| Corner | VDD (V) | T (C) | ID (uA) | gm (uS) | T_int (ps) | gamma | flicker share (%) | noise (mV) | noise (LSB) | hand (mV) | over hand | decision, 0.01 LSB (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.80 | 27 | 104.3 | 811 | 81.2 | 1.92 | 6.0 | 0.718 | 0.0511 | 0.502 | 1.432 | 421 |
+| ss_hot_low | 1.62 | 125 | 53.2 | 476 | 142.6 | 2.16 | 3.8 | 0.853 | 0.0674 | 0.569 | 1.500 | 655 |
+| ss_cold_low | 1.62 | -40 | 36.6 | 528 | 171.5 | 1.80 | 8.5 | 0.529 | 0.0418 | 0.377 | 1.402 | 1028 |
+| ff_cold_high | 1.98 | -40 | 201.4 | 1313 | 45.9 | 1.78 | 7.0 | 0.640 | 0.0413 | 0.462 | 1.384 | 276 |
+
+The worst is 0.0674 LSB at ss_hot_low, against 0.0707 LSB.
+
+The SG13G2 comparator at its final sizes gave the following, `make size KIT=sg13g2` at commit e82a49c. gamma is the white density times gm over 8 k T, the hand figure is the formula with gamma 1, and the flicker share is the part of the variance above the white floor below its frequency.
+
+| Corner | VDD (V) | T (C) | ID (uA) | gm (uS) | T_int (ps) | gamma | flicker share (%) | noise (mV) | noise (LSB) | hand (mV) | over hand | decision, 0.01 LSB (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.20 | 27 | 181.3 | 1205 | 61.2 | 0.85 | 0.7 | 0.450 | 0.0480 | 0.474 | 0.949 | 486 |
+| ss_hot_low | 1.08 | 125 | 96.4 | 638 | 96.3 | 0.87 | 0.6 | 0.578 | 0.0685 | 0.598 | 0.966 | 835 |
+| ss_cold_low | 1.08 | -40 | 85.6 | 918 | 99.3 | 0.85 | 0.8 | 0.356 | 0.0421 | 0.376 | 0.946 | 1002 |
+| ff_cold_high | 1.32 | -40 | 324.0 | 2008 | 42.0 | 0.84 | 0.8 | 0.366 | 0.0355 | 0.391 | 0.937 | 296 |
+
+The worst is 0.0685 LSB at ss_hot_low, against 0.0707 LSB.
+
+Against the hand formula with gamma 1, at the gm and T_int of the same run, the .noise result lies from 0.94 to 1.50 times the estimate over both kits. The departure is the square root of the measured gamma, from 0.84 to 2.16, near 2 in the SKY130 models and near 0.85 in the SG13G2 models, over one less the flicker share, from 0.6 to 8.5 %. This explains the ratio but does not check it, since gamma is read from the same density. The check that would catch a factor of 2 is the decision fit of section 3.1, a second simulation of the whole comparator.
+
+### 2.2 Offset
+
+The offset bench is the one signoff runs (benches/offset.sp), on the candidate's schematic netlist with the sample's seed, seeds 1 to 40 as signoff numbers its samples. It bisects the trip point of the comparator alone at each sample. The crossing takes the process of ff_cold_high at 125 C and the least locked supply.
+
+The SKY130 attempts ran as follows, `make size KIT=sky130` at commit 695cc5b. Each noise line is the worst corner of one pair width, and each offset line the worst sample over the points run at one latch length, a point stopping the line at its first failure.
+
+| Round | Kind | pair W (um) | latch W / L (um) | worst (LSB) | at |
+|---|---|---|---|---|---|
+| 1 | noise | 2.0 | 1.0 / 0.15 | 0.1174 | ss_hot_low |
+| 1 | noise | 2.38 | 1.0 / 0.15 | 0.1099 | ss_hot_low |
+| 1 | noise | 2.83 | 1.0 / 0.15 | 0.1024 | ss_hot_low |
+| 1 | noise | 3.36 | 1.0 / 0.15 | 0.0950 | ss_hot_low |
+| 1 | noise | 4.0 | 1.0 / 0.15 | 0.0876 | ss_hot_low |
+| 1 | noise | 4.76 | 1.0 / 0.15 | 0.0806 | ss_hot_low |
+| 1 | noise | 5.66 | 1.0 / 0.15 | 0.0739 | ss_hot_low |
+| 1 | noise | 6.73 | 1.0 / 0.15 | 0.0674 | ss_hot_low |
+| 1 | offset | 6.73 | 1.0 / 0.15 | 1.04 | crossing, ff_cold_high, ss_cold_low, ss_hot_low, tt |
+| 1 | noise | 6.73 | 1.0 / 0.15 | 0.0674 | ss_hot_low |
+
+The step took a pair of 6.73 um by 0.5 um and a latch NMOS of 1.0 um by 0.15 um. Its offset at the final sizes follows.
+
+| Point | VDD (V) | T (C) | sigma (mV) | mean (mV) | worst (LSB) | worst sample |
+|---|---|---|---|---|---|---|
+| crossing | 1.62 | 125 | 5.44 | -0.78 | 1.04 | 18 |
+| ff_cold_high | 1.98 | -40 | 5.90 | -0.87 | 0.88 | 18 |
+| ss_cold_low | 1.62 | -40 | 4.29 | -0.45 | 0.76 | 18 |
+| ss_hot_low | 1.62 | 125 | 5.23 | -0.71 | 0.97 | 18 |
+| tt | 1.80 | 27 | 5.44 | -0.76 | 0.90 | 18 |
+
+The SG13G2 attempts ran as follows, `make size KIT=sg13g2` at commit e82a49c. Each noise line is the worst corner of one pair width, and each offset line the worst sample over the points run at one latch length, a point stopping the line at its first failure.
+
+| Round | Kind | pair W (um) | latch W / L (um) | worst (LSB) | at |
+|---|---|---|---|---|---|
+| 1 | noise | 2.0 | 1.0 / 0.13 | 0.1080 | ss_hot_low |
+| 1 | noise | 2.38 | 1.0 / 0.13 | 0.1013 | ss_hot_low |
+| 1 | noise | 2.83 | 1.0 / 0.13 | 0.0945 | ss_hot_low |
+| 1 | noise | 3.36 | 1.0 / 0.13 | 0.0879 | ss_hot_low |
+| 1 | noise | 4.0 | 1.0 / 0.13 | 0.0814 | ss_hot_low |
+| 1 | noise | 4.76 | 1.0 / 0.13 | 0.0750 | ss_hot_low |
+| 1 | noise | 5.66 | 1.0 / 0.13 | 0.0689 | ss_hot_low |
+| 1 | offset | 5.66 | 1.0 / 0.13 | 2.22 | crossing |
+| 1 | offset | 5.66 | 1.38 / 0.18 | 1.72 | crossing |
+| 1 | offset | 5.66 | 2.0 / 0.26 | 1.48 | crossing, ff_cold_high, ss_cold_low, ss_hot_low, tt |
+| 1 | noise | 5.66 | 2.0 / 0.26 | 0.0746 | ss_hot_low |
+| 2 | noise | 6.73 | 2.0 / 0.26 | 0.0685 | ss_hot_low |
+| 2 | offset | 6.73 | 2.0 / 0.26 | 1.42 | crossing, ff_cold_high, ss_cold_low, ss_hot_low, tt |
+| 2 | noise | 6.73 | 2.0 / 0.26 | 0.0685 | ss_hot_low |
+
+The step took a pair of 6.73 um by 0.5 um and a latch NMOS of 2.0 um by 0.26 um. Its offset at the final sizes follows.
+
+| Point | VDD (V) | T (C) | sigma (mV) | mean (mV) | worst (LSB) | worst sample |
+|---|---|---|---|---|---|---|
+| crossing | 1.08 | 125 | 5.99 | 0.31 | 1.42 | 34 |
+| ff_cold_high | 1.32 | -40 | 4.81 | 0.39 | 0.93 | 34 |
+| ss_cold_low | 1.08 | -40 | 4.15 | 0.65 | 1.04 | 25 |
+| ss_hot_low | 1.08 | 125 | 4.87 | 0.48 | 1.08 | 34 |
+| tt | 1.20 | 27 | 4.70 | 0.45 | 0.95 | 34 |
+
+These are schematic figures. signoff judges the SKY130 offset row on the extracted layout, whose samples draw the mismatch in another order, so a schematic sample and the extracted sample of the same number are not the same devices. The comparator datasheet, section 5, gives the extracted figures.
+
+## 3 Comparator noise source
+
+The behavioural loop adds the comparator's noise as a trnoise source at its input. ngspice draws one sample a step and joins the samples by straight lines, so the mean of the source over a window T has the variance rms^2 (step / T) (1 - 7 step / (15 T)). The sizer sets the rms of each corner so that this variance over T_int equals the decision noise of section 2.1, with a step of a tenth of the least T_int of the kit, rounded to a whole ps. The parameter file holds the step (cmp_noise_step), the rms of each corner (cmp_noise_rms_CORNER) and the decision noise in LSB (cmp_noise_lsb_CORNER).
+
+The check runs trnoise_check.sp, the static pair of section 2.1 with the corner's trnoise source in its input, for 4000 windows of T_int, and takes the rms of the differential drain current averaged over each window. Referred to the input by gm, it is the decision noise that the source gives the pair. The source also drives the gate-drain capacitance of the pair, which .noise shows as a gain rising with frequency, so the expected rms is the decision noise times the factor F by which that gain raises the windowed source. The ratio of the transient to the expected rms must lie within 5 % of 1. 4000 windows leave a statistical error of 1.1 %, so 3 sigma of it is 3.4 % and the rest covers the interpolation of the spectrum and the time steps. A source of half or twice the right rms fails by far. ngspice 45 does not repeat a trnoise draw under a seed, so each run of the check draws new noise, and the tolerance holds for any draw by the count of windows.
+
+The SKY130 source has a step of 5 ps, set by T_int of 45.9 ps at ff_cold_high, and its check gave the following, `make size KIT=sky130` at commit 695cc5b.
+
+| Corner | rms (mV) | decision noise (mV) | transient (mV) | F | ratio |
+|---|---|---|---|---|---|
+| tt | 2.937 | 0.7181 | 0.8162 | 1.141 | 0.996 |
+| ss_hot_low | 4.596 | 0.8535 | 1.0095 | 1.198 | 0.988 |
+| ss_cold_low | 3.118 | 0.5288 | 0.6160 | 1.146 | 1.017 |
+| ff_cold_high | 1.990 | 0.6396 | 0.7154 | 1.108 | 1.009 |
+
+The SG13G2 source has a step of 4 ps, set by T_int of 42.0 ps at ff_cold_high, and its check gave the following, `make size KIT=sg13g2` at commit e82a49c.
+
+| Corner | rms (mV) | decision noise (mV) | transient (mV) | F | ratio |
+|---|---|---|---|---|---|
+| tt | 1.787 | 0.4498 | 0.5605 | 1.241 | 1.004 |
+| ss_hot_low | 2.862 | 0.5776 | 0.8031 | 1.416 | 0.982 |
+| ss_cold_low | 1.788 | 0.3555 | 0.4292 | 1.220 | 0.990 |
+| ff_cold_high | 1.214 | 0.3660 | 0.4208 | 1.158 | 0.993 |
+
+### 3.1 Decision probability
+
+The second simulation of the noise figure runs the whole comparator, schematic, at tt with the corner's trnoise source in series with INP. 9 static inputs from -2.0 to +2.0 times the .noise decision noise each run 100 decisions, all in one ngspice run. The clock lets each evaluation run 12 regeneration time constants beyond the decision time at 0.01 LSB and resets for 0.6 ns, and a decision still open when OUTP is read fails the run. A probit fit by maximum likelihood, P(high) = Phi((x - mu) / sigma), gives the comparator's sigma. The fitted sigma must agree with the .noise decision noise within three times the statistical error of this design of inputs plus 10 % for the shape of the window, which is not a clean rectangle of T_int in the transient. The decision run draws new noise each time, like the check.
+
+The SKY130 run gave the following counts of high decisions out of 100, `make size KIT=sky130` at commit 695cc5b.
+
+| input (mV) | -1.436 | -1.077 | -0.718 | -0.359 | 0.000 | 0.359 | 0.718 | 1.077 | 1.436 |
+|---|---|---|---|---|---|---|---|---|---|
+| high | 5 | 1 | 11 | 23 | 52 | 77 | 83 | 95 | 96 |
+
+The fit gives sigma 0.674 +- 0.036 mV and mu 0.029 +- 0.037 mV. Against the .noise decision noise of 0.718 mV the ratio is 0.939, within the tolerance of 0.262.
+
+The SG13G2 run gave the following counts of high decisions out of 100, `make size KIT=sg13g2` at commit e82a49c.
+
+| input (mV) | -0.900 | -0.675 | -0.450 | -0.225 | 0.000 | 0.225 | 0.450 | 0.675 | 0.900 |
+|---|---|---|---|---|---|---|---|---|---|
+| high | 1 | 3 | 6 | 29 | 61 | 69 | 88 | 94 | 98 |
+
+The fit gives sigma 0.386 +- 0.021 mV and mu 0.008 +- 0.022 mV. Against the .noise decision noise of 0.450 mV the ratio is 0.857, within the tolerance of 0.262.
+
+## 4 Capacitor mismatch
 
 The bench places pairs of the kit's MIM capacitor at three square sizes under the kit's mismatch models, with four fixed seeds, one ngspice run a seed, and measures each capacitance from its AC current at 1 MHz. The mismatch models of both kits do not depend on the process corner, so the bench runs at tt. With 200 pairs a size, each sigma is known to about 5 %. The fit sigma(dC/C) = A_C / sqrt(W L) is a least-squares line through the origin over the drawn sizes, and its spread is the largest relative distance of one size's A_C from the fit. A run whose capacitances do not spread, or whose log lacks a sample, fails.
 
-The SKY130 run, `make size KIT=sky130` at commit a8c4ce1, gave the following figures.
+The SKY130 run, `make size KIT=sky130` at commit 695cc5b, gave the following figures.
 
 | W x L (um) | pairs | sigma(dC/C) (%) | A_C (% um) |
 |---|---|---|---|
@@ -30,7 +174,7 @@ The SKY130 run, `make size KIT=sky130` at commit a8c4ce1, gave the following fig
 | 8 x 8 | 200 | 0.0781 | 0.6249 |
 | fit |  |  | 0.6149, spread 3.8 % |
 
-The SG13G2 run, `make size KIT=sg13g2` at commit a8c4ce1, gave the following figures.
+The SG13G2 run, `make size KIT=sg13g2` at commit e82a49c, gave the following figures.
 
 | W x L (um) | pairs | sigma(dC/C) (%) | A_C (% um) |
 |---|---|---|---|
@@ -46,7 +190,7 @@ The hand calculation reads the mismatch parameter from the kit's model file. One
 | SKY130 | 4 x 4 | 4.700e-03 | 0.1602 | 0.1596 | 0.997 |
 | SG13G2 | 5 x 5 | 0.01 | 0.2828 | 0.2761 | 0.976 |
 
-## 3 Unit capacitor and top plate
+## 5 Unit capacitor and top plate
 
 The unit is the square kit capacitor whose side is the largest of four bounds, each rounded up to a grid of 0.05 um.
 
@@ -55,44 +199,44 @@ The unit is the square kit capacitor whose side is the largest of four bounds, e
 - Kit minimum. The least square that the MIM rules allow (capm.1 on SKY130, MIM.a and MIM.f on SG13G2).
 - Top-plate window. Codes 0 and 255 must be reachable and a full-scale input unclipped at every corner, so (k - 1) Cu + 0.1 Cu <= Cp <= k Cu - 0.1 Cu with k from 1 to 4 (architecture, section 2, after the second review). The bound is the least side for which some k and a padding hold every locked corner in this window.
 
-Cp is the comparator's input capacitance, the drain of the sampling switch and a routing estimate. The top-plate bench measures the first two at each corner from the AC current at the operating point, with the comparator in reset, the state in which the top plates open and in which the array settles before each compare. The sampling switch is a provisional NMOS of 5.0 um, off, until the second part of the sizer sizes the bootstrapped switch. The routing estimate is 0.16 fF per um of shielded top-plate strap, the upper end of the range in the first review of the plan (finding 2), over 144 unit pitches, one for each unit and 16 for the run to the comparator. It is replaced by the extracted figure once the array is laid out. The same bench measures the unit capacitance on the grid at each corner, so the capacitance corners of the kit enter every ratio.
+Cp is the comparator's input capacitance, the drain of the sampling switch and a routing estimate. The top-plate bench measures the first two at each corner from the AC current at the operating point, with the comparator in reset, the state in which the top plates open and in which the array settles before each compare. The sampling switch is the main device of the bootstrapped input switch of section 7, off. The routing estimate is 0.16 fF per um of shielded top-plate strap, the upper end of the range in the first review of the plan (finding 2), over 144 unit pitches, one for each unit and 16 for the run to the comparator. It is replaced by the extracted figure once the array is laid out. The same bench measures the unit capacitance on the grid at each corner, so the capacitance corners of the kit enter every ratio.
 
 The padding is a kit capacitor on each top plate, so it tracks the unit over the corners. The sizer takes the least k whose upper limit holds at every corner, then the padding that best centres the corners in the window. The end codes and the clipping are checked once more through the energy model's input range at each corner.
 
-The bounds came out as follows, from the runs named in section 2.
+The bounds came out as follows, from the runs named in section 4.
 
 | Bound | SKY130 side (um) | SG13G2 side (um) | set by |
 |---|---|---|---|
 | kT/C | 0.15 | 0.30 | the greatest side over the corners, at SKY130 ff_cold_high, SG13G2 ss_cold_low |
 | mismatch | 0.30 | 0.70 | the mismatch bench at tt |
 | kit minimum | 1.00 | 1.15 | the kit's rules |
-| top-plate window | 5.10 | 5.35 | the least room at the bound, at SKY130 ff_cold_high, SG13G2 ff_cold_high |
+| top-plate window | 5.10 | 5.20 | the least room at the bound, at SKY130 ss_hot_low, SG13G2 ff_cold_high |
 
-The unit is 5.10 um on SKY130, where the window bound wins, and 5.35 um on SG13G2, where the window bound wins. One grid step below, on SKY130 a unit of 5.05 um spreads Cp/Cu over the corners more widely than the window of 0.8 Cu, and on SG13G2 a unit of 5.30 um puts Cp/Cu above the window of k = 4 at ff_cold_high. The kit's capacitance corners move Cu by 10 to 15 % while the routing estimate stays fixed, which widens the spread.
+The unit is 5.10 um on SKY130, where the window bound wins, and 5.20 um on SG13G2, where the window bound wins. One grid step below, on SKY130 a unit of 5.05 um spreads Cp/Cu over the corners more widely than the window of 0.8 Cu, and on SG13G2 a unit of 5.15 um puts Cp/Cu above the window of k = 4 at ff_cold_high. The kit's capacitance corners move Cu by 10 to 15 % while the routing estimate stays fixed, which widens the spread.
 
-The SKY130 array takes k = 4 and a padding capacitor of 4.50 um square, with the least room of 0.004 Cu at ff_cold_high, `make size KIT=sky130` at commit a8c4ce1.
-
-| Corner | comparator (fF) | switch (fF) | route (fF) | padding (fF) | Cp (fF) | Cu (fF) | Cp/Cu | room (Cu) | range_ratio |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 8.59 | 1.93 | 136.86 | 43.25 | 190.62 | 55.12 | 3.458 | 0.358 | 0.9958 |
-| ss_hot_low | 8.71 | 2.03 | 136.86 | 50.21 | 197.80 | 63.71 | 3.105 | 0.005 | 0.9930 |
-| ss_cold_low | 8.75 | 2.03 | 136.86 | 50.21 | 197.84 | 63.71 | 3.105 | 0.005 | 0.9930 |
-| ff_cold_high | 8.65 | 1.84 | 136.86 | 36.93 | 184.28 | 47.30 | 3.896 | 0.004 | 0.9992 |
-
-The SG13G2 array takes k = 4 and no padding, with the least room of 0.010 Cu at ff_cold_high, `make size KIT=sg13g2` at commit a8c4ce1.
+The SKY130 array takes k = 4 and a padding capacitor of 4.65 um square, with the least room of 0.009 Cu at ss_hot_low, `make size KIT=sky130` at commit 695cc5b.
 
 | Corner | comparator (fF) | switch (fF) | route (fF) | padding (fF) | Cp (fF) | Cu (fF) | Cp/Cu | room (Cu) | range_ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 12.14 | 4.46 | 137.09 | 0.00 | 153.69 | 43.79 | 3.510 | 0.390 | 0.9962 |
-| ss_hot_low | 12.10 | 4.64 | 137.09 | 0.00 | 153.83 | 48.10 | 3.198 | 0.098 | 0.9937 |
-| ss_cold_low | 12.07 | 4.56 | 137.09 | 0.00 | 153.73 | 48.07 | 3.198 | 0.098 | 0.9937 |
-| ff_cold_high | 12.21 | 4.32 | 137.09 | 0.00 | 153.62 | 39.49 | 3.890 | 0.010 | 0.9991 |
+| tt | 7.24 | 0.32 | 136.86 | 46.08 | 190.51 | 55.12 | 3.456 | 0.356 | 0.9957 |
+| ss_hot_low | 7.43 | 0.34 | 136.86 | 53.43 | 198.06 | 63.71 | 3.109 | 0.009 | 0.9930 |
+| ss_cold_low | 7.45 | 0.34 | 136.86 | 53.43 | 198.08 | 63.71 | 3.109 | 0.009 | 0.9930 |
+| ff_cold_high | 7.23 | 0.31 | 136.86 | 39.40 | 183.80 | 47.30 | 3.886 | 0.014 | 0.9991 |
+
+The SG13G2 array takes k = 4 and no padding, with the least room of 0.026 Cu at ff_cold_high, `make size KIT=sg13g2` at commit e82a49c.
+
+| Corner | comparator (fF) | switch (fF) | route (fF) | padding (fF) | Cp (fF) | Cu (fF) | Cp/Cu | room (Cu) | range_ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 10.30 | 0.65 | 133.63 | 0.00 | 144.58 | 41.39 | 3.493 | 0.393 | 0.9960 |
+| ss_hot_low | 10.25 | 0.68 | 133.63 | 0.00 | 144.56 | 45.46 | 3.180 | 0.080 | 0.9936 |
+| ss_cold_low | 10.24 | 0.66 | 133.63 | 0.00 | 144.54 | 45.44 | 3.181 | 0.081 | 0.9936 |
+| ff_cold_high | 10.36 | 0.63 | 133.63 | 0.00 | 144.62 | 37.33 | 3.874 | 0.026 | 0.9990 |
 
 The room is the distance to the nearer end of the window, so the unit at the window bound leaves almost none at the corner named. The 0.1 Cu inside each end of the window is the plan's margin. range_ratio is the held full scale over 128 units, which the window holds between 127.1/128 and 127.9/128 as the linearity bench's own row will require.
 
-## 4 Array switches
+## 6 Array switches
 
-Each group of each side has a PMOS switch to VREF, an NMOS switch to VSS and a transmission gate to VCM whose PMOS is twice its NMOS, all at the kit's least length. T has the VCM gate only. Every switch gate has its own inverter, whose NMOS is a twelfth of the switch width and whose PMOS is twice that, a fan-out of 4, never below the kit's least width. The benches run both sides of the array with every unit as its own kit capacitor, Cp of section 3 and the padding on each top plate, and a bottom-plate parasitic of 0.05 of each group, the share the plan assumes until the array is extracted. VREF, VCM and the inputs of the drivers are ideal sources of the testbench. Each bench sweeps a geometric grid of widths, four steps an octave from the kit's least width, at ss_hot_low and ss_cold_low, and takes the least width that meets its limit at each corner. The picker then takes the larger of the two.
+Each group of each side has a PMOS switch to VREF, an NMOS switch to VSS and a transmission gate to VCM whose PMOS is twice its NMOS, all at the kit's least length. T has the VCM gate only. Every switch gate has its own inverter, whose NMOS is a twelfth of the switch width and whose PMOS is twice that, a fan-out of 4, never below the kit's least width. The benches run both sides of the array with every unit as its own kit capacitor, Cp of section 5 and the padding on each top plate, and a bottom-plate parasitic of 0.05 of each group, the share the plan assumes until the array is extracted. VREF, VCM and the inputs of the drivers are ideal sources of the testbench. Each bench sweeps a geometric grid of widths, four steps an octave from the kit's least width, at ss_hot_low and ss_cold_low, and takes the least width that meets its limit at each corner. The picker then takes the larger of the two.
 
 The loop has 300 ns for up to 9 compares when CLK is high for 500 ns. It is shared as follows.
 
@@ -110,7 +254,7 @@ The benches and their limits are these.
 - Bottom-sampled step. After the top plates open, the k units of T, C0 and C1 step from the input to VCM, from VREF on one side and from VSS on the other at full scale, with the top plates floating. The differential top-plate voltage must settle to 1/16 LSB within t_first = 40 ns, and the delay it needs at the chosen width is the delay that the logic must give before the sign compare (third review of the plan, finding 16).
 - VCM restore. With the top plates held at VCM, every group returns from VREF or VSS. The differential error that the array then samples is the sum over the groups of their units times the difference of the two sides' bottom-plate errors over VREF, in LSB. The 1/4 LSB allowed is shared in proportion to the units, so every bottom plate must come within VREF / (8 x 127) of VCM, within t_restore = 150 ns. t_track is the longest restore at the chosen widths and must not exceed 250 ns. A VCM switch of T, C0 or C1 takes the larger of its restore width and its bottom-sampled width.
 
-The SKY130 rail switches came out as follows, `make size KIT=sky130` at commit a8c4ce1. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
+The SKY130 rail switches came out as follows, `make size KIT=sky130` at commit 695cc5b. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
 
 | Group | units | to VREF (um) | settling (ns) | set at | to VSS (um) | settling (ns) | set at |
 |---|---|---|---|---|---|---|---|
@@ -139,52 +283,130 @@ Its VCM switches follow, with the bench that set each width.
 
 With k = 4, the bottom-sampled step needs a delay of 39.7 ns before the sign compare, set at ss_cold_low (1.7 ns at ss_hot_low and 39.7 ns at ss_cold_low), which the logic will provide. The restore sets t_track to 148.3 ns at ss_cold_low, within the 250 ns allowed. The converter's pin table will give the CLK high time from t_track to 500 ns once the top is built.
 
-The SG13G2 rail switches came out as follows, `make size KIT=sg13g2` at commit a8c4ce1. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
+The SG13G2 rail switches came out as follows, `make size KIT=sg13g2` at commit e82a49c. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
 
 | Group | units | to VREF (um) | settling (ns) | set at | to VSS (um) | settling (ns) | set at |
 |---|---|---|---|---|---|---|---|
-| A | 32 | 1.01 | 19.1 / 17.0 | ss_hot_low and ss_cold_low | 0.5 | 17.5 / 14.9 | ss_hot_low |
-| B | 32 | 1.01 | 19.1 / 17.0 | ss_hot_low and ss_cold_low | 0.5 | 17.5 / 14.9 | ss_hot_low |
-| C | 32 | 1.01 | 19.1 / 17.0 | ss_hot_low and ss_cold_low | 0.5 | 17.5 / 14.9 | ss_hot_low |
-| C4 | 16 | 0.5 | 18.9 / 17.0 | ss_hot_low and ss_cold_low | 0.15 | 18.8 / 15.8 | ss_hot_low and ss_cold_low |
-| C3 | 8 | 0.21 | 18.7 / 16.5 | ss_hot_low | 0.15 | 8.8 / 7.5 | ss_hot_low and ss_cold_low |
-| C2 | 4 | 0.15 | 8.8 / 6.8 | ss_hot_low and ss_cold_low | 0.15 | 3.9 / 3.4 | ss_hot_low and ss_cold_low |
-| C1 | 2 | 0.15 | 3.6 / 2.9 | ss_hot_low and ss_cold_low | 0.15 | 1.7 / 1.5 | ss_hot_low and ss_cold_low |
-| C0 | 1 | 0.15 | 1.4 / 1.1 | ss_hot_low and ss_cold_low | 0.15 | 0.7 / 0.6 | ss_hot_low and ss_cold_low |
+| A | 32 | 1.01 | 18.1 / 16.1 | ss_hot_low | 0.42 | 19.9 / 17.1 | ss_hot_low and ss_cold_low |
+| B | 32 | 1.01 | 18.1 / 16.1 | ss_hot_low | 0.42 | 19.9 / 17.1 | ss_hot_low and ss_cold_low |
+| C | 32 | 1.01 | 18.1 / 16.1 | ss_hot_low | 0.42 | 19.9 / 17.1 | ss_hot_low and ss_cold_low |
+| C4 | 16 | 0.5 | 17.9 / 16.1 | ss_hot_low | 0.15 | 17.7 / 15.0 | ss_hot_low and ss_cold_low |
+| C3 | 8 | 0.15 | 19.2 / 14.7 | ss_hot_low and ss_cold_low | 0.15 | 8.3 / 7.1 | ss_hot_low and ss_cold_low |
+| C2 | 4 | 0.15 | 8.3 / 6.4 | ss_hot_low and ss_cold_low | 0.15 | 3.7 / 3.2 | ss_hot_low and ss_cold_low |
+| C1 | 2 | 0.15 | 3.4 / 2.7 | ss_hot_low and ss_cold_low | 0.15 | 1.6 / 1.4 | ss_hot_low and ss_cold_low |
+| C0 | 1 | 0.15 | 1.3 / 1.1 | ss_hot_low and ss_cold_low | 0.15 | 0.7 / 0.6 | ss_hot_low and ss_cold_low |
 
 Its VCM switches follow, with the bench that set each width.
 
 | Group | NMOS (um) | PMOS (um) | set by | restore or step (ns) |
 |---|---|---|---|---|
-| A | 4.04 | 8.08 | VCM restore, ss_cold_low | 20.1 / 134.7 |
-| B | 4.04 | 8.08 | VCM restore, ss_cold_low | 20.1 / 134.7 |
-| C | 4.04 | 8.08 | VCM restore, ss_cold_low | 20.1 / 134.7 |
-| C4 | 2.4 | 4.8 | VCM restore, ss_cold_low | 18.1 / 135.7 |
-| C3 | 1.43 | 2.86 | VCM restore, ss_cold_low | 16.0 / 131.4 |
-| C2 | 0.85 | 1.7 | VCM restore, ss_cold_low | 14.7 / 128.5 |
-| C1 | 0.85 | 1.7 | bottom-sampled step, ss_cold_low | 4.7 / 35.6 |
-| C0 | 0.42 | 0.84 | bottom-sampled step, ss_cold_low | 4.7 / 35.6 |
-| T | 0.42 | 0.84 | bottom-sampled step, ss_cold_low | 4.7 / 35.6 |
+| A | 4.04 | 8.08 | VCM restore, ss_cold_low | 19.0 / 127.4 |
+| B | 4.04 | 8.08 | VCM restore, ss_cold_low | 19.0 / 127.4 |
+| C | 4.04 | 8.08 | VCM restore, ss_cold_low | 19.0 / 127.4 |
+| C4 | 2.4 | 4.8 | VCM restore, ss_cold_low | 17.1 / 128.3 |
+| C3 | 1.43 | 2.86 | VCM restore, ss_cold_low | 15.2 / 124.3 |
+| C2 | 0.85 | 1.7 | VCM restore, ss_cold_low | 13.8 / 121.6 |
+| C1 | 0.85 | 1.7 | bottom-sampled step, ss_cold_low | 4.4 / 33.7 |
+| C0 | 0.42 | 0.84 | bottom-sampled step, ss_cold_low | 4.4 / 33.7 |
+| T | 0.42 | 0.84 | bottom-sampled step, ss_cold_low | 4.4 / 33.7 |
 
-With k = 4, the bottom-sampled step needs a delay of 35.6 ns before the sign compare, set at ss_cold_low (4.7 ns at ss_hot_low and 35.6 ns at ss_cold_low), which the logic will provide. The restore sets t_track to 135.7 ns at ss_cold_low, within the 250 ns allowed. The converter's pin table will give the CLK high time from t_track to 500 ns once the top is built.
+With k = 4, the bottom-sampled step needs a delay of 33.7 ns before the sign compare, set at ss_cold_low (4.4 ns at ss_hot_low and 33.7 ns at ss_cold_low), which the logic will provide. The restore sets t_track to 128.3 ns at ss_cold_low, within the 250 ns allowed. The converter's pin table will give the CLK high time from t_track to 500 ns once the top is built.
 
 One settling time of each kit is compared with a hand figure, the switch's on-resistance from an operating point at the corner with 10 mV across it, times the capacitance its bottom plate sees, times the logarithm of the step over the tolerance. Each side carries half of the differential step and settles to 1/8 LSB of it, so the logarithm is ln(4 units). The switch starts the step at a large drain voltage, where its resistance is higher than at the end, so the transient runs 20 to 35 % longer than the estimate. The ratio must lie from 0.8 to 1.6, which fails a factor of 2 either way.
 
 | Kit | Switch | Corner | width (um) | R_on (kOhm) | load (fF) | R C ln (ns) | transient (ns) | ratio |
 |---|---|---|---|---|---|---|---|---|
-| SKY130 | A to VSS | ss_cold_low | 0.84 | 1.052 | 1643.02 | 8.39 | 10.62 | 1.267 |
-| SG13G2 | A to VSS | ss_cold_low | 0.5 | 1.879 | 1240.02 | 11.31 | 14.88 | 1.316 |
+| SKY130 | A to VSS | ss_cold_low | 0.84 | 1.052 | 1643.04 | 8.39 | 10.63 | 1.267 |
+| SG13G2 | A to VSS | ss_cold_low | 0.42 | 2.268 | 1172.01 | 12.90 | 16.99 | 1.318 |
 
-## 5 Parameter files
+## 7 Bootstrapped input switch
 
-params/sky130.param and params/sg13g2.param hold the comparator's hand sizes, the unit side (unit_w, unit_l), k (cdac_k), the padding side (pad_w, pad_l, zero for none) and every switch and driver width, in um. Each sized value follows a comment that names the step and the corner that set it. Only `make size` rewrites these files, so a fault planted in a copy survives the build of that copy (third review of the plan, finding 21), and a fresh run reproduces them line for line.
+Each input reaches its top plate through a bootstrapped NMOS switch, drawn once in xschem (sar8_sample) from the kit's own devices. While CLK is high the boot capacitor, charged to VDD during hold, lifts the main device's gate to about VIN + VDD, so its on-resistance stays low across the input range. A second NMOS on the same gate drives BOT, the bottom plates of the k bottom-sampled units. The other devices are fixed fractions of the main width, and the boot capacitor is a square kit capacitor with 8 times the gate load that it lifts, the gate capacitance per um taken from a probe device at each slow corner.
 
-## 6 Limits
+sample_settle.sp runs both sides with every unit of the array as its own kit capacitor, Cp and the padding of section 5, and the k bottom-sampled units on BOT. The inputs step by VREF differentially from VCM at the CLK edge, and the differential top-plate voltage must enter and stay within 1/4 LSB of its final value within t_track of section 6. The width is bisected on the switch grid at ss_hot_low and ss_cold_low, and the picker takes the larger least width. sample_resistance.sp gives the on-resistance at the end of the track phase, with 10 mV across the switch, at 9 input levels from VSS to VDD, and sample_linearity.sp holds 11 differential inputs across 2 VREF p-p at every locked corner.
+
+The SKY130 switch came out at 0.84 um, set at ss_hot_low, with a boot capacitor of 3.55 um square, `make size KIT=sky130` at commit 695cc5b. It settles as follows, against t_track of 148.3 ns.
+
+| Corner | least width (um) | settling at 0.84 um (ns) | boost p, n (V) |
+|---|---|---|---|
+| ss_hot_low | 0.84 | 128.24 | 1.403, 1.484 |
+| ss_cold_low | 0.59 | 86.04 | 1.408, 1.452 |
+
+Its on-resistance across the input range follows.
+
+| VIN (V) | ss_hot_low (Ohm) | ss_cold_low (Ohm) |
+|---|---|---|
+| 0.000 | 1931 | 1221 |
+| 0.203 | 2077 | 1301 |
+| 0.405 | 2190 | 1378 |
+| 0.608 | 2296 | 1455 |
+| 0.810 | 2364 | 1505 |
+| 1.012 | 2461 | 1579 |
+| 1.215 | 2555 | 1653 |
+| 1.417 | 2646 | 1727 |
+| 1.620 | 2736 | 1800 |
+
+The SG13G2 switch came out at 0.71 um, set at ss_hot_low and ss_cold_low, with a boot capacitor of 3.55 um square, `make size KIT=sg13g2` at commit e82a49c. It settles as follows, against t_track of 128.3 ns.
+
+| Corner | least width (um) | settling at 0.71 um (ns) | boost p, n (V) |
+|---|---|---|---|
+| ss_hot_low | 0.71 | 108.94 | 0.908, 0.956 |
+| ss_cold_low | 0.71 | 109.30 | 0.909, 0.954 |
+
+Its on-resistance across the input range follows.
+
+| VIN (V) | ss_hot_low (Ohm) | ss_cold_low (Ohm) |
+|---|---|---|
+| 0.000 | 1986 | 1736 |
+| 0.135 | 2152 | 1925 |
+| 0.270 | 2323 | 2132 |
+| 0.405 | 2507 | 2361 |
+| 0.540 | 2620 | 2501 |
+| 0.675 | 2828 | 2768 |
+| 0.810 | 3056 | 3068 |
+| 0.945 | 3308 | 3406 |
+| 1.080 | 3587 | 3789 |
+
+One settling time of each kit is compared with R C by hand at ss_cold_low. Each side's switch has its on-resistance at the level its input steps to, VDD on the positive side and VSS on the negative, and drives its top plate, that is the units on VCM, the padding and the rest of Cp. The k units carry no charge while BOT follows the input. The estimate is the time at which both exponentials together leave 1/4 LSB. The ratio must lie from 0.7 to 1.4, which fails a factor of 2 either way.
+
+| Kit | width (um) | R p, n (Ohm) | C (fF) | tau p, n (ns) | R C (ns) | simulated (ns) | ratio |
+|---|---|---|---|---|---|---|---|
+| SKY130 | 0.84 | 1800, 1221 | 8097.64 | 14.58, 9.89 | 81.83 | 86.04 | 1.052 |
+| SG13G2 | 0.71 | 3789, 1736 | 5778.11 | 21.89, 10.03 | 121.44 | 109.30 | 0.900 |
+
+The held differential value against the input is fitted by a polynomial of degree 5 in the input over VREF. Its harmonics for a full-scale sine give the signal-to-distortion ratio, and the cost is what that distortion takes from the 46.0 dB SNDR row if the row's own figure were noise alone. A cost above 1.0 dB at the worst corner is a miss.
+
+The SKY130 sampled input gave the following, `make size KIT=sky130` at commit 695cc5b.
+
+| Figure | tt | ss_hot_low | ss_cold_low | ff_cold_high |
+|---|---|---|---|---|
+| SDR (dB) | 135.9 | 91.0 | 109.4 | 130.4 |
+| cost (dB) | 0.0000 | 0.0001 | 0.0000 | 0.0000 |
+| fit residual (LSB) | 0.0000 | 0.0001 | 0.0000 | 0.0000 |
+
+The worst cost is 0.0001 dB at ss_hot_low, within the limit of 1 dB.
+
+The SG13G2 sampled input gave the following, `make size KIT=sg13g2` at commit e82a49c.
+
+| Figure | tt | ss_hot_low | ss_cold_low | ff_cold_high |
+|---|---|---|---|---|
+| SDR (dB) | 115.9 | 80.2 | 77.5 | 129.5 |
+| cost (dB) | 0.0000 | 0.0017 | 0.0031 | 0.0000 |
+| fit residual (LSB) | 0.0000 | 0.0001 | 0.0001 | 0.0000 |
+
+The worst cost is 0.0031 dB at ss_cold_low, within the limit of 1 dB.
+
+## 8 Parameter files
+
+params/sky130.param and params/sg13g2.param hold the comparator's sizes, those set by hand in one block and the sized ones each under its step, the noise source of each corner, the unit side (unit_w, unit_l), k (cdac_k), the padding side (pad_w, pad_l, zero for none), every switch and driver width, and the sizes of the bootstrapped input switch, in um. Each sized value follows a comment that names the step and the corner that set it. Only `make size` rewrites these files, so a fault planted in a copy survives the build of that copy (third review of the plan, finding 21), and a fresh run reproduces them line for line. The trnoise check and the decision fit draw new noise on every run, and neither writes a value into the files.
+
+## 9 Limits
 
 The following are estimates or are not yet done, and each stands on the pending list.
 
 - Cp takes a routing estimate and the switch benches a bottom-plate share, both replaced by the extracted array. The unit at the window bound leaves almost no room at one corner, so the extracted Cp decides whether k, the padding or the unit must change.
-- The sampling switch on the top plate is a provisional device, and the bootstrapped switch, its settling and its share of t_track come with the second part of the sizer.
 - The rail settling bench holds the other groups at VCM with ideal sources, so the coupling through their switches is left to the carry bench of the top.
-- The comparator keeps its hand sizes, and the delay before the sign compare, the delay element and the timeout come with the logic.
+- The comparator is sized on its schematic. The latch noise after integration is not in the static .noise bench, and no transient-noise run of the comparator's own devices checks the half of the noise budget kept for it. The extracted layout draws other offset samples, which signoff judges (comparator datasheet, section 5).
+- The input switch is sized on its schematic, and it is not laid out yet.
+- The delay before the sign compare, the delay element and the timeout come with the logic.
 - The end-code check of the linearity bench on the extracted array is not built, so the second review's case 4 stays a listed miss.
