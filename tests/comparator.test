@@ -186,4 +186,54 @@ test comparator-4.2 {a candidate with a size of zero fails} -body {
         {cmp_pair_w 0}
 } -returnCodes error -result {comparator candidate: 'cmp_pair_w' is not a positive size: '0'}
 
+# ---------------------------------------------------------------------------
+# Sizing loop, with the runs stood in for
+# ---------------------------------------------------------------------------
+
+# Runs size with candidate, the noise bench and the offset runs replaced by
+# procs that answer from a table: noise by pair width, worst offset by
+# latch length. The replaced procs are restored afterwards.
+proc ::comparator_test::sized {noise offsets} {
+    set saved {}
+    foreach name {::shoal::comparator::candidate ::shoal::noise::measure ::shoal::comparator::offset_run} {
+        lappend saved $name [info args $name] [info body $name]
+    }
+    set ::comparator_test::noise_table $noise
+    set ::comparator_test::offset_table $offsets
+    proc ::shoal::comparator::candidate {kit folder sizes} {
+        return [list [dict get $sizes cmp_pair_w] [dict get $sizes cmp_latn_l]]
+    }
+    proc ::shoal::noise::measure {kit folder netlist} {
+        set value [dict get $::comparator_test::noise_table [lindex $netlist 0]]
+        return [::comparator_test::noise [list tt $value ss_hot_low $value ss_cold_low $value ff_cold_high $value]]
+    }
+    proc ::shoal::comparator::offset_run {kit folder netlist point} {
+        set worst [dict get $::comparator_test::offset_table [lindex $netlist 1]]
+        return [dict create worst $worst seed 1 mean_mv 0.0 sigma_mv 1.0]
+    }
+    set status [catch {::shoal::comparator::size sg13g2 [file join $::shoal::home build tests comparator sized]} result]
+    foreach {name arguments body} $saved {
+        proc $name $arguments $body
+    }
+    if {$status} {
+        error $result
+    }
+    return $result
+}
+
+test comparator-5.1 {the first latch that holds the offset is taken, with its width} -body {
+    set result [::comparator_test::sized {2.0 0.2 2.38 0.06} \
+        {0.13 2.2 0.18 1.7 0.26 1.4 0.37 1.3 0.52 1.2 0.74 1.1}]
+    list [dict get $result sizes cmp_pair_w] [dict get $result sizes cmp_latn_w] \
+        [dict get $result sizes cmp_latn_l] [dict get $result offset_met] \
+        [lsort [dict keys [dict get $result offsets]]]
+} -output * -match glob -result {2.38 2.0 0.26 1 {crossing ff_cold_high ss_cold_low ss_hot_low tt}}
+
+test comparator-5.2 {a latch grid that never holds leaves its least worst as a miss, every point run} -body {
+    set result [::comparator_test::sized {2.0 0.06} \
+        {0.13 2.2 0.18 1.7 0.26 1.6 0.37 1.55 0.52 1.58 0.74 1.9}]
+    list [dict get $result sizes cmp_latn_l] [dict get $result offset_met] \
+        [lsort [dict keys [dict get $result offsets]]] [dict get $result offsets tt worst]
+} -output * -match glob -result {0.37 0 {crossing ff_cold_high ss_cold_low ss_hot_low tt} 1.55}
+
 cleanupTests
