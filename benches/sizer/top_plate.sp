@@ -9,10 +9,11 @@
 * plates open and in which the array settles before each compare. Its
 * INP carries the top plate of the positive side, with INN at VCM.
 *
-* The sampling switch is a provisional NMOS, off (gate at VSS), with its
-* source on the input at VCM and its drain on the top plate. The sizer
-* writes its device and size at the marked line, until the bootstrapped
-* switch of the sizer's second part replaces it.
+* The sampling switch is the main NMOS of the bootstrapped input switch,
+* off (gate at VSS), with its source on the input at VCM and its drain on
+* the top plate. The sizer writes its device and size at the marked line,
+* a provisional width on the first pass and then the width that the input
+* switch step sized, until the two agree.
 * ---------------------------------------------------------------------------
 
 .param vcm    = {vdd/2}
