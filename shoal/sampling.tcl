@@ -472,17 +472,26 @@ proc ::shoal::sampling::least_width {kit design runs corner} {
     return $passing
 }
 
+# Figures of a run that prints PREFIX_w and, at each of COUNT levels,
+# PREFIX_INDEX_FIELD for every field, with the width checked
+proc ::shoal::sampling::level_figures {logs name prefix count fields width} {
+    set names [list ${prefix}_w]
+    for {set index 0} {$index < $count} {incr index} {
+        foreach field $fields {
+            lappend names ${prefix}_${index}_$field
+        }
+    }
+    set figures [run_figures $logs $name $names]
+    check_width $name [dict get $figures ${prefix}_w] $width
+    return $figures
+}
+
 # On-resistance run of one corner: levels (V), on-resistance (Ohm) and
 # the gate's boost over VIN (V) at each
 proc ::shoal::sampling::read_resistance {kit logs corner width} {
     variable resistance_levels
     set name resistance_$corner
-    set names {resistance_w}
-    for {set index 0} {$index < $resistance_levels} {incr index} {
-        lappend names resistance_${index}_level resistance_${index}_ron resistance_${index}_boost
-    }
-    set figures [run_figures $logs $name $names]
-    check_width $name [dict get $figures resistance_w] $width
+    set figures [level_figures $logs $name resistance $resistance_levels {level ron boost} $width]
 
     set vdd [dict get [::shoal::spice::corner $kit $corner] vdd]
     set result [dict create levels {} ron {} boost {}]
@@ -573,12 +582,7 @@ proc ::shoal::sampling::hand_check {kit design run resistance} {
 proc ::shoal::sampling::read_linearity {kit logs corner width} {
     variable linearity_levels
     set name linearity_$corner
-    set names {linearity_w}
-    for {set index 0} {$index < $linearity_levels} {incr index} {
-        lappend names linearity_${index}_input linearity_${index}_tracked linearity_${index}_held
-    }
-    set figures [run_figures $logs $name $names]
-    check_width $name [dict get $figures linearity_w] $width
+    set figures [level_figures $logs $name linearity $linearity_levels {input tracked held} $width]
 
     set vdd [dict get [::shoal::spice::corner $kit $corner] vdd]
     set result [dict create vref $vdd inputs {} held {} tracked {}]
