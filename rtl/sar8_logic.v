@@ -15,6 +15,10 @@
 // and, like DONE, holds from the end of the conversion until the reset
 // pulse at the next falling edge of CLK.
 //
+// The search state is clocked one delay cell after VALID, since its next
+// state is decoded from OUTP, which the comparator raises together with
+// VALID.
+//
 // The asynchronous control, the plate drivers and the delay chains are kit
 // cells instantiated through the wrappers of the kit's cell file, so that
 // synthesis keeps their structure. The state and the code mapping are
@@ -56,12 +60,13 @@ module sar8_logic #(
 
     wire reset_tap, first_tap, loop_tap, timeout_tap;
     wire clk_b, resetn, run, run_b, start_b;
-    wire valid_any, timeout, done, done_b, finished;
+    wire valid_any, state_clock, timeout, done, done_b, finished;
 
     sar8_delay #(.LENGTH(RESET_LENGTH))   reset_chain   (.A(CLK),       .X(reset_tap));
     sar8_delay #(.LENGTH(FIRST_LENGTH))   first_chain   (.A(reset_tap), .X(first_tap));
     sar8_delay #(.LENGTH(LOOP_LENGTH))    loop_chain    (.A(valid_any), .X(loop_tap));
     sar8_delay #(.LENGTH(TIMEOUT_LENGTH)) timeout_chain (.A(CMPCLK),    .X(timeout_tap));
+    sar8_delay #(.LENGTH(1))              state_delay   (.A(valid_any), .X(state_clock));
 
     // Reset pulse from the falling edge of CLK until the reset chain follows
     sar8_inv   clk_inverter    (.A(CLK),                  .Y(clk_b));
@@ -99,7 +104,7 @@ module sar8_logic #(
     // Above the threshold of the compare just made
     wire above = ~(OUTP ^ sign);
 
-    always @(posedge valid_any or negedge resetn) begin
+    always @(posedge state_clock or negedge resetn) begin
         if (!resetn) begin
             moved_a  <= 1'b0;
             moved_b  <= 1'b0;
