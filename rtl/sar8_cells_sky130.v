@@ -6,8 +6,11 @@
 // wrappers and keeps the cells as placed, so the delay chains, the
 // asynchronous control and the plate drivers keep their structure.
 
+// dlygate4sd3_1 is not used because the kit's ss models give its PMOS of
+// W 0.42 um and L 0.5 um a threshold near zero, so it runs faster at ss
+// than at tt.
 module sar8_delay_cell (input A, output X);
-    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 kept (.A(A), .X(X));
+    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 kept (.A(A), .X(X));
 endmodule
 
 module sar8_inv (input A, output Y);

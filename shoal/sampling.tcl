@@ -13,9 +13,11 @@ namespace eval ::shoal::sampling {
     # Devices of the cell as fractions of the main switch width, each
     # rounded to 0.01 um and never below the kit's least width
     #
-    #   smp_bot_w    BOT switch. It drives k <= 4 units and their share to
-    #                ground against about 130 units on TOP, so at an
-    #                eighth of the width it settles about four times faster.
+    #   smp_bot_w    each bottom switch, one a bottom-sampled group. C1's
+    #                drives 2 units and their share to ground against
+    #                about 130 units on TOP, so at an eighth of the width
+    #                it settles about eight times faster. The benches join
+    #                the three on one node, where they settle faster still.
     #   smp_in_w     boot capacitor's bottom to VIN and its top to the
     #   smp_gate_w   gate, loaded by the gate alone, a quarter
     #   smp_prot_w   protection and discharge NMOS of the gate, a quarter
@@ -35,8 +37,11 @@ namespace eval ::shoal::sampling {
         smp_invn_w  0.125 \
         smp_invp_w  0.25]
 
-    # Devices whose gates sit on the boosted gate node
-    variable gated {smp_w smp_bot_w smp_in_w smp_z_w smp_chg_w}
+    # Devices whose gates sit on the boosted gate node, and how many of each
+    variable gated {smp_w 1 smp_bot_w 3 smp_in_w 1 smp_z_w 1 smp_chg_w 1}
+
+    # Ports of the cell
+    variable ports {CLK VIN TOP BOT_T BOT_C0 BOT_C1 VDD VSS}
 
     # Boot capacitor over the gate load it drives, with the gate capacitance
     # from the gate probe. The boot charge is shared with that load and
@@ -192,8 +197,8 @@ proc ::shoal::sampling::boot {kit design width gate_caps} {
     variable boot_grid
     set sizes [sizes $kit $width 0]
     set gate_width 0
-    foreach name $gated {
-        set gate_width [expr {$gate_width + [dict get $sizes $name]}]
+    dict for {name count} $gated {
+        set gate_width [expr {$gate_width + $count * [dict get $sizes $name]}]
     }
     set sides [dict create]
     set loads [dict create]
@@ -238,13 +243,14 @@ proc ::shoal::sampling::param_file {kit path sizes {source ""}} {
 # Netlist of the cell at one candidate, with every size resolved. Returns
 # the subcircuit text.
 proc ::shoal::sampling::cell {kit folder sizes} {
+    variable ports
     file mkdir $folder
     set parameters [param_file $kit [file join $folder candidate.param] $sizes]
     set path [::shoal::netlist::write $kit sar8_sample $folder $parameters]
     set text [::shoal::spice::read_text $path]
-    if {![regexp -line {^\.subckt sar8_sample (.*)$} $text -> ports]
-            || [string trim $ports] ne "CLK VIN TOP BOT VDD VSS"} {
-        error "sar8_sample netlist has not the ports CLK VIN TOP BOT VDD VSS: $path"
+    if {![regexp -line {^\.subckt sar8_sample (.*)$} $text -> given]
+            || [string trim $given] ne $ports} {
+        error "sar8_sample netlist has not the ports $ports: $path"
     }
     return $text
 }
@@ -269,7 +275,7 @@ proc ::shoal::sampling::array_lines {kit design corner} {
             "Vpad_probe pad_probe 0 dc 0 ac 1"
     }
     foreach side {p n} {
-        lappend lines "Xsample_$side clk in$side t$side b$side vdd 0 sar8_sample" \
+        lappend lines "Xsample_$side clk in$side t$side b$side b$side b$side vdd 0 sar8_sample" \
             "Cp_$side t$side 0 [format %.6g $rest]"
         if {$pad_w > 0} {
             lappend lines [::shoal::switches::capacitor $description pad_$side t$side 0 $pad_w]
@@ -315,7 +321,7 @@ proc ::shoal::sampling::deck {kit design corner_name bench {cell ""} {width ""}}
                 ".csparam level_count = $resistance_levels" \
                 ".csparam t_step = [format %.4g [expr {$t_track * 5e-12}]]" \
                 ".csparam t_stop = [format %.4g [expr {$t_track * 1e-9 + 2e-9}]]" \
-                "Xsample clk vin top bot vdd 0 sar8_sample" $cell
+                "Xsample clk vin top bot bot bot vdd 0 sar8_sample" $cell
         }
         linearity {
             lappend lines \

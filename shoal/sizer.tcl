@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 namespace eval ::shoal::sizer {
-    namespace export run write_params write_results read_results
+    namespace export run rerun check_delays write_params write_results read_results
 
     # Bottom-plate parasitic as a share of each group, the plan's figure
     # until the array is extracted (architecture, section 6)
@@ -79,15 +79,78 @@ proc ::shoal::sizer::run {kit {folder ""}} {
             unit_w [dict get $unit side] k [dict get $unit k] pad_w [dict get $unit pad]]
         if {$switch ne "" && [dict get $switch width] == [dict get $sized width]
                 && [dict get $switch length] == [dict get $sized length]} {
-            return [dict create kit $kit comparator $comparator \
-                noise [dict create source $source check $check decision $decision] \
-                mismatch $mismatch measured $measured unit $unit design $design \
-                switches $switches sampling $sampling passes $history \
-                seconds [expr {([clock milliseconds] - $started) / 1000.0}]]
+            break
         }
         set switch $sized
+        if {$pass == $passes} {
+            error "sizer: the sampling switch did not settle in $passes passes ([join [lmap row $history {dict get $row sized}] {, }])"
+        }
     }
-    error "sizer: the sampling switch did not settle in $passes passes ([join [lmap row $history {dict get $row sized}] {, }])"
+    set results [dict create kit $kit comparator $comparator \
+        noise [dict create source $source check $check decision $decision] \
+        mismatch $mismatch measured $measured unit $unit design $design \
+        switches $switches sampling $sampling passes $history]
+
+    dict set results delays [Delays $kit [file join $folder delays] $results $netlist]
+    dict set results seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    return $results
+}
+
+# Runs one step again on a kit's committed results and writes the
+# parameter file and the results with that step's figures replaced. The
+# other figures keep the commit and command that made them, and the step
+# carries its own. Only the delays step, the last, runs alone. It takes
+# the comparator netlist that make netlist builds from the committed
+# parameter file, whose comparator lines the same results give.
+proc ::shoal::sizer::rerun {kit step results_path params_path {folder ""}} {
+    if {$step ne "delays"} {
+        error "sizer: only the delays step runs alone, not '$step'"
+    }
+    ::shoal::kit::load $kit
+    if {$folder eq ""} {
+        set folder [file join $::shoal::home build size $kit delays]
+    }
+    set record  [read_results $results_path]
+    set results [dict get $record results]
+    if {![dict exists $results kit] || [dict get $results kit] ne $kit} {
+        error "results file '$results_path' does not hold kit '$kit'"
+    }
+    set netlist [file join $::shoal::home build netlist $kit sar8_comparator.spice]
+
+    set delays [Delays $kit $folder $results $netlist]
+    dict set delays commit  [Commit]
+    dict set delays command "tclsh bin/shoal size --kit $kit --step delays"
+    dict set results delays $delays
+
+    write_params $kit $results $params_path
+    write_results $kit $results $results_path \
+        [dict create commit [dict get $record commit] command [dict get $record command]]
+    check_delays $results
+    return $results
+}
+
+# A delays step that failed its budget fails the run once the results
+# that record it are written
+proc ::shoal::sizer::check_delays {results} {
+    if {[dict exists $results delays met] && ![dict get $results delays met]} {
+        error "delays step: [dict get $results delays miss]. The results record the step, and the\
+            parameter file holds no lengths"
+    }
+}
+
+# Delays step. A loop over its budget fails the step, and its figures are
+# kept for the results, marked met 0, so the failure can be reported.
+proc ::shoal::sizer::Delays {kit folder results netlist} {
+    puts "sizer: $kit delay chains"
+    set design [::shoal::delays::design $results]
+    if {![catch {::shoal::delays::size $kit $folder $design $netlist} result options]} {
+        return $result
+    }
+    lassign [dict get $options -errorcode] system part check figures
+    if {"$system $part $check" ne "SHOAL DELAYS BUDGET"} {
+        return -options $options $result
+    }
+    return $figures
 }
 
 # Decision-probability check. A fitted sigma outside the tolerance is a
@@ -149,11 +212,26 @@ proc ::shoal::sizer::write_params {kit results path} {
         lappend lines "* $comment" [format ".param %-12s = %s" $name $value]
     }
 
-    foreach {title entries} [list \
-            "Comparator noise source of the behavioural loop" [dict get $results noise source params] \
-            "Unit capacitor and top plate, sizes in um" [::shoal::unit::params [dict get $results unit]] \
-            "Array switches and drivers, widths in um" [dict get $results switches params] \
-            "Bootstrapped input switch, sizes in um" [dict get $results sampling params]] {
+    set sections [list \
+        "Comparator noise source of the behavioural loop" [dict get $results noise source params] \
+        "Unit capacitor and top plate, sizes in um" [::shoal::unit::params [dict get $results unit]] \
+        "Array switches and drivers, widths in um" [dict get $results switches params] \
+        "Bootstrapped input switch, sizes in um" [dict get $results sampling params]]
+
+    # Results from before the delays step, or of a delays step that failed
+    # its budget, have no lengths, which the logic's build then reports
+    # missing
+    if {[dict exists $results delays] && [dict get $results delays met]} {
+        foreach entry [dict get $results delays params] {
+            lassign $entry name value
+            if {![string is entier -strict $value] || $value < 1} {
+                error "parameter '$name' is not a length in delay cells: $value"
+            }
+        }
+        lappend sections "SAR logic delay chains, lengths in delay cells" [dict get $results delays params]
+    }
+
+    foreach {title entries} $sections {
         lappend lines $rule "* $title" $rule
         set width 0
         foreach entry $entries {
@@ -182,20 +260,31 @@ proc ::shoal::sizer::Number {name value} {
 
 # Results of one kit as a Tcl dict, with the command and the commit that
 # made them, for the sizer report. The run's wall time is left out, so a
-# fresh run differs only in its commit.
-proc ::shoal::sizer::write_results {kit results path} {
-    set commit [Commit]
+# fresh run differs only in its commit. stamp, a dict of commit and
+# command, keeps those of an earlier run. The delays step carries its own,
+# those of the whole run unless it ran alone.
+proc ::shoal::sizer::write_results {kit results path {stamp ""}} {
+    if {$stamp eq ""} {
+        set stamp [dict create commit [Commit] command "make size KIT=$kit"]
+    }
+    set commit  [dict get $stamp commit]
+    set command [dict get $stamp command]
     dict for {corner row} [dict get $results measured] {
         dict unset results measured $corner units
     }
     dict unset results seconds
-    if {[dict exists $results comparator netlist]} {
+    if {[dict exists $results comparator netlist]
+            && [file pathtype [dict get $results comparator netlist]] eq "absolute"} {
         dict set results comparator netlist \
             [::shoal::netlist::relative [dict get $results comparator netlist]]
     }
+    if {[dict exists $results delays] && ![dict exists $results delays commit]} {
+        dict set results delays commit  $commit
+        dict set results delays command $command
+    }
     file mkdir [file dirname $path]
     set text "# [file tail $path]   generated by make size KIT=$kit (shoal/sizer.tcl), do not edit\n"
-    append text [list commit $commit command "make size KIT=$kit" results $results] \n
+    append text [list commit $commit command $command results $results] \n
     ::shoal::spice::write $path $text
     return $path
 }

@@ -29,7 +29,10 @@ namespace eval ::shoal::switches {
 
 # Times in ns of one conversion with a CLK high time of 500 ns. The
 # comparator datasheet gives at most 1.3 ns a decision at 0.01 LSB at the
-# slow-cold corner on SG13G2, against the 2 ns budgeted here.
+# slow-cold corner on SG13G2, against the 2 ns budgeted here. t_dac and
+# t_first are far shorter than the loop allows, since wider switches
+# cost no simulation time but every delay cell of the chains they set
+# does.
 proc ::shoal::switches::budget {} {
     set budget [dict create \
         clk_high     500 \
@@ -38,8 +41,8 @@ proc ::shoal::switches::budget {} {
         comparator   2 \
         logic        3 \
         dac_steps    8 \
-        t_dac        20 \
-        t_first      40 \
+        t_dac        8 \
+        t_first      10 \
         t_restore    150 \
         t_track_max  250]
     dict with budget {
@@ -556,15 +559,20 @@ proc ::shoal::switches::read_first {kit design logs corner cap} {
     set figures [run_figures $logs $name $names]
     check_widths $name $figures first_sampled $widths
 
+    # A narrow width can pass the flag while its slow tail still creeps at
+    # the end of the window, so the step is checked only where the run
+    # settles within the limit
     set ideal [expr {[dict get $cap vdd] * [dict get $design k] * [dict get $cap unit] / [dict get $cap top]}]
+    set limit [dict get [budget] t_first]
     set times {}
     set flags {}
     for {set index 0} {$index < $count} {incr index} {
         set prefix first_sampled_$index
-        if {[dict get $figures ${prefix}_diff_ok] == 1} {
+        set time [expr {1e9 * [dict get $figures ${prefix}_diff_ts]}]
+        if {[dict get $figures ${prefix}_diff_ok] == 1 && $time <= $limit} {
             check_step $name ${prefix}_step [dict get $figures ${prefix}_step] $ideal
         }
-        lappend times [expr {1e9 * [dict get $figures ${prefix}_diff_ts]}]
+        lappend times $time
         lappend flags [dict get $figures ${prefix}_diff_ok]
     }
     return [dict create times $times flags $flags]
@@ -760,10 +768,11 @@ proc ::shoal::switches::track {records budget} {
     return [dict create time [dict get $pick value] corner [dict get $pick corner] times $times limit $limit]
 }
 
-# Parameter lines of the chosen widths
+# Parameter lines of the chosen widths, and the length of every switch
+# and driver
 proc ::shoal::switches::params {kit records} {
     variable groups
-    set params {}
+    set params [list [list sw_l [dict get [minimum $kit] length] "kit's least length"]]
     foreach group [dict keys $groups] {
         set switches [expr {$group eq "t" ? {vcm} : {ref vss vcm}}]
         foreach switch $switches {

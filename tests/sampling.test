@@ -4,12 +4,12 @@
 #
 # The logs under tests/cases/sampling/ are the runs of
 #
-#   shoal::sampling::size KIT build/sampling/KIT DESIGN
+#   shoal::sampling::size KIT build/size/KIT/pass_2/sampling DESIGN
 #
-# with DESIGN in KIT_design.txt, copied with a first line that names the
-# run. KIT_params.txt holds the parameter entries that analyse made from
-# them. The tests of section 7 run xschem and ngspice, the others read the
-# stored logs.
+# in the last pass of make size, with DESIGN in KIT_design.txt, copied
+# with a first line that names the run. KIT_params.txt holds the
+# parameter entries that analyse made from them. The tests of section 8
+# run xschem and ngspice, the others read the stored logs.
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -163,8 +163,9 @@ test sampling-1.1 {sizes follow their ratios of the main width, never below the 
         [dict get [shoal::sampling::sizes sg13g2 0.71 3.55] smp_in_w]
 } -result {{smp_w 0.84 smp_l 0.15 smp_bot_w 0.42 smp_in_w 0.42 smp_gate_w 0.42 smp_prot_w 0.42 smp_dis_w 0.42 smp_chg_w 0.42 smp_z_w 0.42 smp_invn_w 0.42 smp_invp_w 0.42 smp_dev_l 0.15 smp_boot_w 3.55 smp_boot_l 3.55} {smp_w 10.0 smp_l 0.15 smp_bot_w 1.25 smp_in_w 2.5 smp_gate_w 2.5 smp_prot_w 2.5 smp_dis_w 1.25 smp_chg_w 1.25 smp_z_w 1.25 smp_invn_w 1.25 smp_invp_w 2.5 smp_dev_l 0.15 smp_boot_w 5 smp_boot_l 5} 0.18}
 
-# 8 times the gate load of 3.76 um of gate at 1.5 fF/um, against a unit
-# of 63.7 fF at 5.1 um, needs a side of 4.29 um
+# 8 times the gate load of 4.6 um of gate at 1.5 fF/um (the three bottom
+# switches counted), against a unit of 63.7 fF at 5.1 um, needs a side of
+# 4.75 um
 test sampling-1.2 {the boot capacitor takes the larger side, unequal gate loads in both orders} -body {
     set design [sampling_test::design sky130]
     set rows {}
@@ -174,7 +175,7 @@ test sampling-1.2 {the boot capacitor takes the larger side, unequal gate loads 
         lappend rows [dict get $boot side] [dict get $boot corner] [dict get $boot gate_width]
     }
     set rows
-} -result {4.30 ss_cold_low 3.76 4.30 ss_cold_low 3.76 4.30 ss_hot_low 3.76}
+} -result {4.75 ss_cold_low 4.6 4.75 ss_cold_low 4.6 4.75 ss_hot_low 4.6}
 
 test sampling-1.3 {the boot capacitor is never below the kit's least square} -body {
     set caps {ss_hot_low 1e-18 ss_cold_low 1e-18}
@@ -190,7 +191,7 @@ test sampling-1.4 {the design comes from the sizer results of the first part} -b
         dict set measured $corner [dict create c_switch [dict get $design switch_cap $corner]]
     }
     set results [dict create commit x results [dict create \
-        design [dict create unit_w 5.35 k 4 pad_w 0 cp [dict get $design cp] bottom_share 0.05] \
+        design [dict create unit_w 5.20 k 4 pad_w 0 cp [dict get $design cp] bottom_share 0.05] \
         unit [dict create corners $corners] measured $measured \
         switches [dict create t_track [dict create time [dict get $design t_track]]]]]
     set made [shoal::sampling::design $results]
@@ -243,7 +244,7 @@ test sampling-2.1 {the candidate parameter file replaces the smp_ lines of its s
 
 test sampling-2.2 {the settling deck holds every unit as a kit capacitor, k of them on BOT} -body {
     set rows {}
-    foreach kit {sky130 sg13g2} cap {sky130_fd_pr__cap_mim_m3_1 cap_cmim} size {{w=5.10 l=5.10} {w=5.35u l=5.35u}} {
+    foreach kit {sky130 sg13g2} cap {sky130_fd_pr__cap_mim_m3_1 cap_cmim} size {{w=5.10 l=5.10} {w=5.20u l=5.20u}} {
         set lines [split [shoal::sampling::deck $kit [sampling_test::design $kit] ss_cold_low settle "" 0.84] \n]
         set units [lsearch -all -inline -regexp $lines {^Xunit_[pn]_}]
         lappend rows [llength $units] [llength [lsearch -all -glob $units "* $cap $size"]] \
@@ -254,12 +255,12 @@ test sampling-2.2 {the settling deck holds every unit as a kit capacitor, k of t
     set rows
 } -result {256 256 4 0 2 256 256 4 0 0}
 
-test sampling-2.3 {the rest of Cp, the bottom share and both cells in the deck} -body {
+test sampling-2.3 {the rest of Cp, the bottom share and both cells in the deck, each with its bottom outputs joined} -body {
     set lines [split [shoal::sampling::deck sg13g2 [sampling_test::design sg13g2] ss_hot_low settle "" 0.71] \n]
     lmap pattern {"Cp_n *" "Cbottom_p *" "Xsample_* *" ".csparam cp_rest *" ".csparam t_stop *"} {
         lsearch -all -inline -glob $lines $pattern
     }
-} -result {{{Cp_n tn 0 1.49184e-13}} {{Cbottom_p bp 0 9.6202e-15}} {{Xsample_p clk inp tp bp vdd 0 sar8_sample} {Xsample_n clk inn tn bn vdd 0 sar8_sample}} {{.csparam cp_rest = 1.49184e-13}} {{.csparam t_stop = 2.735e-07}}}
+} -result {{{Cp_n tn 0 1.43882e-13}} {{Cbottom_p bp 0 9.09298e-15}} {{Xsample_p clk inp tp bp bp bp vdd 0 sar8_sample} {Xsample_n clk inn tn bn bn bn vdd 0 sar8_sample}} {{.csparam cp_rest = 1.43882e-13}} {{.csparam t_stop = 2.587e-07}}}
 
 test sampling-2.4 {an unknown bench fails} -body {
     sampling_test::failure {shoal::sampling::deck sky130 [sampling_test::design sky130] tt hold}
@@ -288,10 +289,10 @@ test sampling-3.3 {width, its corner and the settling times of both kits} -body 
             [sampling_test::rounded [dict get $result t_track]]
     }
     set rows
-} -result {0.84 ss_hot_low {ss_hot_low 0.84 ss_cold_low 0.59} {128.2 86.03} 148.3 0.71 {ss_hot_low ss_cold_low} {ss_hot_low 0.71 ss_cold_low 0.71} {115.2 115.6} 135.7}
+} -result {0.84 ss_hot_low {ss_hot_low 0.84 ss_cold_low 0.59} {127.1 85.23} 148.3 0.71 {ss_hot_low ss_cold_low} {ss_hot_low 0.71 ss_cold_low 0.71} {107.2 106.8} 128.3}
 
 # The least width at ss_cold_low read from the logs by hand: index 1
-# (0.5 um) settles in 174.7 ns and index 2 (0.59 um) in 143.1 ns, within
+# (0.5 um) settles in 173.5 ns and index 2 (0.59 um) in 141.0 ns, within
 # t_track of 148.3 ns
 test sampling-3.4 {a least width read from the logs by hand agrees with the analysis} -body {
     set logs [sampling_test::stored sky130]
@@ -299,7 +300,7 @@ test sampling-3.4 {a least width read from the logs by hand agrees with the anal
         [sampling_test::figure $logs settle_ss_cold_low_2 settle_w] \
         [sampling_test::figure $logs settle_ss_cold_low_2 settle_ts] \
         [dict get [sampling_test::analyse sky130] widths ss_cold_low]
-} -result {1.74699E-07 0.59 1.43055E-07 0.59}
+} -result {1.73503E-07 0.59 1.40969E-07 0.59}
 
 test sampling-3.5 {on-resistance at both ends of the range and the boost} -body {
     set records [dict get [sampling_test::analyse sg13g2] records resistance]
@@ -311,7 +312,7 @@ test sampling-3.5 {on-resistance at both ends of the range and the boost} -body 
             [sampling_test::rounded [lindex [dict get $row boost] end]]
     }
     set rows
-} -result {9 1.08 {1986 3587} 0.8993 9 1.08 {1736 3789} 0.9017}
+} -result {9 1.08 {1955 3535} 0.9031 9 1.08 {1705 3722} 0.9051}
 
 test sampling-3.6 {linearity and its cost at every locked corner} -body {
     set rows {}
@@ -322,13 +323,13 @@ test sampling-3.6 {linearity and its cost at every locked corner} -body {
         }] [dict get $linear corner] [dict get $linear met]
     }
     set rows
-} -result {{135.9 91.0 109.5 130.4} ss_hot_low 1 {116.0 80.2 77.5 129.6} ss_cold_low 1}
+} -result {{136.2 91.1 109.9 131.9} ss_hot_low 1 {117.0 81.2 78.6 130.7} ss_cold_low 1}
 
 test sampling-3.7 {the report prints the tables and no miss} -body {
     set text [shoal::sampling::report sky130 [sampling_test::analyse sky130]]
     list [regexp {input switch 0.84 um, set at ss_hot_low} $text] \
-        [regexp -line {^\s+1.6200\s+2736 Ohm\s+1800 Ohm\s+1.399 V\s+1.403 V$} $text] \
-        [regexp {ratio 1.052 \(0.7 to 1.4\)} $text] [regexp {limit 1 dB: met} $text] \
+        [regexp -line {^\s+1.6200\s+2705 Ohm\s+1777 Ohm\s+1.405 V\s+1.410 V$} $text] \
+        [regexp {ratio 1.055 \(0.7 to 1.4\)} $text] [regexp {limit 1 dB: met} $text] \
         [regexp {MISS} $text]
 } -result {1 1 1 1 0}
 
@@ -343,7 +344,7 @@ test sampling-4.1 {a settling time just inside t_track passes, just past it fail
     }
 } -result {1 1 0}
 
-# At ss_hot_low the search ran 0.71 um (fail), 0.84 um (pass, 128.2 ns)
+# At ss_hot_low the search ran 0.71 um (fail), 0.84 um (pass, 127.1 ns)
 # and 1.0 um (pass)
 test sampling-4.2 {the chosen run just inside t_track keeps the width, just past it takes the next} -body {
     set inside [sampling_test::replaced sky130 settle_ss_hot_low_4 settle_ts 1.48317E-07]
@@ -404,7 +405,7 @@ test sampling-4.10 {a hand-check ratio just past 0.7 or 1.4 fails} -body {
     lmap ratio {0.699 1.401} {
         sampling_test::failure {sampling_test::analyse sky130 [sampling_test::hand_at sky130 $ratio]}
     }
-} -result {{hand check of the input switch at ss_cold_low: simulated 86 ns against R C of 123 ns, a ratio of 0.699 outside 0.7 to 1.4} {hand check of the input switch at ss_cold_low: simulated 86 ns against R C of 61.4 ns, a ratio of 1.401 outside 0.7 to 1.4}}
+} -result {{hand check of the input switch at ss_cold_low: simulated 85.2 ns against R C of 122 ns, a ratio of 0.699 outside 0.7 to 1.4} {hand check of the input switch at ss_cold_low: simulated 85.2 ns against R C of 60.8 ns, a ratio of 1.401 outside 0.7 to 1.4}}
 
 test sampling-4.11 {the cost just inside and just past 1 dB} -body {
     set limit [sampling_test::ratio_at_limit]
@@ -538,12 +539,13 @@ test sampling-8.1 {the cell netlists for both kits with every size resolved and 
             [lsearch -inline -glob $devices "XMSW *"] [lsearch -inline -glob $devices "XCBOOT *"]
     }
     regsub -all { +} $rows " "
-} -result {14 0 {XMSW VIN gate TOP VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15} {XCBOOT boot_top boot_bot sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55} 14 0 {XMSW VIN gate TOP VSS sg13_lv_nmos w=0.84u l=0.13u} {XCBOOT boot_top boot_bot cap_cmim w=3.55u l=3.55u}}
+} -result {16 0 {XMSW VIN gate TOP VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15} {XCBOOT boot_top boot_bot sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55} 16 0 {XMSW VIN gate TOP VSS sg13_lv_nmos w=0.84u l=0.13u} {XCBOOT boot_top boot_bot cap_cmim w=3.55u l=3.55u}}
 
 # A cell of two resistors settles as one time constant R C on each side:
 # the top plate through R against its units on VCM and the rest of Cp,
-# and BOT through the resistor that gives its share to ground the same
-# time constant, so the k units carry no charge. The error is then VREF
+# and BOT_T, which the bench joins with the other bottom outputs, through
+# the resistor that gives their share to ground the same time constant,
+# so the k units carry no charge. The error is then VREF
 # exp(-t / R C), which leaves 1/4 LSB after ln 512 time constants. The
 # crossing is interpolated between samples t_track / 200 apart, and must
 # come within 0.5 % of the estimate (it came within 0.1 %).
@@ -557,9 +559,9 @@ test sampling-8.2 {the settling bench times a known R C to its band} -body {
     set bottom [expr {[dict get $design bottom_share] * $k * $cu}]
     set r      2000.0
     set cell [join [list \
-        ".subckt sar8_sample CLK VIN TOP BOT VDD VSS" \
+        ".subckt sar8_sample CLK VIN TOP BOT_T BOT_C0 BOT_C1 VDD VSS" \
         "Rtop VIN TOP $r" \
-        "Rbot VIN BOT [expr {$r * $top / $bottom}]" \
+        "Rbot VIN BOT_T [expr {$r * $top / $bottom}]" \
         "Rgate VIN gate 1k" \
         ".ends"] \n]
     set deck [shoal::sampling::deck sg13g2 $design $corner settle $cell 0.71]

@@ -129,9 +129,9 @@ proc ::switches_test::hand_at {kit ratio} {
 # Budget, grid and drivers
 # ---------------------------------------------------------------------------
 
-test switches-1.1 {the loop budget leaves 55 ns of reserve} -body {
+test switches-1.1 {the loop budget leaves 181 ns of reserve} -body {
     shoal::switches::budget
-} -result {clk_high 500 loop 300 compares 9 comparator 2 logic 3 dac_steps 8 t_dac 20 t_first 40 t_restore 150 t_track_max 250 reserve 55}
+} -result {clk_high 500 loop 300 compares 9 comparator 2 logic 3 dac_steps 8 t_dac 8 t_first 10 t_restore 150 t_track_max 250 reserve 181}
 
 test switches-1.2 {the grid starts at the kit minimum, four steps an octave} -body {
     set rows {}
@@ -242,19 +242,19 @@ test switches-3.2 {the stored SG13G2 logs give the stored widths} -body {
 } -result equal
 
 # The rail switch to VREF of group A read from the log by hand, as the
-# first width whose settling time is within 20 ns at each corner
+# first width whose settling time is within 8 ns at each corner
 test switches-3.3 {a width read from the log by hand agrees with the analysis} -body {
     set logs [switches_test::stored sky130]
     set found {}
     foreach corner {ss_hot_low ss_cold_low} {
         set index 0
-        while {[switches_test::figure $logs rail_$corner rail_a_${index}_ref_ts] > 20e-9} {
+        while {[switches_test::figure $logs rail_$corner rail_a_${index}_ref_ts] > 8e-9} {
             incr index
         }
         lappend found [switches_test::figure $logs rail_$corner rail_a_${index}_w]
     }
     list $found [dict get [switches_test::analyse sky130] records {a ref} width]
-} -result {{1.68 1.68} 1.68}
+} -result {{4 4} 4.0}
 
 test switches-3.4 {delay before the sign compare and track time on SKY130} -body {
     set result [switches_test::analyse sky130]
@@ -263,7 +263,7 @@ test switches-3.4 {delay before the sign compare and track time on SKY130} -body
     list [switches_test::rounded [dict values [dict get $first delays]]] [dict get $first corner] \
         [dict get $first groups] [switches_test::rounded [dict get $track time]] \
         [dict get $track corner] [dict get $track limit]
-} -result {{1.433 38.83} ss_cold_low {t c0} 138.6 ss_cold_low 250}
+} -result {{0.4968 9.255} ss_cold_low {t c0} 138.6 ss_cold_low 250}
 
 test switches-3.5 {records name the widths and settling times at both corners} -body {
     set records [dict get [switches_test::analyse sky130] records]
@@ -274,7 +274,7 @@ test switches-3.5 {records name the widths and settling times at both corners} -
         [dict get $vcm bench] [dict get $vcm widths] [dict get $vcm comment] \
         [switches_test::rounded [dict values [dict get $vcm settle]]] \
         [switches_test::rounded [dict values [dict get $vcm restore]]]
-} -result {{ss_hot_low 0.59 ss_cold_low 0.42} ss_hot_low {18.57 12.42} first {ss_hot_low 0.42 ss_cold_low 1.19} {bottom-sampled step, ss_cold_low} {1.433 38.83} {3.265 90.44}}
+} -result {{ss_hot_low 1.19 ss_cold_low 0.84} ss_hot_low {7.807 5.151} first {ss_hot_low 0.42 ss_cold_low 4.0} {bottom-sampled step, ss_cold_low} {0.4968 9.255} {1.113 19.04}}
 
 test switches-3.6 {T has only its VCM switch and its drivers} -body {
     lsearch -all -inline -glob [lmap entry [dict get [switches_test::analyse sky130] params] {
@@ -286,24 +286,24 @@ test switches-3.6 {T has only its VCM switch and its drivers} -body {
 # Limits, just inside and just outside
 # ---------------------------------------------------------------------------
 
-# Rail A to VREF at 1.68 um (step 8) settles in 18.3 ns at ss_cold_low
-test switches-4.1 {a rail time just inside 20 ns keeps the width} -body {
-    set logs   [switches_test::replaced sky130 rail_ss_cold_low rail_a_8_ref_ts 1.9999E-08]
+# Rail A to VREF at 4.0 um (step 13) settles in 7.41 ns at ss_cold_low
+test switches-4.1 {a rail time just inside 8 ns keeps the width} -body {
+    set logs   [switches_test::replaced sky130 rail_ss_cold_low rail_a_13_ref_ts 7.9999E-09]
     set result [switches_test::analyse sky130 $logs]
     list [switches_test::param $result sw_a_ref_w] \
         [switches_test::rounded [dict get $result records {a ref} settle ss_cold_low]]
-} -result {{1.68 {rail settling, ss_hot_low and ss_cold_low}} 20}
+} -result {{4.0 {rail settling, ss_hot_low and ss_cold_low}} 8}
 
-test switches-4.2 {a rail time just past 20 ns picks the next width} -body {
-    set logs [switches_test::replaced sky130 rail_ss_cold_low rail_a_8_ref_ts 2.0001E-08]
+test switches-4.2 {a rail time just past 8 ns picks the next width} -body {
+    set logs [switches_test::replaced sky130 rail_ss_cold_low rail_a_13_ref_ts 8.0001E-09]
     switches_test::param [switches_test::analyse sky130 $logs] sw_a_ref_w
-} -result {2.0 {rail settling, ss_cold_low}}
+} -result {4.75 {rail settling, ss_cold_low}}
 
 test switches-4.3 {a rail switch that never settles on the grid fails} -body {
     set logs [switches_test::stored sky130]
-    set text [regsub -all -line {^(rail_c4_\d+_vss_ts) = \S+$} [dict get $logs rail_ss_hot_low] {\1 = 2.0001E-08}]
+    set text [regsub -all -line {^(rail_c4_\d+_vss_ts) = \S+$} [dict get $logs rail_ss_hot_low] {\1 = 8.0001E-09}]
     switches_test::failure {switches_test::analyse sky130 [dict replace $logs rail_ss_hot_low $text]}
-} -result {rail switch to VSS of group C4 never settles within 20 ns at ss_hot_low on the grid up to 180.83 um}
+} -result {rail switch to VSS of group C4 never settles within 8 ns at ss_hot_low on the grid up to 180.83 um}
 
 # Restore of A at 11.3 um (step 19) ends in 127.1 ns at ss_cold_low
 test switches-4.4 {a restore time just inside 150 ns keeps the width and sets t_track} -body {
@@ -317,24 +317,33 @@ test switches-4.5 {a restore time just past 150 ns picks the next width} -body {
     switches_test::width [switches_test::analyse sky130 $logs] sw_a_vcm_w
 } -result 13.44
 
-# The bottom-sampled step at 1.19 um (step 6) takes 38.8 ns at ss_cold_low
-test switches-4.6 {a bottom-sampled step just inside 40 ns keeps the width} -body {
-    set logs   [switches_test::replaced sky130 first_ss_cold_low first_sampled_6_diff_ts 3.9999E-08]
+# The bottom-sampled step at 4.0 um (step 13) takes 9.25 ns at ss_cold_low
+test switches-4.6 {a bottom-sampled step just inside 10 ns keeps the width} -body {
+    set logs   [switches_test::replaced sky130 first_ss_cold_low first_sampled_13_diff_ts 9.9999E-09]
     set result [switches_test::analyse sky130 $logs]
     list [switches_test::width $result sw_t_vcm_w] [switches_test::rounded [dict get $result t_first delay]]
-} -result {1.19 40}
+} -result {4.0 10}
 
-test switches-4.7 {a bottom-sampled step just past 40 ns picks the next width and a shorter delay} -body {
-    set logs   [switches_test::replaced sky130 first_ss_cold_low first_sampled_6_diff_ts 4.0001E-08]
+test switches-4.7 {a bottom-sampled step just past 10 ns picks the next width and a shorter delay} -body {
+    set logs   [switches_test::replaced sky130 first_ss_cold_low first_sampled_13_diff_ts 1.00001E-08]
     set result [switches_test::analyse sky130 $logs]
     list [switches_test::width $result sw_t_vcm_w] [switches_test::width $result sw_c0_vcm_w] \
         [switches_test::rounded [dict get $result t_first delay]]
-} -result {1.41 1.41 30.5}
+} -result {4.75 4.75 7.81}
 
 test switches-4.8 {a width whose final value is not known does not pass} -body {
-    set logs [switches_test::replaced sky130 rail_ss_cold_low rail_a_8_ref_ok 0]
+    set logs [switches_test::replaced sky130 rail_ss_cold_low rail_a_13_ref_ok 0]
     switches_test::width [switches_test::analyse sky130 $logs] sw_a_ref_w
-} -result 2.0
+} -result 4.75
+
+# The bottom-sampled step at 1.68 um (step 8) is flagged settled at
+# 23.8 ns, past the limit, where a slow tail may still creep
+test switches-4.10 {a short bottom-sampled step voids the run only where the width settles within the limit} -body {
+    set slow   [switches_test::replaced sky130 first_ss_cold_low first_sampled_8_step -0.0240]
+    set chosen [switches_test::replaced sky130 first_ss_cold_low first_sampled_13_step -0.0240]
+    list [switches_test::width [switches_test::analyse sky130 $slow] sw_t_vcm_w] \
+        [switches_test::failure {switches_test::analyse sky130 $chosen}]
+} -result {4.0 {first_ss_cold_low: 'first_sampled_13_step' is -0.024 V, the array gives 0.02489 V: the bench did not move the array as intended}}
 
 # t_track cannot pass t_restore at widths that meet it, so only a tighter
 # budget shows the check
@@ -412,7 +421,7 @@ test switches-7.1 {the hand check of both kits, from the stored logs} -body {
         }]]
     }
     set rows
-} -result {0.59 {1730 1.185e-12 9.948 12.36 1.243} 0.42 {2268 1.082e-12 11.91 15.7 1.318}}
+} -result {1.19 {689.2 1.185e-12 3.964 5.09 1.284} 1.01 {853.3 1.082e-12 4.481 5.907 1.318}}
 
 test switches-7.2 {a ratio just inside 1.6 passes} -body {
     switches_test::rounded [dict get [switches_test::analyse sky130 [switches_test::hand_at sky130 1.599]] hand ratio]
@@ -420,16 +429,16 @@ test switches-7.2 {a ratio just inside 1.6 passes} -body {
 
 test switches-7.3 {a ratio just past 1.6 fails} -body {
     switches_test::failure {switches_test::analyse sky130 [switches_test::hand_at sky130 1.601]}
-} -result {hand check of the rail switch to VSS of group A at ss_cold_low: simulated 12.4 ns against R C ln(step/tolerance) of 7.72 ns, a ratio of 1.601 outside 0.8 to 1.6}
+} -result {hand check of the rail switch to VSS of group A at ss_cold_low: simulated 5.09 ns against R C ln(step/tolerance) of 3.18 ns, a ratio of 1.601 outside 0.8 to 1.6}
 
 test switches-7.4 {a ratio just past 0.8 fails, just inside passes} -body {
     list [switches_test::failure {switches_test::analyse sg13g2 [switches_test::hand_at sg13g2 0.799]}] \
         [switches_test::rounded [dict get [switches_test::analyse sg13g2 [switches_test::hand_at sg13g2 0.801]] hand ratio]]
-} -result {{hand check of the rail switch to VSS of group A at ss_cold_low: simulated 15.7 ns against R C ln(step/tolerance) of 19.6 ns, a ratio of 0.799 outside 0.8 to 1.6} 0.801}
+} -result {{hand check of the rail switch to VSS of group A at ss_cold_low: simulated 5.91 ns against R C ln(step/tolerance) of 7.39 ns, a ratio of 0.799 outside 0.8 to 1.6} 0.801}
 
 test switches-7.5 {a hot transient against the cold on-resistance fails the hand check} -body {
     switches_test::failure {switches_test::analyse sky130 [switches_test::swapped sky130 rail]}
-} -result {hand check of the rail switch to VSS of group A at ss_cold_low: simulated 18.5 ns against R C ln(step/tolerance) of 9.95 ns, a ratio of 1.862 outside 0.8 to 1.6}
+} -result {hand check of the rail switch to VSS of group A at ss_cold_low: simulated 7.75 ns against R C ln(step/tolerance) of 3.96 ns, a ratio of 1.956 outside 0.8 to 1.6}
 
 # ---------------------------------------------------------------------------
 # ngspice

@@ -10,12 +10,15 @@ S {}
 E {}
 T {CLK high tracks. CBOOT, charged to VDD in hold, lifts the gate to about VIN + VDD.} -700 -500 0 0 0.3 0.3 {}
 T {MPROT keeps every device within VDD while the gate sits above it.} -700 -470 0 0 0.3 0.3 {}
+T {One bottom switch a bottom-sampled group, since T, C0 and C1 each move on their own in the loop.} -700 -440 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -860 -340 0 0 {name=p1 lab=CLK}
 C {devices/ipin.sym} -860 -300 0 0 {name=p2 lab=VIN}
 C {devices/iopin.sym} -880 -240 0 1 {name=p3 lab=TOP}
-C {devices/iopin.sym} -880 -200 0 1 {name=p4 lab=BOT}
-C {devices/iopin.sym} -880 -140 0 1 {name=p5 lab=VDD}
-C {devices/iopin.sym} -880 -100 0 1 {name=p6 lab=VSS}
+C {devices/iopin.sym} -880 -200 0 1 {name=p4 lab=BOT_T}
+C {devices/iopin.sym} -880 -160 0 1 {name=p5 lab=BOT_C0}
+C {devices/iopin.sym} -880 -120 0 1 {name=p6 lab=BOT_C1}
+C {devices/iopin.sym} -880 -60 0 1 {name=p7 lab=VDD}
+C {devices/iopin.sym} -880 -20 0 1 {name=p8 lab=VSS}
 C {symbols/pmos.sym} -600 -300 0 0 {name=MINVP W=smp_invp_w L=smp_dev_l}
 C {symbols/nmos.sym} -600 -100 0 0 {name=MINVN W=smp_invn_w L=smp_dev_l}
 C {symbols/pmos.sym} -300 -300 0 0 {name=MBCHG W=smp_chg_w L=smp_dev_l}
@@ -29,7 +32,9 @@ C {symbols/nmos.sym} 300 -100 0 0 {name=MZSTART W=smp_z_w L=smp_dev_l}
 C {symbols/nmos.sym} 450 -100 0 0 {name=MZKEEP W=smp_z_w L=smp_dev_l}
 C {symbols/nmos.sym} 700 -300 0 0 {name=MBIN W=smp_in_w L=smp_l}
 C {symbols/nmos.sym} 700 -130 0 0 {name=MSW W=smp_w L=smp_l}
-C {symbols/nmos.sym} 700 30 0 0 {name=MBOT W=smp_bot_w L=smp_l}
+C {symbols/nmos.sym} 700 30 0 0 {name=MBOT_T W=smp_bot_w L=smp_l}
+C {symbols/nmos.sym} 700 190 0 0 {name=MBOT_C0 W=smp_bot_w L=smp_l}
+C {symbols/nmos.sym} 700 350 0 0 {name=MBOT_C1 W=smp_bot_w L=smp_l}
 N -700 -400 -580 -400 {}
 N -580 -400 -280 -400 {}
 N -280 -400 320 -400 {}
@@ -105,8 +110,20 @@ C {devices/lab_pin.sym} 720 -130 0 1 {name=l34 lab=VSS}
 N 720 0 720 -30 {}
 N 720 -30 800 -30 {}
 C {devices/lab_pin.sym} 680 30 0 0 {name=l35 lab=gate}
-C {devices/lab_pin.sym} 720 60 0 1 {name=l36 lab=BOT}
+C {devices/lab_pin.sym} 720 60 0 1 {name=l36 lab=BOT_T}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l37 lab=VSS}
+N 720 160 720 130 {}
+N 720 130 800 130 {}
+C {devices/lab_pin.sym} 680 190 0 0 {name=l39 lab=gate}
+C {devices/lab_pin.sym} 720 220 0 1 {name=l40 lab=BOT_C0}
+C {devices/lab_pin.sym} 720 190 0 1 {name=l41 lab=VSS}
+N 720 320 720 290 {}
+N 720 290 800 290 {}
+C {devices/lab_pin.sym} 680 350 0 0 {name=l42 lab=gate}
+C {devices/lab_pin.sym} 720 380 0 1 {name=l43 lab=BOT_C1}
+C {devices/lab_pin.sym} 720 350 0 1 {name=l44 lab=VSS}
 N 800 -360 800 -190 {}
 N 800 -190 800 -30 {}
+N 800 -30 800 130 {}
+N 800 130 800 290 {}
 C {devices/lab_pin.sym} 800 -360 0 1 {name=l38 lab=VIN}

@@ -20,7 +20,8 @@ The other targets are listed below. `make size` runs outside CI, takes its kit's
 | `make netlist KIT=name` | netlists every schematic for the kit `sky130` or `sg13g2`   |
 | `make layout`           | generates the SKY130 layouts with Magic                     |
 | `make test`             | runs the tcltest files under tests/ only                    |
-| `make size KIT=name`    | sizes the kit's comparator, array and input switch          |
+| `make size KIT=name`    | sizes the kit's comparator, array, input switch and delays  |
+| `make conversion KIT=name` | converts eight inputs on the top at typical, outside CI  |
 | `make sizer-report`     | writes the sizer report into doc/ from both kits' results   |
 | `make energy-report`    | writes the energy model report and its plot into doc/       |
 | `make signoff-sky130`   | builds and signs off the SKY130 configuration               |
@@ -39,6 +40,7 @@ The project needs the following tools on the PATH. The EDA tools and both kits c
 | xschem 3.4            | schematics, netlisted in batch mode                           |
 | Magic 8.3             | layout generators                                             |
 | Netgen                | LVS, run by signoff                                           |
+| Icarus Verilog 13     | the gate-level code test of the SAR logic (tests/logic.test)  |
 | KLayout, Python klayout module | the project's own structural rule script             |
 | signoff               | the project's sign-off command                                |
 | SKY130 and SG13G2 PDKs under `$PDK_ROOT` | device models, rules and Magic technology  |

@@ -3,7 +3,7 @@
 
 ## 1 Sizer
 
-The sizer turns the kit's own capacitor and transistor models into the sizes of the converter's comparator, capacitor array and input switch. It sizes the comparator's input pair from .noise and its latch NMOS from the offset, writes the comparator's noise as a trnoise source for the behavioural loop and checks that source twice, then sizes the unit capacitor, the number k of units that sample the input on their bottom plates, the padding of the top plates, every bottom-plate switch with its driver, and the bootstrapped input switch. The delays of the SAR loop come with the logic.
+The sizer turns the kit's own capacitor and transistor models into the sizes of the converter's comparator, capacitor array and input switch. It sizes the comparator's input pair from .noise and its latch NMOS from the offset, writes the comparator's noise as a trnoise source for the behavioural loop and checks that source twice, then sizes the unit capacitor, the number k of units that sample the input on their bottom plates, the padding of the top plates, every bottom-plate switch with its driver, and the bootstrapped input switch. Last it sets the lengths of the delay chains that time the SAR logic's loop.
 
 `make size KIT=sky130` and `make size KIT=sg13g2` run the steps below in order, each with its own ngspice bench under benches/sizer/ or the offset bench of signoff, and write params/KIT.param and the results from which `make sizer-report` writes this report. The runs are outside CI. Each ngspice run loads its corner's models once and runs all its cases in one control script, with KLU and one thread, and takes the same model lines that signoff writes for that corner. .noise runs with the Sparse solver, the only one with which ngspice 45 runs it.
 
@@ -18,6 +18,7 @@ The top plate carries the drain of the input switch, and the input switch is siz
 | unit capacitor | top_plate.sp, AC at the operating point | all four | unit side, k, padding |
 | array switches | switch_settle.sp and switch_resistance.sp, transients and operating points | ss_hot_low, ss_cold_low | switch and driver widths, delay before the sign compare, t_track |
 | input switch | sample_gate.sp, sample_settle.sp, sample_resistance.sp and sample_linearity.sp | ss_hot_low, ss_cold_low, and all four for the linearity | input switch sizes, boot capacitor |
+| delay chains | delay_chain.sp and comparator_timing.sp, transients, and the kit's Liberty | ss_hot_low, ss_cold_low, and tt for the hand check | first, loop and timeout lengths |
 
 Wherever a step meets a quantity at more than one corner, the worst-corner picker of the shoal package takes the corner with the least margin, the greatest requirement or the least room. Tied corners are named together.
 
@@ -33,7 +34,7 @@ comparator_noise.sp holds the tail and the input pair as the netlist draws them 
 
 The static density is turned into the noise of one decision through the integration window. The pair integrates its current over T_int before the latch takes over, against an input that is static, so one decision sees the output current density, referred to the input by the low-frequency gm, through the window sinc^2(pi f T_int). For white noise this gives S_in / (2 T_int), the hand formula 4 k T gamma / (gm T_int) of the comparator datasheet, section 3. The integral runs from 15.6 kHz, the sample rate over the 64-point SNDR record, since slower noise moves the offset of a whole record and leaves its SNDR unchanged, up to 100 GHz. Both kits' models raise the drain noise above some tens of GHz, where they are not meant to be used, so above that the least density of the band is taken as white. A T_int so short that this tail exceeds 3 % of the white variance fails.
 
-The SKY130 comparator at its final sizes gave the following, `make size KIT=sky130` at commit 695cc5b. gamma is the white density times gm over 8 k T, the hand figure is the formula with gamma 1, and the flicker share is the part of the variance above the white floor below its frequency.
+The SKY130 comparator at its final sizes gave the following, `make size KIT=sky130` at commit 183a428 with uncommitted changes. gamma is the white density times gm over 8 k T, the hand figure is the formula with gamma 1, and the flicker share is the part of the variance above the white floor below its frequency.
 
 | Corner | VDD (V) | T (C) | ID (uA) | gm (uS) | T_int (ps) | gamma | flicker share (%) | noise (mV) | noise (LSB) | hand (mV) | over hand | decision, 0.01 LSB (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -44,7 +45,7 @@ The SKY130 comparator at its final sizes gave the following, `make size KIT=sky1
 
 The worst is 0.0674 LSB at ss_hot_low, against 0.0707 LSB.
 
-The SG13G2 comparator at its final sizes gave the following, `make size KIT=sg13g2` at commit e82a49c. gamma is the white density times gm over 8 k T, the hand figure is the formula with gamma 1, and the flicker share is the part of the variance above the white floor below its frequency.
+The SG13G2 comparator at its final sizes gave the following, `make size KIT=sg13g2` at commit 183a428 with uncommitted changes. gamma is the white density times gm over 8 k T, the hand figure is the formula with gamma 1, and the flicker share is the part of the variance above the white floor below its frequency.
 
 | Corner | VDD (V) | T (C) | ID (uA) | gm (uS) | T_int (ps) | gamma | flicker share (%) | noise (mV) | noise (LSB) | hand (mV) | over hand | decision, 0.01 LSB (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -61,7 +62,7 @@ Against the hand formula with gamma 1, at the gm and T_int of the same run, the 
 
 The offset bench is the one signoff runs (benches/offset.sp), on the candidate's schematic netlist with the sample's seed, seeds 1 to 40 as signoff numbers its samples. It bisects the trip point of the comparator alone at each sample. The crossing takes the process of ff_cold_high at 125 C and the least locked supply.
 
-The SKY130 attempts ran as follows, `make size KIT=sky130` at commit 695cc5b. Each noise line is the worst corner of one pair width, and each offset line the worst sample over the points run at one latch length, a point stopping the line at its first failure.
+The SKY130 attempts ran as follows, `make size KIT=sky130` at commit 183a428 with uncommitted changes. Each noise line is the worst corner of one pair width, and each offset line the worst sample over the points run at one latch length, a point stopping the line at its first failure.
 
 | Round | Kind | pair W (um) | latch W / L (um) | worst (LSB) | at |
 |---|---|---|---|---|---|
@@ -86,7 +87,7 @@ The step took a pair of 6.73 um by 0.5 um and a latch NMOS of 1.0 um by 0.15 um.
 | ss_hot_low | 1.62 | 125 | 5.23 | -0.71 | 0.97 | 18 |
 | tt | 1.80 | 27 | 5.44 | -0.76 | 0.90 | 18 |
 
-The SG13G2 attempts ran as follows, `make size KIT=sg13g2` at commit e82a49c. Each noise line is the worst corner of one pair width, and each offset line the worst sample over the points run at one latch length, a point stopping the line at its first failure.
+The SG13G2 attempts ran as follows, `make size KIT=sg13g2` at commit 183a428 with uncommitted changes. Each noise line is the worst corner of one pair width, and each offset line the worst sample over the points run at one latch length, a point stopping the line at its first failure.
 
 | Round | Kind | pair W (um) | latch W / L (um) | worst (LSB) | at |
 |---|---|---|---|---|---|
@@ -123,49 +124,49 @@ The behavioural loop adds the comparator's noise as a trnoise source at its inpu
 
 The check runs trnoise_check.sp, the static pair of section 2.1 with the corner's trnoise source in its input, for 4000 windows of T_int, and takes the rms of the differential drain current averaged over each window. Referred to the input by gm, it is the decision noise that the source gives the pair. The source also drives the gate-drain capacitance of the pair, which .noise shows as a gain rising with frequency, so the expected rms is the decision noise times the factor F by which that gain raises the windowed source. The ratio of the transient to the expected rms must lie within 5 % of 1. 4000 windows leave a statistical error of 1.1 %, so 3 sigma of it is 3.4 % and the rest covers the interpolation of the spectrum and the time steps. A source of half or twice the right rms fails by far. ngspice 45 does not repeat a trnoise draw under a seed, so each run of the check draws new noise, and the tolerance holds for any draw by the count of windows.
 
-The SKY130 source has a step of 5 ps, set by T_int of 45.9 ps at ff_cold_high, and its check gave the following, `make size KIT=sky130` at commit 695cc5b.
+The SKY130 source has a step of 5 ps, set by T_int of 45.9 ps at ff_cold_high, and its check gave the following, `make size KIT=sky130` at commit 183a428 with uncommitted changes.
 
 | Corner | rms (mV) | decision noise (mV) | transient (mV) | F | ratio |
 |---|---|---|---|---|---|
-| tt | 2.937 | 0.7181 | 0.8162 | 1.141 | 0.996 |
-| ss_hot_low | 4.596 | 0.8535 | 1.0095 | 1.198 | 0.988 |
-| ss_cold_low | 3.118 | 0.5288 | 0.6160 | 1.146 | 1.017 |
-| ff_cold_high | 1.990 | 0.6396 | 0.7154 | 1.108 | 1.009 |
+| tt | 2.937 | 0.7181 | 0.8057 | 1.141 | 0.983 |
+| ss_hot_low | 4.596 | 0.8535 | 1.0391 | 1.198 | 1.017 |
+| ss_cold_low | 3.118 | 0.5288 | 0.6130 | 1.146 | 1.011 |
+| ff_cold_high | 1.990 | 0.6396 | 0.7158 | 1.108 | 1.010 |
 
-The SG13G2 source has a step of 4 ps, set by T_int of 42.0 ps at ff_cold_high, and its check gave the following, `make size KIT=sg13g2` at commit e82a49c.
+The SG13G2 source has a step of 4 ps, set by T_int of 42.0 ps at ff_cold_high, and its check gave the following, `make size KIT=sg13g2` at commit 183a428 with uncommitted changes.
 
 | Corner | rms (mV) | decision noise (mV) | transient (mV) | F | ratio |
 |---|---|---|---|---|---|
-| tt | 1.787 | 0.4498 | 0.5605 | 1.241 | 1.004 |
-| ss_hot_low | 2.862 | 0.5776 | 0.8031 | 1.416 | 0.982 |
-| ss_cold_low | 1.788 | 0.3555 | 0.4292 | 1.220 | 0.990 |
-| ff_cold_high | 1.214 | 0.3660 | 0.4208 | 1.158 | 0.993 |
+| tt | 1.787 | 0.4498 | 0.5539 | 1.241 | 0.992 |
+| ss_hot_low | 2.862 | 0.5776 | 0.8196 | 1.416 | 1.002 |
+| ss_cold_low | 1.788 | 0.3555 | 0.4329 | 1.220 | 0.998 |
+| ff_cold_high | 1.214 | 0.3660 | 0.4263 | 1.158 | 1.006 |
 
 ### 3.1 Decision probability
 
 The second simulation of the noise figure runs the whole comparator, schematic, at tt with the corner's trnoise source in series with INP. 9 static inputs from -2.0 to +2.0 times the .noise decision noise each run 100 decisions, all in one ngspice run. The clock lets each evaluation run 12 regeneration time constants beyond the decision time at 0.01 LSB and resets for 0.6 ns, and a decision still open when OUTP is read fails the run. A probit fit by maximum likelihood, P(high) = Phi((x - mu) / sigma), gives the comparator's sigma. The fitted sigma must agree with the .noise decision noise within three times the statistical error of this design of inputs plus 10 % for the shape of the window, which is not a clean rectangle of T_int in the transient. The decision run draws new noise each time, like the check.
 
-The SKY130 run gave the following counts of high decisions out of 100, `make size KIT=sky130` at commit 695cc5b.
+The SKY130 run gave the following counts of high decisions out of 100, `make size KIT=sky130` at commit 183a428 with uncommitted changes.
 
 | input (mV) | -1.436 | -1.077 | -0.718 | -0.359 | 0.000 | 0.359 | 0.718 | 1.077 | 1.436 |
 |---|---|---|---|---|---|---|---|---|---|
-| high | 5 | 1 | 11 | 23 | 52 | 77 | 83 | 95 | 96 |
+| high | 0 | 8 | 12 | 31 | 50 | 73 | 83 | 92 | 97 |
 
-The fit gives sigma 0.674 +- 0.036 mV and mu 0.029 +- 0.037 mV. Against the .noise decision noise of 0.718 mV the ratio is 0.939, within the tolerance of 0.262.
+The fit gives sigma 0.702 +- 0.038 mV and mu 0.020 +- 0.038 mV. Against the .noise decision noise of 0.718 mV the ratio is 0.978, within the tolerance of 0.262.
 
-The SG13G2 run gave the following counts of high decisions out of 100, `make size KIT=sg13g2` at commit e82a49c.
+The SG13G2 run gave the following counts of high decisions out of 100, `make size KIT=sg13g2` at commit 183a428 with uncommitted changes.
 
 | input (mV) | -0.900 | -0.675 | -0.450 | -0.225 | 0.000 | 0.225 | 0.450 | 0.675 | 0.900 |
 |---|---|---|---|---|---|---|---|---|---|
-| high | 1 | 3 | 6 | 29 | 61 | 69 | 88 | 94 | 98 |
+| high | 0 | 2 | 15 | 24 | 56 | 68 | 88 | 97 | 98 |
 
-The fit gives sigma 0.386 +- 0.021 mV and mu 0.008 +- 0.022 mV. Against the .noise decision noise of 0.450 mV the ratio is 0.857, within the tolerance of 0.262.
+The fit gives sigma 0.379 +- 0.021 mV and mu 0.007 +- 0.022 mV. Against the .noise decision noise of 0.450 mV the ratio is 0.842, within the tolerance of 0.262.
 
 ## 4 Capacitor mismatch
 
 The bench places pairs of the kit's MIM capacitor at three square sizes under the kit's mismatch models, with four fixed seeds, one ngspice run a seed, and measures each capacitance from its AC current at 1 MHz. The mismatch models of both kits do not depend on the process corner, so the bench runs at tt. With 200 pairs a size, each sigma is known to about 5 %. The fit sigma(dC/C) = A_C / sqrt(W L) is a least-squares line through the origin over the drawn sizes, and its spread is the largest relative distance of one size's A_C from the fit. A run whose capacitances do not spread, or whose log lacks a sample, fails.
 
-The SKY130 run, `make size KIT=sky130` at commit 695cc5b, gave the following figures.
+The SKY130 run, `make size KIT=sky130` at commit 183a428 with uncommitted changes, gave the following figures.
 
 | W x L (um) | pairs | sigma(dC/C) (%) | A_C (% um) |
 |---|---|---|---|
@@ -174,7 +175,7 @@ The SKY130 run, `make size KIT=sky130` at commit 695cc5b, gave the following fig
 | 8 x 8 | 200 | 0.0781 | 0.6249 |
 | fit |  |  | 0.6149, spread 3.8 % |
 
-The SG13G2 run, `make size KIT=sg13g2` at commit e82a49c, gave the following figures.
+The SG13G2 run, `make size KIT=sg13g2` at commit 183a428 with uncommitted changes, gave the following figures.
 
 | W x L (um) | pairs | sigma(dC/C) (%) | A_C (% um) |
 |---|---|---|---|
@@ -214,7 +215,7 @@ The bounds came out as follows, from the runs named in section 4.
 
 The unit is 5.10 um on SKY130, where the window bound wins, and 5.20 um on SG13G2, where the window bound wins. One grid step below, on SKY130 a unit of 5.05 um spreads Cp/Cu over the corners more widely than the window of 0.8 Cu, and on SG13G2 a unit of 5.15 um puts Cp/Cu above the window of k = 4 at ff_cold_high. The kit's capacitance corners move Cu by 10 to 15 % while the routing estimate stays fixed, which widens the spread.
 
-The SKY130 array takes k = 4 and a padding capacitor of 4.65 um square, with the least room of 0.009 Cu at ss_hot_low, `make size KIT=sky130` at commit 695cc5b.
+The SKY130 array takes k = 4 and a padding capacitor of 4.65 um square, with the least room of 0.009 Cu at ss_hot_low, `make size KIT=sky130` at commit 183a428 with uncommitted changes.
 
 | Corner | comparator (fF) | switch (fF) | route (fF) | padding (fF) | Cp (fF) | Cu (fF) | Cp/Cu | room (Cu) | range_ratio |
 |---|---|---|---|---|---|---|---|---|---|
@@ -223,7 +224,7 @@ The SKY130 array takes k = 4 and a padding capacitor of 4.65 um square, with the
 | ss_cold_low | 7.45 | 0.34 | 136.86 | 53.43 | 198.08 | 63.71 | 3.109 | 0.009 | 0.9930 |
 | ff_cold_high | 7.23 | 0.31 | 136.86 | 39.40 | 183.80 | 47.30 | 3.886 | 0.014 | 0.9991 |
 
-The SG13G2 array takes k = 4 and no padding, with the least room of 0.026 Cu at ff_cold_high, `make size KIT=sg13g2` at commit e82a49c.
+The SG13G2 array takes k = 4 and no padding, with the least room of 0.026 Cu at ff_cold_high, `make size KIT=sg13g2` at commit 183a428 with uncommitted changes.
 
 | Corner | comparator (fF) | switch (fF) | route (fF) | padding (fF) | Cp (fF) | Cu (fF) | Cp/Cu | room (Cu) | range_ratio |
 |---|---|---|---|---|---|---|---|---|---|
@@ -242,29 +243,29 @@ The loop has 300 ns for up to 9 compares when CLK is high for 500 ns. It is shar
 
 | Part | time (ns) | Reason |
 |---|---|---|
-| delay before the sign compare, t_first | 40 | the k bottom-sampled units settle from VIN to VCM |
+| delay before the sign compare, t_first | 10 | the k bottom-sampled units settle from VIN to VCM |
 | comparator, each of 9 compares | 2 | at most 1.3 ns at 0.01 LSB at ss_cold_low (comparator datasheet, section 3) |
 | logic, each of 9 compares | 3 | store, decode and driver input |
-| DAC step, t_dac, each of 8 steps | 20 | rail switches settle to 1/4 LSB |
-| reserve | 55 | timeout and margin |
+| DAC step, t_dac, each of 8 steps | 8 | rail switches settle to 1/4 LSB |
+| reserve | 181 | timeout and margin |
 
 The benches and their limits are these.
 
-- Rail settling. One group moves from VCM to VREF on one side and to VSS on the other, with the top plates floating and the other groups held at VCM. Each top plate must settle to 1/8 LSB of its final value within t_dac = 20 ns from the driver's input edge, so that the two sides, which approach from opposite directions, leave at most 1/4 LSB of differential error. The LSB is the group's final differential step over its units. The switch to VREF and the switch to VSS are each judged on their own side.
-- Bottom-sampled step. After the top plates open, the k units of T, C0 and C1 step from the input to VCM, from VREF on one side and from VSS on the other at full scale, with the top plates floating. The differential top-plate voltage must settle to 1/16 LSB within t_first = 40 ns, and the delay it needs at the chosen width is the delay that the logic must give before the sign compare (third review of the plan, finding 16).
+- Rail settling. One group moves from VCM to VREF on one side and to VSS on the other, with the top plates floating and the other groups held at VCM. Each top plate must settle to 1/8 LSB of its final value within t_dac = 8 ns from the driver's input edge, so that the two sides, which approach from opposite directions, leave at most 1/4 LSB of differential error. The LSB is the group's final differential step over its units. The switch to VREF and the switch to VSS are each judged on their own side.
+- Bottom-sampled step. After the top plates open, the k units of T, C0 and C1 step from the input to VCM, from VREF on one side and from VSS on the other at full scale, with the top plates floating. The differential top-plate voltage must settle to 1/16 LSB within t_first = 10 ns, and the delay it needs at the chosen width is the delay that the logic must give before the sign compare (third review of the plan, finding 16).
 - VCM restore. With the top plates held at VCM, every group returns from VREF or VSS. The differential error that the array then samples is the sum over the groups of their units times the difference of the two sides' bottom-plate errors over VREF, in LSB. The 1/4 LSB allowed is shared in proportion to the units, so every bottom plate must come within VREF / (8 x 127) of VCM, within t_restore = 150 ns. t_track is the longest restore at the chosen widths and must not exceed 250 ns. A VCM switch of T, C0 or C1 takes the larger of its restore width and its bottom-sampled width.
 
-The SKY130 rail switches came out as follows, `make size KIT=sky130` at commit 695cc5b. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
+The SKY130 rail switches came out as follows, `make size KIT=sky130` at commit 183a428 with uncommitted changes. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
 
 | Group | units | to VREF (um) | settling (ns) | set at | to VSS (um) | settling (ns) | set at |
 |---|---|---|---|---|---|---|---|
-| A | 32 | 2.38 | 16.3 / 17.6 | ss_cold_low | 0.84 | 16.2 / 10.7 | ss_hot_low |
-| B | 32 | 2.38 | 16.3 / 17.6 | ss_cold_low | 0.84 | 16.2 / 10.7 | ss_hot_low |
-| C | 32 | 2.38 | 16.3 / 17.6 | ss_cold_low | 0.84 | 16.2 / 10.7 | ss_hot_low |
-| C4 | 16 | 1.19 | 16.8 / 18.5 | ss_hot_low and ss_cold_low | 0.42 | 19.4 / 13.4 | ss_hot_low and ss_cold_low |
-| C3 | 8 | 0.59 | 16.3 / 19.4 | ss_cold_low | 0.42 | 8.9 / 6.3 | ss_hot_low and ss_cold_low |
-| C2 | 4 | 0.42 | 10.1 / 11.2 | ss_hot_low and ss_cold_low | 0.42 | 3.9 / 2.8 | ss_hot_low and ss_cold_low |
-| C1 | 2 | 0.42 | 4.0 / 4.6 | ss_hot_low and ss_cold_low | 0.42 | 1.6 / 1.2 | ss_hot_low and ss_cold_low |
+| A | 32 | 5.65 | 6.7 / 7.1 | ss_hot_low and ss_cold_low | 1.68 | 7.4 / 4.9 | ss_hot_low |
+| B | 32 | 5.65 | 6.7 / 7.1 | ss_hot_low and ss_cold_low | 1.68 | 7.4 / 4.9 | ss_hot_low |
+| C | 32 | 5.65 | 6.7 / 7.1 | ss_hot_low and ss_cold_low | 1.68 | 7.4 / 4.9 | ss_hot_low |
+| C4 | 16 | 2.83 | 6.9 / 7.5 | ss_hot_low and ss_cold_low | 1.0 | 6.7 / 4.5 | ss_hot_low |
+| C3 | 8 | 1.41 | 6.4 / 7.1 | ss_cold_low | 0.5 | 7.2 / 5.0 | ss_hot_low |
+| C2 | 4 | 0.71 | 5.6 / 6.6 | ss_cold_low | 0.42 | 3.9 / 2.8 | ss_hot_low and ss_cold_low |
+| C1 | 2 | 0.42 | 4.0 / 4.5 | ss_hot_low and ss_cold_low | 0.42 | 1.6 / 1.2 | ss_hot_low and ss_cold_low |
 | C0 | 1 | 0.42 | 1.5 / 1.7 | ss_hot_low and ss_cold_low | 0.42 | 0.6 / 0.5 | ss_hot_low and ss_cold_low |
 
 Its VCM switches follow, with the bench that set each width.
@@ -277,22 +278,22 @@ Its VCM switches follow, with the bench that set each width.
 | C4 | 7.99 | 15.98 | VCM restore, ss_cold_low | 8.5 / 126.2 |
 | C3 | 5.65 | 11.3 | VCM restore, ss_cold_low | 6.5 / 107.0 |
 | C2 | 2.83 | 5.66 | VCM restore, ss_cold_low | 6.9 / 148.3 |
-| C1 | 3.36 | 6.72 | bottom-sampled step, ss_cold_low | 1.7 / 39.7 |
-| C0 | 1.68 | 3.36 | bottom-sampled step, ss_cold_low | 1.7 / 39.7 |
-| T | 1.68 | 3.36 | bottom-sampled step, ss_cold_low | 1.7 / 39.7 |
+| C1 | 11.3 | 22.6 | bottom-sampled step, ss_cold_low | 0.6 / 8.5 |
+| C0 | 5.65 | 11.3 | bottom-sampled step, ss_cold_low | 0.6 / 8.5 |
+| T | 5.65 | 11.3 | bottom-sampled step, ss_cold_low | 0.6 / 8.5 |
 
-With k = 4, the bottom-sampled step needs a delay of 39.7 ns before the sign compare, set at ss_cold_low (1.7 ns at ss_hot_low and 39.7 ns at ss_cold_low), which the logic will provide. The restore sets t_track to 148.3 ns at ss_cold_low, within the 250 ns allowed. The converter's pin table will give the CLK high time from t_track to 500 ns once the top is built.
+With k = 4, the bottom-sampled step needs a delay of 8.5 ns before the sign compare, set at ss_cold_low (0.6 ns at ss_hot_low and 8.5 ns at ss_cold_low), which the first delay chain of section 8 provides. The restore sets t_track to 148.3 ns at ss_cold_low, within the 250 ns allowed. The converter's pin table will give the CLK high time from t_track to 500 ns once the top is built.
 
-The SG13G2 rail switches came out as follows, `make size KIT=sg13g2` at commit e82a49c. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
+The SG13G2 rail switches came out as follows, `make size KIT=sg13g2` at commit 183a428 with uncommitted changes. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
 
 | Group | units | to VREF (um) | settling (ns) | set at | to VSS (um) | settling (ns) | set at |
 |---|---|---|---|---|---|---|---|
-| A | 32 | 1.01 | 18.1 / 16.1 | ss_hot_low | 0.42 | 19.9 / 17.1 | ss_hot_low and ss_cold_low |
-| B | 32 | 1.01 | 18.1 / 16.1 | ss_hot_low | 0.42 | 19.9 / 17.1 | ss_hot_low and ss_cold_low |
-| C | 32 | 1.01 | 18.1 / 16.1 | ss_hot_low | 0.42 | 19.9 / 17.1 | ss_hot_low and ss_cold_low |
-| C4 | 16 | 0.5 | 17.9 / 16.1 | ss_hot_low | 0.15 | 17.7 / 15.0 | ss_hot_low and ss_cold_low |
-| C3 | 8 | 0.15 | 19.2 / 14.7 | ss_hot_low and ss_cold_low | 0.15 | 8.3 / 7.1 | ss_hot_low and ss_cold_low |
-| C2 | 4 | 0.15 | 8.3 / 6.4 | ss_hot_low and ss_cold_low | 0.15 | 3.7 / 3.2 | ss_hot_low and ss_cold_low |
+| A | 32 | 2.4 | 7.9 / 7.0 | ss_hot_low and ss_cold_low | 1.01 | 7.6 / 6.5 | ss_hot_low |
+| B | 32 | 2.4 | 7.9 / 7.0 | ss_hot_low and ss_cold_low | 1.01 | 7.6 / 6.5 | ss_hot_low |
+| C | 32 | 2.4 | 7.9 / 7.0 | ss_hot_low and ss_cold_low | 1.01 | 7.6 / 6.5 | ss_hot_low |
+| C4 | 16 | 1.2 | 7.8 / 6.9 | ss_hot_low and ss_cold_low | 0.6 | 6.9 / 6.0 | ss_hot_low |
+| C3 | 8 | 0.6 | 6.9 / 6.2 | ss_hot_low | 0.25 | 7.7 / 6.7 | ss_hot_low |
+| C2 | 4 | 0.21 | 7.7 / 6.8 | ss_hot_low | 0.15 | 3.7 / 3.2 | ss_hot_low and ss_cold_low |
 | C1 | 2 | 0.15 | 3.4 / 2.7 | ss_hot_low and ss_cold_low | 0.15 | 1.6 / 1.4 | ss_hot_low and ss_cold_low |
 | C0 | 1 | 0.15 | 1.3 / 1.1 | ss_hot_low and ss_cold_low | 0.15 | 0.7 / 0.6 | ss_hot_low and ss_cold_low |
 
@@ -306,18 +307,18 @@ Its VCM switches follow, with the bench that set each width.
 | C4 | 2.4 | 4.8 | VCM restore, ss_cold_low | 17.1 / 128.3 |
 | C3 | 1.43 | 2.86 | VCM restore, ss_cold_low | 15.2 / 124.3 |
 | C2 | 0.85 | 1.7 | VCM restore, ss_cold_low | 13.8 / 121.6 |
-| C1 | 0.85 | 1.7 | bottom-sampled step, ss_cold_low | 4.4 / 33.7 |
-| C0 | 0.42 | 0.84 | bottom-sampled step, ss_cold_low | 4.4 / 33.7 |
-| T | 0.42 | 0.84 | bottom-sampled step, ss_cold_low | 4.4 / 33.7 |
+| C1 | 2.4 | 4.8 | bottom-sampled step, ss_cold_low | 1.5 / 9.1 |
+| C0 | 1.2 | 2.4 | bottom-sampled step, ss_cold_low | 1.5 / 9.1 |
+| T | 1.2 | 2.4 | bottom-sampled step, ss_cold_low | 1.5 / 9.1 |
 
-With k = 4, the bottom-sampled step needs a delay of 33.7 ns before the sign compare, set at ss_cold_low (4.4 ns at ss_hot_low and 33.7 ns at ss_cold_low), which the logic will provide. The restore sets t_track to 128.3 ns at ss_cold_low, within the 250 ns allowed. The converter's pin table will give the CLK high time from t_track to 500 ns once the top is built.
+With k = 4, the bottom-sampled step needs a delay of 9.1 ns before the sign compare, set at ss_cold_low (1.5 ns at ss_hot_low and 9.1 ns at ss_cold_low), which the first delay chain of section 8 provides. The restore sets t_track to 128.3 ns at ss_cold_low, within the 250 ns allowed. The converter's pin table will give the CLK high time from t_track to 500 ns once the top is built.
 
 One settling time of each kit is compared with a hand figure, the switch's on-resistance from an operating point at the corner with 10 mV across it, times the capacitance its bottom plate sees, times the logarithm of the step over the tolerance. Each side carries half of the differential step and settles to 1/8 LSB of it, so the logarithm is ln(4 units). The switch starts the step at a large drain voltage, where its resistance is higher than at the end, so the transient runs 20 to 35 % longer than the estimate. The ratio must lie from 0.8 to 1.6, which fails a factor of 2 either way.
 
 | Kit | Switch | Corner | width (um) | R_on (kOhm) | load (fF) | R C ln (ns) | transient (ns) | ratio |
 |---|---|---|---|---|---|---|---|---|
-| SKY130 | A to VSS | ss_cold_low | 0.84 | 1.052 | 1643.04 | 8.39 | 10.63 | 1.267 |
-| SG13G2 | A to VSS | ss_cold_low | 0.42 | 2.268 | 1172.01 | 12.90 | 16.99 | 1.318 |
+| SKY130 | A to VSS | ss_cold_low | 1.68 | 0.472 | 1643.04 | 3.76 | 4.84 | 1.286 |
+| SG13G2 | A to VSS | ss_cold_low | 1.01 | 0.853 | 1172.01 | 4.85 | 6.39 | 1.317 |
 
 ## 7 Bootstrapped input switch
 
@@ -325,82 +326,196 @@ Each input reaches its top plate through a bootstrapped NMOS switch, drawn once 
 
 sample_settle.sp runs both sides with every unit of the array as its own kit capacitor, Cp and the padding of section 5, and the k bottom-sampled units on BOT. The inputs step by VREF differentially from VCM at the CLK edge, and the differential top-plate voltage must enter and stay within 1/4 LSB of its final value within t_track of section 6. The width is bisected on the switch grid at ss_hot_low and ss_cold_low, and the picker takes the larger least width. sample_resistance.sp gives the on-resistance at the end of the track phase, with 10 mV across the switch, at 9 input levels from VSS to VDD, and sample_linearity.sp holds 11 differential inputs across 2 VREF p-p at every locked corner.
 
-The SKY130 switch came out at 0.84 um, set at ss_hot_low, with a boot capacitor of 3.55 um square, `make size KIT=sky130` at commit 695cc5b. It settles as follows, against t_track of 148.3 ns.
+The SKY130 switch came out at 0.84 um, set at ss_hot_low, with a boot capacitor of 4.10 um square, `make size KIT=sky130` at commit 183a428 with uncommitted changes. It settles as follows, against t_track of 148.3 ns.
 
 | Corner | least width (um) | settling at 0.84 um (ns) | boost p, n (V) |
 |---|---|---|---|
-| ss_hot_low | 0.84 | 128.24 | 1.403, 1.484 |
-| ss_cold_low | 0.59 | 86.04 | 1.408, 1.452 |
+| ss_hot_low | 0.84 | 127.05 | 1.410, 1.482 |
+| ss_cold_low | 0.59 | 85.23 | 1.412, 1.457 |
 
 Its on-resistance across the input range follows.
 
 | VIN (V) | ss_hot_low (Ohm) | ss_cold_low (Ohm) |
 |---|---|---|
-| 0.000 | 1931 | 1221 |
-| 0.203 | 2077 | 1301 |
-| 0.405 | 2190 | 1378 |
-| 0.608 | 2296 | 1455 |
-| 0.810 | 2364 | 1505 |
-| 1.012 | 2461 | 1579 |
-| 1.215 | 2555 | 1653 |
-| 1.417 | 2646 | 1727 |
-| 1.620 | 2736 | 1800 |
+| 0.000 | 1920 | 1206 |
+| 0.203 | 2055 | 1284 |
+| 0.405 | 2165 | 1360 |
+| 0.608 | 2269 | 1435 |
+| 0.810 | 2336 | 1485 |
+| 1.012 | 2432 | 1557 |
+| 1.215 | 2524 | 1630 |
+| 1.417 | 2616 | 1704 |
+| 1.620 | 2705 | 1777 |
 
-The SG13G2 switch came out at 0.71 um, set at ss_hot_low and ss_cold_low, with a boot capacitor of 3.55 um square, `make size KIT=sg13g2` at commit e82a49c. It settles as follows, against t_track of 128.3 ns.
+The SG13G2 switch came out at 0.71 um, set at ss_hot_low and ss_cold_low, with a boot capacitor of 3.90 um square, `make size KIT=sg13g2` at commit 183a428 with uncommitted changes. It settles as follows, against t_track of 128.3 ns.
 
 | Corner | least width (um) | settling at 0.71 um (ns) | boost p, n (V) |
 |---|---|---|---|
-| ss_hot_low | 0.71 | 108.94 | 0.908, 0.956 |
-| ss_cold_low | 0.71 | 109.30 | 0.909, 0.954 |
+| ss_hot_low | 0.71 | 107.25 | 0.913, 0.957 |
+| ss_cold_low | 0.71 | 106.75 | 0.913, 0.957 |
 
 Its on-resistance across the input range follows.
 
 | VIN (V) | ss_hot_low (Ohm) | ss_cold_low (Ohm) |
 |---|---|---|
-| 0.000 | 1986 | 1736 |
-| 0.135 | 2152 | 1925 |
-| 0.270 | 2323 | 2132 |
-| 0.405 | 2507 | 2361 |
-| 0.540 | 2620 | 2501 |
-| 0.675 | 2828 | 2768 |
-| 0.810 | 3056 | 3068 |
-| 0.945 | 3308 | 3406 |
-| 1.080 | 3587 | 3789 |
+| 0.000 | 1955 | 1705 |
+| 0.135 | 2117 | 1889 |
+| 0.270 | 2285 | 2093 |
+| 0.405 | 2467 | 2318 |
+| 0.540 | 2578 | 2456 |
+| 0.675 | 2784 | 2719 |
+| 0.810 | 3010 | 3014 |
+| 0.945 | 3259 | 3346 |
+| 1.080 | 3535 | 3722 |
 
 One settling time of each kit is compared with R C by hand at ss_cold_low. Each side's switch has its on-resistance at the level its input steps to, VDD on the positive side and VSS on the negative, and drives its top plate, that is the units on VCM, the padding and the rest of Cp. The k units carry no charge while BOT follows the input. The estimate is the time at which both exponentials together leave 1/4 LSB. The ratio must lie from 0.7 to 1.4, which fails a factor of 2 either way.
 
 | Kit | width (um) | R p, n (Ohm) | C (fF) | tau p, n (ns) | R C (ns) | simulated (ns) | ratio |
 |---|---|---|---|---|---|---|---|
-| SKY130 | 0.84 | 1800, 1221 | 8097.64 | 14.58, 9.89 | 81.83 | 86.04 | 1.052 |
-| SG13G2 | 0.71 | 3789, 1736 | 5778.11 | 21.89, 10.03 | 121.44 | 109.30 | 0.900 |
+| SKY130 | 0.84 | 1777, 1206 | 8097.64 | 14.39, 9.77 | 80.77 | 85.23 | 1.055 |
+| SG13G2 | 0.71 | 3722, 1705 | 5778.11 | 21.51, 9.85 | 119.29 | 106.75 | 0.895 |
 
 The held differential value against the input is fitted by a polynomial of degree 5 in the input over VREF. Its harmonics for a full-scale sine give the signal-to-distortion ratio, and the cost is what that distortion takes from the 46.0 dB SNDR row if the row's own figure were noise alone. A cost above 1.0 dB at the worst corner is a miss.
 
-The SKY130 sampled input gave the following, `make size KIT=sky130` at commit 695cc5b.
+The SKY130 sampled input gave the following, `make size KIT=sky130` at commit 183a428 with uncommitted changes.
 
 | Figure | tt | ss_hot_low | ss_cold_low | ff_cold_high |
 |---|---|---|---|---|
-| SDR (dB) | 135.9 | 91.0 | 109.4 | 130.4 |
+| SDR (dB) | 136.2 | 91.1 | 109.9 | 131.9 |
 | cost (dB) | 0.0000 | 0.0001 | 0.0000 | 0.0000 |
 | fit residual (LSB) | 0.0000 | 0.0001 | 0.0000 | 0.0000 |
 
 The worst cost is 0.0001 dB at ss_hot_low, within the limit of 1 dB.
 
-The SG13G2 sampled input gave the following, `make size KIT=sg13g2` at commit e82a49c.
+The SG13G2 sampled input gave the following, `make size KIT=sg13g2` at commit 183a428 with uncommitted changes.
 
 | Figure | tt | ss_hot_low | ss_cold_low | ff_cold_high |
 |---|---|---|---|---|
-| SDR (dB) | 115.9 | 80.2 | 77.5 | 129.5 |
-| cost (dB) | 0.0000 | 0.0017 | 0.0031 | 0.0000 |
-| fit residual (LSB) | 0.0000 | 0.0001 | 0.0001 | 0.0000 |
+| SDR (dB) | 117.0 | 81.2 | 78.6 | 130.7 |
+| cost (dB) | 0.0000 | 0.0013 | 0.0024 | 0.0000 |
+| fit residual (LSB) | 0.0000 | 0.0002 | 0.0001 | 0.0000 |
 
-The worst cost is 0.0031 dB at ss_cold_low, within the limit of 1 dB.
+The worst cost is 0.0024 dB at ss_cold_low, within the limit of 1 dB.
 
-## 8 Parameter files
+## 8 Delay chains of the SAR logic
 
-params/sky130.param and params/sg13g2.param hold the comparator's sizes, those set by hand in one block and the sized ones each under its step, the noise source of each corner, the unit side (unit_w, unit_l), k (cdac_k), the padding side (pad_w, pad_l, zero for none), every switch and driver width, and the sizes of the bootstrapped input switch, in um. Each sized value follows a comment that names the step and the corner that set it. Only `make size` rewrites these files, so a fault planted in a copy survives the build of that copy (third review of the plan, finding 21), and a fresh run reproduces them line for line. The trnoise check and the decision fit draw new noise on every run, and neither writes a value into the files.
+The asynchronous logic (rtl/sar8_logic.v) times its loop with chains of the kit's delay cell, the one that rtl/sar8_cells_KIT.v keeps. On SKY130 that is clkdlybuf4s50_1, because the kit's ss models make dlygate4sd3_1 faster at ss than at tt. After the falling edge of CLK a reset chain of 3 cells, fixed in the RTL, ends the reset pulse and lets the k bottom-sampled units return to VCM, and the sign compare fires a first chain later. Each decision enters the loop chain, whose output resets the comparator, and one delay cell later clocks the search state, which moves the next group. The state waits that cell because its next state is decoded from OUTP, which rises together with VALID. The next compare fires when the falling edge has passed the loop chain too, so the DAC settles while both edges pass it. A timeout chain starts with each compare and takes a decision that has not resolved by its end as it stands.
 
-## 9 Limits
+The step sets the three lengths in delay cells from the following requirements, each a lower bound, so t_cell is the shorter of the cell's rise and fall delay at the corner. The DAC starts to move t_logic after VALID rises, the latency from VALID to a switch driver's input given below, and the next compare fires after both edges have passed the loop chain with the comparator's reset t_reset at 1/2 LSB between them. Each is met at ss_hot_low and at ss_cold_low, and the picker takes the larger length.
+
+| Chain | Requirement | Set from |
+|---|---|---|
+| first | FIRST_LENGTH x t_cell >= t_first | the bottom-sampled step to 1/16 LSB, section 6 |
+| loop | 2 x LOOP_LENGTH x t_cell + t_reset - t_logic >= t_dac | the longest rail settling to 1/4 LSB of any group at the corner, section 6 |
+| timeout | TIMEOUT_LENGTH x t_cell > t_dec | the comparator's decision at 1/4 LSB, so every input of 1/4 LSB or more resolves by itself |
+
+The timeout chain must also have cleared before the next compare. Its falling edge enters when the comparator resets, and the next compare fires once the falling edge has passed the loop chain, so a timeout chain longer than the loop chain would still be high at the next compare and time it out at once. The step fails unless TIMEOUT_LENGTH <= LOOP_LENGTH.
+
+delay_chain.sp runs 9 delay cells from the kit's cell netlist, each loaded by the next and the last by one more, from an ideal pulse, and measures cell 5, whose input edge comes from a delay cell. Delays run between VDD/2 crossings and transitions from 20 % to 80 % of VDD, the thresholds of the kit's Liberty. comparator_timing.sp repeats the timing transient of comparator_noise.sp on the comparator netlist at inputs of 1/4, 1/2 and 1/100 LSB. The decision time runs from the rising CLK edge to VALID at VDD/2, and the reset time from the falling CLK edge to VALID falling through VDD/2. Its decision times at 1/2 and 1/100 LSB must agree with those of the noise step within 2 %.
+
+The Liberty of each slow corner is the kit's slow one nearest its supply and temperature, sky130_fd_sc_hd__ss_100C_1v60.lib and sky130_fd_sc_hd__ss_n40C_1v60.lib on SKY130. SG13G2 has no slow Liberty at -40 C, so both of its slow corners take sg13g2_stdcell_slow_1p08V_125C.lib.
+
+The SKY130 delay cell, sky130_fd_sc_hd__clkdlybuf4s50_1, and the comparator gave the following, `make size KIT=sky130` at commit 183a428 with uncommitted changes.
+
+| Corner | cell rise (ns) | cell fall (ns) | t_first (ns) | t_dac (ns) | t_dec 1/4 LSB (ps) | reset (ps) | first | loop | timeout |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_low | 0.5583 | 0.4727 | 0.58 | 7.39, A to VSS | 542.2 | 389.4 | 2 | 11 | 2 |
+| ss_cold_low | 0.6357 | 0.5071 | 8.53 | 7.51, C4 to VREF | 647.8 | 414.8 | 17 | 11 | 2 |
+
+The first chain takes 17 cells, set at ss_cold_low. The loop chain takes 11 cells, set at ss_hot_low and ss_cold_low. The timeout chain takes 2 cells, set at ss_hot_low and ss_cold_low.
+
+The loop budget at the same lengths follows, in ns. The first delay takes the falling edge of CLK through the reset and first chains at the cell's fall delay. Each compare takes the comparator's decision at 1/2 LSB, the logic from VALID to a switch driver's input, both edges through the loop chain and the comparator's reset. Nine compares and the first delay must fit the 300 ns that a CLK high time of 500 ns leaves.
+
+| Part | ss_hot_low | ss_cold_low |
+|---|---|---|
+| first delay | 9.5 | 10.1 |
+| comparator decision | 0.519 (1/100 LSB 0.655) | 0.616 (1/100 LSB 1.028) |
+| logic | 3.247 | 3.594 |
+| loop chain | 11.3 | 12.6 |
+| comparator reset | 0.389 | 0.415 |
+| each compare | 15.5 | 17.2 |
+| first delay and 9 compares | 148.9 | 164.9 |
+| reserve | 151.1 | 135.1 |
+
+The budget holds at both corners.
+
+The logic latency sums the Liberty delays of the path below, each stage at the slew that the stage before it leaves and the first at the rise time of VALID from comparator_timing.sp. valid_any drives the loop chain, the state delay and two NOR inputs, 8.8 fF at ss_hot_low, the state delay drives the clocks of the nine flip-flops, 15.2 fF, and every later stage four inverter inputs.
+
+| Stage | Cell | Arc | ss_hot_low (ps) | ss_cold_low (ps) |
+|---|---|---|---|---|
+| valid_gate | sky130_fd_sc_hd__or2_1 | A to X, rise | 219.5 | 242.4 |
+| state_delay | sky130_fd_sc_hd__clkdlybuf4s50_1 | A to X, rise | 962.0 | 1079.1 |
+| moved | sky130_fd_sc_hd__dfrtp_1 | CLK to Q, rise | 784.3 | 847.3 |
+| move_gate | sky130_fd_sc_hd__nand2_1 | A to Y, fall | 205.5 | 174.8 |
+| move_inverter | sky130_fd_sc_hd__inv_1 | A to Y, rise | 175.8 | 183.3 |
+| vcm_gate | sky130_fd_sc_hd__nor3_1 | A to Y, fall | 159.0 | 142.0 |
+| up_gate | sky130_fd_sc_hd__nor3_1 | C to Y, rise | 451.6 | 591.4 |
+| up_inverter | sky130_fd_sc_hd__inv_1 | A to Y, fall | 288.8 | 333.4 |
+| total |  |  | 3246.6 | 3593.9 |
+
+The SG13G2 delay cell, sg13g2_dlygate4sd3_1, and the comparator gave the following, `make size KIT=sg13g2` at commit 183a428 with uncommitted changes.
+
+| Corner | cell rise (ns) | cell fall (ns) | t_first (ns) | t_dac (ns) | t_dec 1/4 LSB (ps) | reset (ps) | first | loop | timeout |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_low | 0.5385 | 0.5673 | 1.51 | 7.95, A to VREF | 676.1 | 520.7 | 3 | 9 | 2 |
+| ss_cold_low | 0.4261 | 0.4611 | 9.07 | 7.01, A to VREF | 720.4 | 492.5 | 22 | 10 | 2 |
+
+The first chain takes 22 cells, set at ss_cold_low. The loop chain takes 10 cells, set at ss_cold_low. The timeout chain takes 2 cells, set at ss_hot_low and ss_cold_low.
+
+The loop budget at the same lengths follows, in ns. The first delay takes the falling edge of CLK through the reset and first chains at the cell's fall delay. Each compare takes the comparator's decision at 1/2 LSB, the logic from VALID to a switch driver's input, both edges through the loop chain and the comparator's reset. Nine compares and the first delay must fit the 300 ns that a CLK high time of 500 ns leaves.
+
+| Part | ss_hot_low | ss_cold_low |
+|---|---|---|
+| first delay | 14.2 | 11.5 |
+| comparator decision | 0.638 (1/100 LSB 0.835) | 0.660 (1/100 LSB 1.002) |
+| logic | 1.979 | 1.976 |
+| loop chain | 11.1 | 8.9 |
+| comparator reset | 0.521 | 0.492 |
+| each compare | 14.2 | 12.0 |
+| first delay and 9 compares | 141.9 | 119.5 |
+| reserve | 158.1 | 180.5 |
+
+The budget holds at both corners.
+
+The logic latency sums the Liberty delays of the path below, each stage at the slew that the stage before it leaves and the first at the rise time of VALID from comparator_timing.sp. valid_any drives the loop chain, the state delay and two NOR inputs, 8.4 fF at ss_hot_low, the state delay drives the clocks of the nine flip-flops, 23.3 fF, and every later stage four inverter inputs.
+
+| Stage | Cell | Arc | ss_hot_low (ps) | ss_cold_low (ps) |
+|---|---|---|---|---|
+| valid_gate | sg13g2_or2_1 | A to X, rise | 138.3 | 135.6 |
+| state_delay | sg13g2_dlygate4sd3_1 | A to X, rise | 692.4 | 692.3 |
+| moved | sg13g2_dfrbpq_1 | CLK to Q, rise | 365.6 | 365.6 |
+| move_gate | sg13g2_nand2_1 | A to Y, fall | 141.6 | 141.6 |
+| move_inverter | sg13g2_inv_1 | A to Y, rise | 117.1 | 117.1 |
+| vcm_gate | sg13g2_nor3_1 | A to Y, fall | 119.4 | 119.4 |
+| up_gate | sg13g2_nor3_1 | C to Y, rise | 247.0 | 247.0 |
+| up_inverter | sg13g2_inv_1 | A to Y, fall | 157.3 | 157.3 |
+| total |  |  | 1978.7 | 1975.9 |
+
+One delay of each kit's cell is compared with its Liberty at tt, the simulated delay of the measured cell against the Liberty table interpolated at the slew that the cell before it left and at the input capacitance of one delay cell as the load. The ratio must lie from 0.6 to 1.25, which fails a factor of 2 either way. The SKY130 cell netlist carries no junction areas and no wiring, which its Liberty was characterised with, so it runs faster than its table.
+
+| Kit | Liberty | Edge | slew (ns) | load (fF) | table rows (ns) | table columns (fF) | simulated (ns) | Liberty (ns) | ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| SKY130 | sky130_fd_sc_hd__tt_025C_1v80.lib | rise | 0.0277 | 2.17 | 0.0231, 0.0531 | 1.30, 3.40 | 0.3753 | 0.4554 | 0.824 |
+| SKY130 | sky130_fd_sc_hd__tt_025C_1v80.lib | fall | 0.0276 | 2.17 | 0.0231, 0.0531 | 1.30, 3.40 | 0.3110 | 0.4020 | 0.773 |
+| SG13G2 | sg13g2_stdcell_typ_1p20V_25C.lib | rise | 0.0281 | 1.50 | 0.0186, 0.0966 | 1.00, 23.40 | 0.3423 | 0.3518 | 0.973 |
+| SG13G2 | sg13g2_stdcell_typ_1p20V_25C.lib | fall | 0.0316 | 1.50 | 0.0186, 0.0966 | 1.00, 23.40 | 0.3556 | 0.3679 | 0.967 |
+
+At the slow corners the simulated cell is set beside the slow Liberty of the same cell. This is not a limit, but a departure outside the same window is listed as a miss, with the loop that the Liberty's delays would give at the same lengths.
+
+| Kit | Corner | Liberty | simulated rise, fall (ns) | Liberty rise, fall (ns) | ratio rise, fall | loop with the Liberty (ns) |
+|---|---|---|---|---|---|---|
+| SKY130 | ss_hot_low | sky130_fd_sc_hd__ss_100C_1v60.lib | 0.558, 0.473 | 0.770, 0.681 | 0.73, 0.69 | 194.6 |
+| SKY130 | ss_cold_low | sky130_fd_sc_hd__ss_n40C_1v60.lib | 0.636, 0.507 | 0.840, 0.718 | 0.76, 0.71 | 210.2 |
+| SG13G2 | ss_hot_low | sg13g2_stdcell_slow_1p08V_125C.lib | 0.539, 0.567 | 0.556, 0.589 | 0.97, 0.96 | 146.0 |
+| SG13G2 | ss_cold_low | sg13g2_stdcell_slow_1p08V_125C.lib | 0.426, 0.461 | 0.548, 0.582 | 0.78, 0.79 | 144.5 |
+
+## 9 Parameter files
+
+params/sky130.param and params/sg13g2.param hold the comparator's sizes, those set by hand in one block and the sized ones each under its step, the noise source of each corner, the unit side (unit_w, unit_l), k (cdac_k), the padding side (pad_w, pad_l, zero for none), every switch and driver width, the sizes of the bootstrapped input switch, in um, and the lengths of the three delay chains in delay cells (logic_first_length, logic_loop_length, logic_timeout_length). Each sized value follows a comment that names the step and the corner that set it. Only `make size` rewrites these files, so a fault planted in a copy survives the build of that copy (third review of the plan, finding 21), and a fresh run reproduces them line for line. The trnoise check and the decision fit draw new noise on every run, and neither writes a value into the files.
+
+`tclsh bin/shoal size --kit KIT --step delays` runs the delays step alone on the committed results, on the comparator netlist that `make netlist` builds from the committed parameter file. It rewrites both files with that step's figures replaced, and the other figures keep the commit and command that made them.
+
+## 10 Limits
 
 The following are estimates or are not yet done, and each stands on the pending list.
 
@@ -408,5 +523,5 @@ The following are estimates or are not yet done, and each stands on the pending 
 - The rail settling bench holds the other groups at VCM with ideal sources, so the coupling through their switches is left to the carry bench of the top.
 - The comparator is sized on its schematic. The latch noise after integration is not in the static .noise bench, and no transient-noise run of the comparator's own devices checks the half of the noise budget kept for it. The extracted layout draws other offset samples, which signoff judges (comparator datasheet, section 5).
 - The input switch is sized on its schematic, and it is not laid out yet.
-- The delay before the sign compare, the delay element and the timeout come with the logic.
+- The logic latency is a Liberty estimate along one path at an assumed fan-out, not a timing analysis of the routed macro. The chains are sized on the kit's cell netlist, without the wiring of the macro.
 - The end-code check of the linearity bench on the extracted array is not built, so the second review's case 4 stays a listed miss.
