@@ -45,10 +45,12 @@ The nine findings are listed below in the review's order.
        decap cells, per-conversion time measured on the first extracted top
      - CPU time per conversion printed by the first top-level bench, and
        the CI wall time in each closing note
-     - not run, no top yet (``shoal:layout:sky130_top``). The offset bench
-       prints the CPU time of one decision transient of the extracted
-       comparator, the first per-device figure (comparator datasheet,
-       section 5)
+     - run on the schematic tops, unmet. One conversion at tt takes
+       98.6 s of CPU on SKY130 and 121.6 s on SG13G2 (logic datasheet,
+       section 8), against limits of 6 s and 12 s
+       (``shoal:miss:conversion_cpu_sky130``,
+       ``shoal:miss:conversion_cpu_sg13g2``). The extracted top is not
+       built (``shoal:layout:sky130_top``)
    * - 2
      - the unit rule returns the kit minimum and the top-plate parasitic
        clips the input
@@ -126,8 +128,11 @@ The nine findings are listed below in the review's order.
      - the model run on the patched order, and the faults check
      - partly run. The model gives 1.000 for B and C together at compare 2
        followed by binary order, and 0.825 for A and B together
-       (tests/energy.test, energy-4.5 and 4.6). The faults check waits for
-       the logic and the sweep bench (``shoal:fault:first_compare_half``)
+       (tests/energy.test, energy-4.5 and 4.6). The patch is written, and
+       the Icarus test of the logic catches it on both kits and finds its
+       moves equal to the model's Vcm-based order on every code
+       (tests/logic.test, logic-3.9). The faults check waits for the sweep
+       bench (``shoal:fault:first_compare_half``)
    * - 8
      - fault entries added before their target passes make CI fail
      - low
@@ -176,8 +181,11 @@ pending list as a ``shoal:miss`` row until a test of that part holds it.
        logic passes
      - CI simulates the final logic netlist with a behavioural comparator
        and array at the centre of all 256 codes and requires D to match
-       exactly, for both signs of the input
-     - ``shoal:miss:code_mapping``
+       exactly, for both signs of the input. It holds on both kits, and
+       copies with D[2] and D[3] swapped or with the sign applied the
+       wrong way fail (tests/logic.test, logic-1.1, 1.2, 3.1, 3.2, 3.5
+       and 3.6)
+     - none
    * - 3
      - the CLK high time is set by the sizer but not given to the user, so
        an ordinary 50 % clock breaks the conversion
@@ -205,8 +213,9 @@ pending list as a ``shoal:miss`` row until a test of that part holds it.
      - the valid window of D is undefined at both edges of DONE
      - DONE rises only after D has settled, and both hold until CLK falls.
        The pin table states this, and the benches capture D at the DONE
-       rise and at the next CLK rise
-     - ``shoal:miss:done_window``
+       rise and at the next CLK rise. The Icarus test of the logic holds
+       both edges on both kits (tests/logic.test, logic-1.1 and 1.2)
+     - none
 
 4 Findings of the third review
 ==============================
@@ -241,9 +250,16 @@ covers each, or will.
    * - 17
      - the CI budget did not close
      - the per-conversion figures of the logic step and of the first
-       extracted top, and the CI wall time in every closing note. Not run,
-       the logic is not built
-     - ``shoal:layout:sky130_top``
+       extracted top, and the CI wall time in every closing note. Run on
+       the schematic tops by ``make conversion`` at tt, eight conversions
+       and a start-up in one ngspice run with KLU: 98.6 s of CPU a
+       conversion on SKY130 (1,321 transistors, 45,174 time points) and
+       121.6 s on SG13G2 (1,399 transistors, 38,170 time points), against
+       6 s and 12 s. Shorter delay chains took SKY130 from 139.1 s, and
+       looser time steps gave wrong codes (logic datasheet, section 8).
+       The extracted top is not built
+     - ``shoal:miss:conversion_cpu_sky130``,
+       ``shoal:miss:conversion_cpu_sg13g2``, ``shoal:layout:sky130_top``
    * - 18
      - the end codes ignore comparator offset
      - no change to the window. The offset row holds the offset, and the
@@ -254,8 +270,13 @@ covers each, or will.
      - the sweep read D at the very edge that it guards
      - the sweep bench reads D at the rising edge of DONE and 1 ns before
        the next falling edge of CLK, and the Icarus code test checks the
-       same window. Not run, the logic is not built
-     - ``shoal:miss:done_window``
+       same window. The Icarus test runs on the final netlist of each kit
+       with its SDF: all 256 codes exact on both kits, D at the rise of
+       DONE equal to D 1 ns before the next falling edge of CLK in every
+       conversion, and a copy whose DONE clears at the rising edge of CLK
+       fails (tests/logic.test, logic-1.1, 1.2, 3.3 and 3.7). The
+       sweep bench is not built
+     - ``sar8_sky130:spec:busy``
    * - 20
      - the weights of A, B and C were given as fractions of the
        differential full scale
