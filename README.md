@@ -18,6 +18,7 @@ The other targets are listed below. `make size` runs outside CI, takes its kit's
 | Target                  | Does                                                        |
 |-------------------------|-------------------------------------------------------------|
 | `make netlist KIT=name` | netlists every schematic for the kit `sky130` or `sg13g2`   |
+| `make logic KIT=name`   | builds the logic macro with the flow, its subcircuit and SDF |
 | `make layout`           | generates the SKY130 layouts with Magic                     |
 | `make test`             | runs the tcltest files under tests/ only                    |
 | `make size KIT=name`    | sizes the kit's comparator, array, input switch and delays  |
@@ -41,6 +42,7 @@ The project needs the following tools on the PATH. The EDA tools and both kits c
 | Magic 8.3             | layout generators                                             |
 | Netgen                | LVS, run by signoff                                           |
 | Icarus Verilog 13     | the gate-level code test of the SAR logic (tests/logic.test)  |
+| Yosys, OpenROAD, OpenSTA, OpenROAD flow scripts in `$FLOW_HOME` | the logic macro and its SDF |
 | KLayout, Python klayout module | the project's own structural rule script             |
 | signoff               | the project's sign-off command                                |
 | SKY130 and SG13G2 PDKs under `$PDK_ROOT` | device models, rules and Magic technology  |
@@ -58,6 +60,8 @@ The folders follow the plan of the converter.
 | kits/       | one Tcl description a kit                                  |
 | params/     | parameter files, one a kit, written by `make size` only    |
 | xschem/     | schematics, symbols, kit symbol folders, xschemrc          |
+| rtl/        | the SAR logic and its kit cell wrappers                    |
+| flow/       | OpenROAD flow configuration of the logic macro, one a kit  |
 | benches/    | signoff benches, and the sizer's benches under sizer/      |
 | layout/     | Magic Tcl generators, one folder a kit                     |
 | rules/      | the structural rule script                                 |

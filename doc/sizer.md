@@ -34,7 +34,7 @@ comparator_noise.sp holds the tail and the input pair as the netlist draws them 
 
 The static density is turned into the noise of one decision through the integration window. The pair integrates its current over T_int before the latch takes over, against an input that is static, so one decision sees the output current density, referred to the input by the low-frequency gm, through the window sinc^2(pi f T_int). For white noise this gives S_in / (2 T_int), the hand formula 4 k T gamma / (gm T_int) of the comparator datasheet, section 3. The integral runs from 15.6 kHz, the sample rate over the 64-point SNDR record, since slower noise moves the offset of a whole record and leaves its SNDR unchanged, up to 100 GHz. Both kits' models raise the drain noise above some tens of GHz, where they are not meant to be used, so above that the least density of the band is taken as white. A T_int so short that this tail exceeds 3 % of the white variance fails.
 
-The SKY130 comparator at its final sizes gave the following, `make size KIT=sky130` at commit 183a428 with uncommitted changes. gamma is the white density times gm over 8 k T, the hand figure is the formula with gamma 1, and the flicker share is the part of the variance above the white floor below its frequency.
+The SKY130 comparator at its final sizes gave the following, `make size KIT=sky130` at commit 8d7cdca. gamma is the white density times gm over 8 k T, the hand figure is the formula with gamma 1, and the flicker share is the part of the variance above the white floor below its frequency.
 
 | Corner | VDD (V) | T (C) | ID (uA) | gm (uS) | T_int (ps) | gamma | flicker share (%) | noise (mV) | noise (LSB) | hand (mV) | over hand | decision, 0.01 LSB (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ The SKY130 comparator at its final sizes gave the following, `make size KIT=sky1
 
 The worst is 0.0674 LSB at ss_hot_low, against 0.0707 LSB.
 
-The SG13G2 comparator at its final sizes gave the following, `make size KIT=sg13g2` at commit 183a428 with uncommitted changes. gamma is the white density times gm over 8 k T, the hand figure is the formula with gamma 1, and the flicker share is the part of the variance above the white floor below its frequency.
+The SG13G2 comparator at its final sizes gave the following, `make size KIT=sg13g2` at commit 8d7cdca. gamma is the white density times gm over 8 k T, the hand figure is the formula with gamma 1, and the flicker share is the part of the variance above the white floor below its frequency.
 
 | Corner | VDD (V) | T (C) | ID (uA) | gm (uS) | T_int (ps) | gamma | flicker share (%) | noise (mV) | noise (LSB) | hand (mV) | over hand | decision, 0.01 LSB (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -62,7 +62,7 @@ Against the hand formula with gamma 1, at the gm and T_int of the same run, the 
 
 The offset bench is the one signoff runs (benches/offset.sp), on the candidate's schematic netlist with the sample's seed, seeds 1 to 40 as signoff numbers its samples. It bisects the trip point of the comparator alone at each sample. The crossing takes the process of ff_cold_high at 125 C and the least locked supply.
 
-The SKY130 attempts ran as follows, `make size KIT=sky130` at commit 183a428 with uncommitted changes. Each noise line is the worst corner of one pair width, and each offset line the worst sample over the points run at one latch length, a point stopping the line at its first failure.
+The SKY130 attempts ran as follows, `make size KIT=sky130` at commit 8d7cdca. Each noise line is the worst corner of one pair width, and each offset line the worst sample over the points run at one latch length, a point stopping the line at its first failure.
 
 | Round | Kind | pair W (um) | latch W / L (um) | worst (LSB) | at |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ The step took a pair of 6.73 um by 0.5 um and a latch NMOS of 1.0 um by 0.15 um.
 | ss_hot_low | 1.62 | 125 | 5.23 | -0.71 | 0.97 | 18 |
 | tt | 1.80 | 27 | 5.44 | -0.76 | 0.90 | 18 |
 
-The SG13G2 attempts ran as follows, `make size KIT=sg13g2` at commit 183a428 with uncommitted changes. Each noise line is the worst corner of one pair width, and each offset line the worst sample over the points run at one latch length, a point stopping the line at its first failure.
+The SG13G2 attempts ran as follows, `make size KIT=sg13g2` at commit 8d7cdca. Each noise line is the worst corner of one pair width, and each offset line the worst sample over the points run at one latch length, a point stopping the line at its first failure.
 
 | Round | Kind | pair W (um) | latch W / L (um) | worst (LSB) | at |
 |---|---|---|---|---|---|
@@ -124,49 +124,49 @@ The behavioural loop adds the comparator's noise as a trnoise source at its inpu
 
 The check runs trnoise_check.sp, the static pair of section 2.1 with the corner's trnoise source in its input, for 4000 windows of T_int, and takes the rms of the differential drain current averaged over each window. Referred to the input by gm, it is the decision noise that the source gives the pair. The source also drives the gate-drain capacitance of the pair, which .noise shows as a gain rising with frequency, so the expected rms is the decision noise times the factor F by which that gain raises the windowed source. The ratio of the transient to the expected rms must lie within 5 % of 1. 4000 windows leave a statistical error of 1.1 %, so 3 sigma of it is 3.4 % and the rest covers the interpolation of the spectrum and the time steps. A source of half or twice the right rms fails by far. ngspice 45 does not repeat a trnoise draw under a seed, so each run of the check draws new noise, and the tolerance holds for any draw by the count of windows.
 
-The SKY130 source has a step of 5 ps, set by T_int of 45.9 ps at ff_cold_high, and its check gave the following, `make size KIT=sky130` at commit 183a428 with uncommitted changes.
+The SKY130 source has a step of 5 ps, set by T_int of 45.9 ps at ff_cold_high, and its check gave the following, `make size KIT=sky130` at commit 8d7cdca.
 
 | Corner | rms (mV) | decision noise (mV) | transient (mV) | F | ratio |
 |---|---|---|---|---|---|
-| tt | 2.937 | 0.7181 | 0.8057 | 1.141 | 0.983 |
-| ss_hot_low | 4.596 | 0.8535 | 1.0391 | 1.198 | 1.017 |
-| ss_cold_low | 3.118 | 0.5288 | 0.6130 | 1.146 | 1.011 |
-| ff_cold_high | 1.990 | 0.6396 | 0.7158 | 1.108 | 1.010 |
+| tt | 2.937 | 0.7181 | 0.7955 | 1.141 | 0.970 |
+| ss_hot_low | 4.596 | 0.8535 | 1.0216 | 1.198 | 0.999 |
+| ss_cold_low | 3.118 | 0.5288 | 0.6148 | 1.146 | 1.015 |
+| ff_cold_high | 1.990 | 0.6396 | 0.6934 | 1.108 | 0.978 |
 
-The SG13G2 source has a step of 4 ps, set by T_int of 42.0 ps at ff_cold_high, and its check gave the following, `make size KIT=sg13g2` at commit 183a428 with uncommitted changes.
+The SG13G2 source has a step of 4 ps, set by T_int of 42.0 ps at ff_cold_high, and its check gave the following, `make size KIT=sg13g2` at commit 8d7cdca.
 
 | Corner | rms (mV) | decision noise (mV) | transient (mV) | F | ratio |
 |---|---|---|---|---|---|
-| tt | 1.787 | 0.4498 | 0.5539 | 1.241 | 0.992 |
-| ss_hot_low | 2.862 | 0.5776 | 0.8196 | 1.416 | 1.002 |
-| ss_cold_low | 1.788 | 0.3555 | 0.4329 | 1.220 | 0.998 |
-| ff_cold_high | 1.214 | 0.3660 | 0.4263 | 1.158 | 1.006 |
+| tt | 1.787 | 0.4498 | 0.5584 | 1.241 | 1.000 |
+| ss_hot_low | 2.862 | 0.5776 | 0.8313 | 1.416 | 1.017 |
+| ss_cold_low | 1.788 | 0.3555 | 0.4364 | 1.220 | 1.006 |
+| ff_cold_high | 1.214 | 0.3660 | 0.4198 | 1.158 | 0.991 |
 
 ### 3.1 Decision probability
 
 The second simulation of the noise figure runs the whole comparator, schematic, at tt with the corner's trnoise source in series with INP. 9 static inputs from -2.0 to +2.0 times the .noise decision noise each run 100 decisions, all in one ngspice run. The clock lets each evaluation run 12 regeneration time constants beyond the decision time at 0.01 LSB and resets for 0.6 ns, and a decision still open when OUTP is read fails the run. A probit fit by maximum likelihood, P(high) = Phi((x - mu) / sigma), gives the comparator's sigma. The fitted sigma must agree with the .noise decision noise within three times the statistical error of this design of inputs plus 10 % for the shape of the window, which is not a clean rectangle of T_int in the transient. The decision run draws new noise each time, like the check.
 
-The SKY130 run gave the following counts of high decisions out of 100, `make size KIT=sky130` at commit 183a428 with uncommitted changes.
+The SKY130 run gave the following counts of high decisions out of 100, `make size KIT=sky130` at commit 8d7cdca.
 
 | input (mV) | -1.436 | -1.077 | -0.718 | -0.359 | 0.000 | 0.359 | 0.718 | 1.077 | 1.436 |
 |---|---|---|---|---|---|---|---|---|---|
-| high | 0 | 8 | 12 | 31 | 50 | 73 | 83 | 92 | 97 |
+| high | 3 | 7 | 16 | 29 | 52 | 74 | 91 | 98 | 97 |
 
-The fit gives sigma 0.702 +- 0.038 mV and mu 0.020 +- 0.038 mV. Against the .noise decision noise of 0.718 mV the ratio is 0.978, within the tolerance of 0.262.
+The fit gives sigma 0.664 +- 0.036 mV and mu -0.065 +- 0.037 mV. Against the .noise decision noise of 0.718 mV the ratio is 0.924, within the tolerance of 0.262.
 
-The SG13G2 run gave the following counts of high decisions out of 100, `make size KIT=sg13g2` at commit 183a428 with uncommitted changes.
+The SG13G2 run gave the following counts of high decisions out of 100, `make size KIT=sg13g2` at commit 8d7cdca.
 
 | input (mV) | -0.900 | -0.675 | -0.450 | -0.225 | 0.000 | 0.225 | 0.450 | 0.675 | 0.900 |
 |---|---|---|---|---|---|---|---|---|---|
-| high | 0 | 2 | 15 | 24 | 56 | 68 | 88 | 97 | 98 |
+| high | 1 | 0 | 10 | 32 | 41 | 68 | 89 | 95 | 99 |
 
-The fit gives sigma 0.379 +- 0.021 mV and mu 0.007 +- 0.022 mV. Against the .noise decision noise of 0.450 mV the ratio is 0.842, within the tolerance of 0.262.
+The fit gives sigma 0.371 +- 0.020 mV and mu 0.035 +- 0.022 mV. Against the .noise decision noise of 0.450 mV the ratio is 0.824, within the tolerance of 0.262.
 
 ## 4 Capacitor mismatch
 
 The bench places pairs of the kit's MIM capacitor at three square sizes under the kit's mismatch models, with four fixed seeds, one ngspice run a seed, and measures each capacitance from its AC current at 1 MHz. The mismatch models of both kits do not depend on the process corner, so the bench runs at tt. With 200 pairs a size, each sigma is known to about 5 %. The fit sigma(dC/C) = A_C / sqrt(W L) is a least-squares line through the origin over the drawn sizes, and its spread is the largest relative distance of one size's A_C from the fit. A run whose capacitances do not spread, or whose log lacks a sample, fails.
 
-The SKY130 run, `make size KIT=sky130` at commit 183a428 with uncommitted changes, gave the following figures.
+The SKY130 run, `make size KIT=sky130` at commit 8d7cdca, gave the following figures.
 
 | W x L (um) | pairs | sigma(dC/C) (%) | A_C (% um) |
 |---|---|---|---|
@@ -175,7 +175,7 @@ The SKY130 run, `make size KIT=sky130` at commit 183a428 with uncommitted change
 | 8 x 8 | 200 | 0.0781 | 0.6249 |
 | fit |  |  | 0.6149, spread 3.8 % |
 
-The SG13G2 run, `make size KIT=sg13g2` at commit 183a428 with uncommitted changes, gave the following figures.
+The SG13G2 run, `make size KIT=sg13g2` at commit 8d7cdca, gave the following figures.
 
 | W x L (um) | pairs | sigma(dC/C) (%) | A_C (% um) |
 |---|---|---|---|
@@ -215,7 +215,7 @@ The bounds came out as follows, from the runs named in section 4.
 
 The unit is 5.10 um on SKY130, where the window bound wins, and 5.20 um on SG13G2, where the window bound wins. One grid step below, on SKY130 a unit of 5.05 um spreads Cp/Cu over the corners more widely than the window of 0.8 Cu, and on SG13G2 a unit of 5.15 um puts Cp/Cu above the window of k = 4 at ff_cold_high. The kit's capacitance corners move Cu by 10 to 15 % while the routing estimate stays fixed, which widens the spread.
 
-The SKY130 array takes k = 4 and a padding capacitor of 4.65 um square, with the least room of 0.009 Cu at ss_hot_low, `make size KIT=sky130` at commit 183a428 with uncommitted changes.
+The SKY130 array takes k = 4 and a padding capacitor of 4.65 um square, with the least room of 0.009 Cu at ss_hot_low, `make size KIT=sky130` at commit 8d7cdca.
 
 | Corner | comparator (fF) | switch (fF) | route (fF) | padding (fF) | Cp (fF) | Cu (fF) | Cp/Cu | room (Cu) | range_ratio |
 |---|---|---|---|---|---|---|---|---|---|
@@ -224,7 +224,7 @@ The SKY130 array takes k = 4 and a padding capacitor of 4.65 um square, with the
 | ss_cold_low | 7.45 | 0.34 | 136.86 | 53.43 | 198.08 | 63.71 | 3.109 | 0.009 | 0.9930 |
 | ff_cold_high | 7.23 | 0.31 | 136.86 | 39.40 | 183.80 | 47.30 | 3.886 | 0.014 | 0.9991 |
 
-The SG13G2 array takes k = 4 and no padding, with the least room of 0.026 Cu at ff_cold_high, `make size KIT=sg13g2` at commit 183a428 with uncommitted changes.
+The SG13G2 array takes k = 4 and no padding, with the least room of 0.026 Cu at ff_cold_high, `make size KIT=sg13g2` at commit 8d7cdca.
 
 | Corner | comparator (fF) | switch (fF) | route (fF) | padding (fF) | Cp (fF) | Cu (fF) | Cp/Cu | room (Cu) | range_ratio |
 |---|---|---|---|---|---|---|---|---|---|
@@ -255,7 +255,7 @@ The benches and their limits are these.
 - Bottom-sampled step. After the top plates open, the k units of T, C0 and C1 step from the input to VCM, from VREF on one side and from VSS on the other at full scale, with the top plates floating. The differential top-plate voltage must settle to 1/16 LSB within t_first = 10 ns, and the delay it needs at the chosen width is the delay that the logic must give before the sign compare (third review of the plan, finding 16).
 - VCM restore. With the top plates held at VCM, every group returns from VREF or VSS. The differential error that the array then samples is the sum over the groups of their units times the difference of the two sides' bottom-plate errors over VREF, in LSB. The 1/4 LSB allowed is shared in proportion to the units, so every bottom plate must come within VREF / (8 x 127) of VCM, within t_restore = 150 ns. t_track is the longest restore at the chosen widths and must not exceed 250 ns. A VCM switch of T, C0 or C1 takes the larger of its restore width and its bottom-sampled width.
 
-The SKY130 rail switches came out as follows, `make size KIT=sky130` at commit 183a428 with uncommitted changes. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
+The SKY130 rail switches came out as follows, `make size KIT=sky130` at commit 8d7cdca. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
 
 | Group | units | to VREF (um) | settling (ns) | set at | to VSS (um) | settling (ns) | set at |
 |---|---|---|---|---|---|---|---|
@@ -284,7 +284,7 @@ Its VCM switches follow, with the bench that set each width.
 
 With k = 4, the bottom-sampled step needs a delay of 8.5 ns before the sign compare, set at ss_cold_low (0.6 ns at ss_hot_low and 8.5 ns at ss_cold_low), which the first delay chain of section 8 provides. The restore sets t_track to 148.3 ns at ss_cold_low, within the 250 ns allowed. The converter's pin table will give the CLK high time from t_track to 500 ns once the top is built.
 
-The SG13G2 rail switches came out as follows, `make size KIT=sg13g2` at commit 183a428 with uncommitted changes. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
+The SG13G2 rail switches came out as follows, `make size KIT=sg13g2` at commit 8d7cdca. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
 
 | Group | units | to VREF (um) | settling (ns) | set at | to VSS (um) | settling (ns) | set at |
 |---|---|---|---|---|---|---|---|
@@ -326,7 +326,7 @@ Each input reaches its top plate through a bootstrapped NMOS switch, drawn once 
 
 sample_settle.sp runs both sides with every unit of the array as its own kit capacitor, Cp and the padding of section 5, and the k bottom-sampled units on BOT. The inputs step by VREF differentially from VCM at the CLK edge, and the differential top-plate voltage must enter and stay within 1/4 LSB of its final value within t_track of section 6. The width is bisected on the switch grid at ss_hot_low and ss_cold_low, and the picker takes the larger least width. sample_resistance.sp gives the on-resistance at the end of the track phase, with 10 mV across the switch, at 9 input levels from VSS to VDD, and sample_linearity.sp holds 11 differential inputs across 2 VREF p-p at every locked corner.
 
-The SKY130 switch came out at 0.84 um, set at ss_hot_low, with a boot capacitor of 4.10 um square, `make size KIT=sky130` at commit 183a428 with uncommitted changes. It settles as follows, against t_track of 148.3 ns.
+The SKY130 switch came out at 0.84 um, set at ss_hot_low, with a boot capacitor of 4.10 um square, `make size KIT=sky130` at commit 8d7cdca. It settles as follows, against t_track of 148.3 ns.
 
 | Corner | least width (um) | settling at 0.84 um (ns) | boost p, n (V) |
 |---|---|---|---|
@@ -347,7 +347,7 @@ Its on-resistance across the input range follows.
 | 1.417 | 2616 | 1704 |
 | 1.620 | 2705 | 1777 |
 
-The SG13G2 switch came out at 0.71 um, set at ss_hot_low and ss_cold_low, with a boot capacitor of 3.90 um square, `make size KIT=sg13g2` at commit 183a428 with uncommitted changes. It settles as follows, against t_track of 128.3 ns.
+The SG13G2 switch came out at 0.71 um, set at ss_hot_low and ss_cold_low, with a boot capacitor of 3.90 um square, `make size KIT=sg13g2` at commit 8d7cdca. It settles as follows, against t_track of 128.3 ns.
 
 | Corner | least width (um) | settling at 0.71 um (ns) | boost p, n (V) |
 |---|---|---|---|
@@ -377,7 +377,7 @@ One settling time of each kit is compared with R C by hand at ss_cold_low. Each 
 
 The held differential value against the input is fitted by a polynomial of degree 5 in the input over VREF. Its harmonics for a full-scale sine give the signal-to-distortion ratio, and the cost is what that distortion takes from the 46.0 dB SNDR row if the row's own figure were noise alone. A cost above 1.0 dB at the worst corner is a miss.
 
-The SKY130 sampled input gave the following, `make size KIT=sky130` at commit 183a428 with uncommitted changes.
+The SKY130 sampled input gave the following, `make size KIT=sky130` at commit 8d7cdca.
 
 | Figure | tt | ss_hot_low | ss_cold_low | ff_cold_high |
 |---|---|---|---|---|
@@ -387,7 +387,7 @@ The SKY130 sampled input gave the following, `make size KIT=sky130` at commit 18
 
 The worst cost is 0.0001 dB at ss_hot_low, within the limit of 1 dB.
 
-The SG13G2 sampled input gave the following, `make size KIT=sg13g2` at commit 183a428 with uncommitted changes.
+The SG13G2 sampled input gave the following, `make size KIT=sg13g2` at commit 8d7cdca.
 
 | Figure | tt | ss_hot_low | ss_cold_low | ff_cold_high |
 |---|---|---|---|---|
@@ -415,7 +415,7 @@ delay_chain.sp runs 9 delay cells from the kit's cell netlist, each loaded by th
 
 The Liberty of each slow corner is the kit's slow one nearest its supply and temperature, sky130_fd_sc_hd__ss_100C_1v60.lib and sky130_fd_sc_hd__ss_n40C_1v60.lib on SKY130. SG13G2 has no slow Liberty at -40 C, so both of its slow corners take sg13g2_stdcell_slow_1p08V_125C.lib.
 
-The SKY130 delay cell, sky130_fd_sc_hd__clkdlybuf4s50_1, and the comparator gave the following, `make size KIT=sky130` at commit 183a428 with uncommitted changes.
+The SKY130 delay cell, sky130_fd_sc_hd__clkdlybuf4s50_1, and the comparator gave the following, `make size KIT=sky130` at commit 8d7cdca.
 
 | Corner | cell rise (ns) | cell fall (ns) | t_first (ns) | t_dac (ns) | t_dec 1/4 LSB (ps) | reset (ps) | first | loop | timeout |
 |---|---|---|---|---|---|---|---|---|---|
@@ -453,7 +453,7 @@ The logic latency sums the Liberty delays of the path below, each stage at the s
 | up_inverter | sky130_fd_sc_hd__inv_1 | A to Y, fall | 288.8 | 333.4 |
 | total |  |  | 3246.6 | 3593.9 |
 
-The SG13G2 delay cell, sg13g2_dlygate4sd3_1, and the comparator gave the following, `make size KIT=sg13g2` at commit 183a428 with uncommitted changes.
+The SG13G2 delay cell, sg13g2_dlygate4sd3_1, and the comparator gave the following, `make size KIT=sg13g2` at commit 8d7cdca.
 
 | Corner | cell rise (ns) | cell fall (ns) | t_first (ns) | t_dac (ns) | t_dec 1/4 LSB (ps) | reset (ps) | first | loop | timeout |
 |---|---|---|---|---|---|---|---|---|---|
