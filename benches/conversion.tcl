@@ -4,15 +4,15 @@
 # ---------------------------------------------------------------------------
 #
 #   tclsh benches/conversion.tcl --kit KIT [--netlist FILE] [--runs "RUN ..."]
-#       [--out FOLDER] [--logs FOLDER]
+#       [--count N] [--out FOLDER] [--logs FOLDER]
 #
 # Converts eight fixed inputs on the netlist of the top at typical, one
 # ngspice run each of main (the bench's steps, KLU), quarter (a quarter of
 # both steps) and default (the default solver), at most two at a time.
 # Prints each conversion's code against the model's, its busy share and
 # VREF charge, and each run's CPU time, and compares the other runs with
-# main. --logs reads the runs' logs from an earlier --out instead of
-# running. Exits 1 on a wrong code, a run that differs from main, or CPU
+# main. --count converts only the first N inputs, and --logs reads the
+# runs' logs from an earlier --out instead of running. Exits 1 on a wrong code, a run that differs from main, or CPU
 # over the limit. Run by make conversion, outside CI.
 
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
@@ -20,7 +20,7 @@ package require shoal
 
 proc usage {} {
     puts stderr "usage: conversion.tcl --kit KIT \[--netlist FILE\] \[--runs \"RUN ...\"\]\
-        \[--out FOLDER\] \[--logs FOLDER\]"
+        \[--count N\] \[--out FOLDER\] \[--logs FOLDER\]"
     exit 2
 }
 
@@ -34,7 +34,7 @@ if {[llength $argv] % 2} {
 set options [dict create runs main]
 foreach {name value} $argv {
     set key [string range $name 2 end]
-    if {![string match --* $name] || $key ni {kit netlist runs out logs}} {
+    if {![string match --* $name] || $key ni {kit netlist runs count out logs}} {
         usage
     }
     dict set options $key $value
@@ -67,9 +67,19 @@ proc report {kit options} {
 
     set design [::shoal::conversion::design $kit]
     set inputs [::shoal::conversion::inputs $design]
-    set count  [llength $inputs]
+    if {[dict exists $options count]} {
+        set count [dict get $options count]
+        if {![string is integer -strict $count] || $count < 1 || $count > [llength $inputs]} {
+            error "--count takes 1 to [llength $inputs], not '$count'"
+        }
+        set inputs [lrange $inputs 0 [expr {$count - 1}]]
+    }
+    set count [llength $inputs]
 
     if {[dict exists $options logs]} {
+        if {[dict exists $options count]} {
+            error "--count is not for --logs, where each log holds its own conversions"
+        }
         set logs [dict create]
         foreach run $runs {
             set path [file join [dict get $options logs] $run run.log]
@@ -87,17 +97,22 @@ proc report {kit options} {
 
     set results [dict create]
     foreach run $runs {
-        set figures [::shoal::conversion::read_log [dict get $logs $run] $count $run]
-        dict set results $run [::shoal::conversion::analyse $kit $inputs $figures]
+        set text [dict get $logs $run]
+        set held [::shoal::conversion::held $text $run]
+        if {$held > $count} {
+            error "$run: the log holds $held conversions, the bench $count"
+        }
+        set figures [::shoal::conversion::read_log $text $held $run]
+        dict set results $run [::shoal::conversion::analyse $kit [lrange $inputs 0 $held-1] $figures]
     }
 
     # Device counts and settings, once
     set devices [::shoal::conversion::count $kit $netlist]
     set steps   $::shoal::conversion::steps
     puts "conversion $kit tt, [::shoal::netlist::relative $netlist]"
-    puts [format "  .tran print step %g ns and maximum step %g ns (main), trtol %g, %d periods of %g us,\
+    puts [format "  .tran print step %g ns and maximum step %g ns (main), trtol %g, periods of %g us,\
         the first a start-up" [expr {1e9 * [dict get $steps print]}] [expr {1e9 * [dict get $steps maximum]}] \
-        [dict get $steps trtol] [expr {$count + 1}] [expr {1e6 * [dict get $::shoal::conversion::timing period]}]]
+        [dict get $steps trtol] [expr {1e6 * [dict get $::shoal::conversion::timing period]}]]
     puts [format "  top-plate wiring %.1f fF a side, the unit step's routing estimate" \
         [expr {1e15 * [dict get $design route]}]]
     set parts {}

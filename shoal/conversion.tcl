@@ -8,7 +8,7 @@
 # charge drawn from VREF over the period, and ngspice's resource figures.
 
 namespace eval ::shoal::conversion {
-    namespace export inputs deck read_log analyse compare count
+    namespace export inputs deck held read_log analyse compare count
 
     # Timing of the bench in s. CLK rises at the start of every period.
     variable timing [dict create \
@@ -206,10 +206,26 @@ proc ::shoal::conversion::deck {kit netlist design inputs {scale 1} {solver klu}
 # Log
 # ---------------------------------------------------------------------------
 
+# Conversions that a run's log holds, by the highest number of its DONE
+# times
+proc ::shoal::conversion::held {text {source log}} {
+    set count 0
+    foreach {line number} [regexp -all -line -inline {^\s*done_(\d+)\s*=} $text] {
+        set count [expr {max($count, $number)}]
+    }
+    if {!$count} {
+        error "$source: no conversion in the log"
+    }
+    return $count
+}
+
 # Figures of one run's log: for each conversion the DONE time (s), the
 # voltage of each bit of D and the VREF charge (C, as ngspice integrates
 # it), and the transient's CPU seconds and time points, all and accepted
 proc ::shoal::conversion::read_log {text count {source log}} {
+    if {[regexp -line {^\s*Error.*$} $text line]} {
+        error "$source: ngspice reported '[string trim $line]'"
+    }
     set names {}
     for {set number 1} {$number <= $count} {incr number} {
         lappend names done_$number charge_$number
@@ -275,14 +291,16 @@ proc ::shoal::conversion::analyse {kit inputs figures} {
         accepted [dict get $figures accepted] periods $periods each $each limit $limit misses $misses]
 }
 
-# A run against the main run: the same codes, and VREF charges within
-# the tolerance of the smaller of each pair
+# A run against the main run over the conversions both hold: the same
+# codes, and VREF charges within the tolerance of the smaller of each pair
 proc ::shoal::conversion::compare {name main other} {
     variable tolerance
+    set count [expr {min([llength [dict get $main conversions]], [llength [dict get $other conversions]])}]
     set differences {}
     set worst 0.0
     set number 0
-    foreach first [dict get $main conversions] second [dict get $other conversions] {
+    foreach first [lrange [dict get $main conversions] 0 $count-1] \
+            second [lrange [dict get $other conversions] 0 $count-1] {
         incr number
         if {[dict get $first code] != [dict get $second code]} {
             lappend differences "conversion $number gives code [dict get $second code] in the $name run,\

@@ -2,7 +2,7 @@
 # conversion.test   tests of the transistor-level conversion bench
 # ---------------------------------------------------------------------------
 #
-# tests/cases/conversion/sky130_main.log is the log of one run of the
+# tests/cases/conversion/sky130_main.out is the log of one run of the
 # bench, read here without ngspice, which converted every input to the
 # model's code. Copies with edited figures stand in for runs that did not.
 
@@ -23,7 +23,7 @@ namespace eval ::conversion_test {
 
 proc ::conversion_test::stored {} {
     variable cases
-    return [shoal::spice::read_text [file join $cases sky130_main.log]]
+    return [shoal::spice::read_text [file join $cases sky130_main.out]]
 }
 
 proc ::conversion_test::inputs {} {
@@ -187,8 +187,20 @@ test conversion-3.3 {a log without ngspice's resource figures fails} -body {
 } -result {{stored: no 'Transient analysis time' in the log} {stored: unreadable line: Transient timepoints = many}}
 
 test conversion-3.4 {an empty log fails} -body {
-    conversion_test::failure {conversion_test::figures "\n"}
-} -result {stored: no 'done_1' in the log}
+    list [conversion_test::failure {conversion_test::figures "\n"}] \
+        [conversion_test::failure {shoal::conversion::held "\n" stored}]
+} -result {{stored: no 'done_1' in the log} {stored: no conversion in the log}}
+
+test conversion-3.5 {a measurement that ngspice could not make fails} -body {
+    set text [string map {"done_8 = " "Error: measure  done_8  when(WHEN) : out of interval\ndone_8 = "} \
+        [conversion_test::stored]]
+    conversion_test::failure {conversion_test::figures $text}
+} -result {stored: ngspice reported 'Error: measure  done_8  when(WHEN) : out of interval'}
+
+test conversion-3.6 {the log's conversions are counted by its DONE times} -body {
+    regsub -all -line {^done_8 .*$} [conversion_test::stored] "" text
+    list [shoal::conversion::held [conversion_test::stored]] [shoal::conversion::held $text]
+} -result {8 7}
 
 # ---------------------------------------------------------------------------
 # Runs against the main run
@@ -234,6 +246,12 @@ test conversion-4.3 {another code in the other run differs naming both} -body {
     dict get [shoal::conversion::compare default $main $other] differences
 } -result {{conversion 2 gives code 41 in the default run, 40 in the main run}}
 
+test conversion-4.4 {runs of unequal length are compared over the conversions both hold} -body {
+    lassign [conversion_test::pair 1.02] main other
+    dict set other conversions [lrange [dict get $other conversions] 0 2]
+    dict get [shoal::conversion::compare quarter $main $other] differences
+} -result {}
+
 # ---------------------------------------------------------------------------
 # Devices
 # ---------------------------------------------------------------------------
@@ -277,8 +295,8 @@ test conversion-5.1 {devices are counted by block, a kit cell by its transistors
 } -result {{array 0 3 0} {switches 1 0 0} {input_switches 1 0 0} {comparator 2 0 0} {logic 10 0 2} {delay_cells 8 0 0} {total 14 3 2}}
 
 test conversion-5.2 {a netlist without the top fails} -body {
-    conversion_test::failure {shoal::conversion::count sky130 [file join $conversion_test::cases sky130_main.log]}
-} -result {tests/cases/conversion/sky130_main.log has no subcircuit sar8}
+    conversion_test::failure {shoal::conversion::count sky130 [file join $conversion_test::cases sky130_main.out]}
+} -result {tests/cases/conversion/sky130_main.out has no subcircuit sar8}
 
 test conversion-5.3 {a device that is neither a transistor, a capacitor nor a resistor fails} -body {
     conversion_test::failure {shoal::conversion::kind sky130_fd_pr__diode_pw2nd_05v5}
