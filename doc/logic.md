@@ -70,6 +70,7 @@ DONE rises after the last decision, once the comparator has reset and the fallin
 ## 4 Plate drivers
 
 Each group has one driver block of kit cells for both sides. UP, DN and VCM form a loop of three NOR gates, so a rail output rises only after VCM has fallen, and VCM rises only after both rail outputs have fallen. No two switches of a plate are therefore on together, whichever way the group moves. The block's inverters give the complements that the switch drivers of the other polarity need. A bottom-sampled group's VCM output is also held low while CLK is high and during the reset pulse, while its plate follows the input.
+
 ## 5 Delay chains and loop budget
 
 Each delay chain is a series of one kit delay cell, sky130_fd_sc_hd__clkdlybuf4s50_1 on SKY130 and sg13g2_dlygate4sd3_1 on SG13G2. SKY130's dlygate4sd3_1 is not used, because the kit's ss models give its slow pfet_01v8_hvt a threshold near -0.1 V, so it runs faster at ss than at tt. The sizer's `delays` step sets the lengths at ss_hot_low and at ss_cold_low and takes the larger (sizer report, section 8).
@@ -80,7 +81,7 @@ Each delay chain is a series of one kit delay cell, sky130_fd_sc_hd__clkdlybuf4s
 | loop    | two loop delays and the comparator reset, less the logic latency, cover the slowest rail step |
 | timeout | TIMEOUT_LENGTH cell delays outlast a decision at 1/4 LSB, and the chain is no longer than the loop chain |
 
-The lengths of both kits follow, from `make size` at commit COMMIT.
+The lengths of both kits follow, from `make size KIT=sky130` and `make size KIT=sg13g2` at commit 8d7cdca.
 
 | Kit    | Reset | First | Loop | Timeout | State | Delay cells | Transistors in delay cells |
 |--------|-------|-------|------|---------|-------|-------------|----------------------------|
@@ -97,13 +98,14 @@ The loop budget at both slow corners is given below in ns. A compare takes the d
 | SG13G2 | ss_cold_low | 11.53       | 0.66     | 1.98  | 8.87       | 0.49  | 7.38       | 7.01             | 12.00       | 119.5                   |
 
 The logic latency is the sum of the slow Liberty delays of the cells on the path, each at the slew that the one before it leaves. SG13G2 has no slow Liberty at -40 C, so both of its corners take the one at 125 C. The delay cell's delay is simulated at each corner, and at tt the simulation gives 0.82 and 0.77 of the Liberty delay of sky130_fd_sc_hd__clkdlybuf4s50_1 for the rising and falling edge, and 0.97 of that of sg13g2_dlygate4sd3_1 (sizer report, section 8).
+
 ## 6 Macro
 
 The OpenROAD flow builds the macro from the RTL on sky130hd and on ihp-sg13g2 (flow/sky130hd/, flow/ihp-sg13g2/), on two cores in about a minute a kit. `make netlist` runs the flow and turns its final netlist, written again from the final database with supply pins, into the subcircuit build/netlist/KIT/sar8_logic.spice of kit cells, with D as D[7] to D[0]. A test compares the subcircuit's instances with the routed DEF of the same run, cell by cell.
 
 The flow is set so that it adds as little as it can. It places no decap cells, only fill cells, buffers no port and runs no timing repair, since the logic is self-timed and its loops are cut by OpenSTA at points of its own choosing. Every cell of the wrappers and every net on them is dont_touch, so that repair neither resizes a cell nor buffers a net of the asynchronous control. Each port's shape is drawn in metal of its net, so that LVS sees every port on a wire.
 
-The macros of both kits are described below, from the flow run of `make netlist` at commit COMMIT. Fill and tap cells hold no transistor of the subcircuit and are not counted.
+The macros of both kits are described below, from the flow run of `make check` in a fresh clone at commit 695fc34. Fill and tap cells hold no transistor of the subcircuit and are not counted.
 
 | Kit    | Cells | Transistors | In delay cells | Cell area (um^2) | Core (um^2) | Die (um^2) |
 |--------|-------|-------------|----------------|------------------|-------------|------------|
@@ -123,6 +125,7 @@ The cells by type follow.
 | other gates and ties          | 16     | 15     |
 
 The SKY130 macro is a cell of the SKY130 signoff configuration, so signoff runs DRC in Magic and in the kit's KLayout deck, LVS and extraction on it. The SG13G2 macro is not laid out for sign-off until the next release.
+
 ## 7 Logic test
 
 tests/logic.test runs the final netlist of each kit's flow in Icarus Verilog with the kit's cell models and an SDF that OpenSTA writes from the typical Liberty and the flow's extracted parasitics. The kit models carry no delays of their own, and the self-timed loop needs them. The testbench tests/logic/sar8_logic_tb.v holds a behavioural comparator, which decides 0.3 ns after CMPCLK rises and resets 0.2 ns after it falls, and an ideal array that sums the moved groups' units. It converts the centre of every one of the 256 codes, so both signs, with a CLK high time of 500 ns in a period of 1 us.
@@ -140,7 +143,7 @@ For each conversion the test requires the following.
 | break-before-make      | no two of UP, DN and VCM of a group high together                            |
 | outputs                | no unknown value after the first conversion                                  |
 
-The Yosys netlist of the RTL takes the same test, and so does the Yosys netlist of each of four copies of the RTL with a deliberate test bug from tests/faults/. Each copy must add failures that the clean netlist does not show. The results follow, from `tclsh tests/all.tcl -file logic.test` at commit COMMIT, which takes about 5 s a kit once the flows have run.
+The Yosys netlist of the RTL takes the same test, and so does the Yosys netlist of each of four copies of the RTL with a deliberate test bug from tests/faults/. Each copy must add failures that the clean netlist does not show. The results follow, from the logic test in `make check` in a fresh clone at commit 695fc34. The test takes a few seconds once the flows have run.
 
 | Netlist                            | SKY130 codes exact | SG13G2 codes exact | Compares 7/8/9 | Failures, SKY130 and SG13G2 |
 |------------------------------------|--------------------|--------------------|----------------|-----------------------------|
@@ -156,13 +159,14 @@ The first-compare copy moves B and C together at the second compare and then run
 The test found one race in the first RTL. The flip-flops of the search state decode their next state from OUTP, which the comparator raises together with VALID, so a state clocked by VALID itself could take the old decision. The state clock now comes one delay cell after VALID.
 
 The test runs at the typical Liberty only, and Icarus checks no setup or hold time, so a margin below a flip-flop's setup time would still pass. The timeout is not exercised, since the behavioural comparator always decides.
+
 ## 8 First conversions at transistor level
 
 The first draft of the top schematic, xschem/sar8.sch, holds both arrays of kit capacitors with the k bottom-sampled units and the padding, every group's switches with their drivers, both bootstrapped input switches, the comparator and the logic macro's subcircuit. It is typed out by xschem/generate_sar8.tcl for both kits, and `make netlist` writes build/netlist/KIT/sar8.spice. The top-plate wiring is still a capacitor of the unit step's routing estimate in the bench, 136.9 fF a side on SKY130, until the top is laid out.
 
 The bench benches/conversion.tcl (`make conversion KIT=sky130` or `KIT=sg13g2`) converts eight fixed inputs at tt in one ngspice run with KLU, after one start-up period, with a CLK high time of 500 ns in a period of 1 us. The inputs are the centres of codes 6, 40, 77, 109, 146, 178, 215 and 249, which cover the three regions of the search on both signs. Each code is read at the rising edge of DONE. The .tran print step and maximum step are both 2 ns, with trtol set to 1.
 
-The results of both kits follow, from `make conversion KIT=sky130` and `make conversion KIT=sg13g2` at commit COMMIT on this machine. Every code equals the behavioural model's. The busy share runs from the rising edge of CLK to DONE, and the charge is drawn from VREF over the conversion's period.
+The results of both kits follow, from `make conversion KIT=sky130` and `make conversion KIT=sg13g2` on the tree of commit 8639e0c on this machine, with 8 cores shared with other runs. Every code equals the behavioural model's. The busy share runs from the rising edge of CLK to DONE, and the charge is drawn from VREF over the conversion's period.
 
 | Code | SKY130 busy (%) | SKY130 VREF charge (pC) | SG13G2 busy (%) | SG13G2 VREF charge (pC) |
 |------|-----------------|-------------------------|-----------------|-------------------------|
@@ -184,7 +188,7 @@ The cost of the runs follows.
 
 The CPU time is divided by the nine periods of the run, the start-up included. Both kits are far over their limits, by a factor of 16 on SKY130 and 10 on SG13G2, and the figures are listed as misses in the pending list.
 
-The same eight conversions were run again at a quarter of both steps, and once with the default solver in place of KLU. The table below sets each against the run above. Every code is the same in all three runs on both kits.
+The same eight conversions were run again at a quarter of both steps, and once with the default solver in place of KLU, by `make conversion KIT=... RUNS="quarter default"` on the same tree. The table below sets each against the run above. Every code is the same in all three runs on both kits.
 
 | Kit    | Run            | Largest VREF charge difference | CPU a conversion (s) |
 |--------|----------------|--------------------------------|----------------------|
@@ -196,9 +200,10 @@ The same eight conversions were run again at a quarter of both steps, and once w
 The codes and the VREF charge therefore stay within 1 % of the run at a quarter of the step. The quarter-step and default-solver runs shared the machine with more runs than the KLU runs did, so their CPU figures compare only roughly, but KLU was the faster solver on both kits.
 
 The busy share gives a hand check of the loop at tt. Codes 109 and 146 take 7 compares, 77 and 178 take 8, and the rest 9, and each compare more adds 0.8 to 0.9 % of the period, or 8 to 9 ns. By hand, one compare is two passes of the loop chain, 22 cell delays of about 0.35 ns at tt, plus the decision and the comparator reset of about 0.3 ns each, which gives 8.3 ns.
+
 ## 9 Cost of a conversion
 
-A run's CPU time follows the product of transistors and time points, since evaluating the devices takes most of it. The logic holds 81 % of the transistors on both kits, so it costs most of the time, and its delay chains set most of the time points, because every edge ripples through them one cell at a time and the time step must follow each cell. The array's capacitors and the switches add few equations.
+A run's CPU time follows the product of transistors and time points, since evaluating the devices takes most of it. The logic holds 81 % of the transistors on both kits, so it costs most of the time, and its delay chains set most of the time points, because every edge ripples through them one cell at a time and the time step must follow each cell. The array's capacitors and the switches add few equations. Two runs of three periods on SKY130 stand-ins of the logic that differ only in the first chain show it. With 4 cells in place of 43 the run took 247 s of CPU against 419 s, and 14,175 time points against 18,142, so those 39 cells alone cost 41 % of the run.
 
 Three ways to cut the cost were tried on the SKY130 top, and the first on both kits. Each figure is the CPU time of one conversion over the nine periods of the bench at tt.
 
@@ -212,6 +217,7 @@ Three ways to cut the cost were tried on the SKY130 top, and the first on both k
 The wider switches cost no simulation time, since the transistor count stays the same, and they shortened the chains because the DAC now settles faster. Attempts 2 and 3 move codes by up to 5 LSB and by 1 LSB. That is an error of the integration and not of the circuit, since the run at a quarter of the step agrees with attempt 1 (section 8), but where in the circuit it arises was not traced. Neither can serve a bench. The start figures of both kits ran on the same draft top before the resize, SKY130 with 1,537 transistors and SG13G2 with 1,951.
 
 The best figures, those of attempt 1, stay 16 times over the limit on SKY130 and 10 times on SG13G2. The plan's proxy of about 1,000 transistors took 4.2 s with a print step of 2 ns and no maximum step. This top needs a maximum step of 2 ns and trtol 1 to hold its codes, and takes about 5,000 time points a conversion on SKY130 and 4,200 on SG13G2, against the proxy's 882. Both rows stay listed as misses.
+
 ## 10 Not yet done
 
 The following parts are not built or not run yet, and each stands in the pending list.
