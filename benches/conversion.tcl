@@ -152,9 +152,11 @@ proc report {kit options} {
             }
             set comparison [::shoal::conversion::compare $run $main $result]
             puts ""
-            puts [format "  %s against main: VREF charge within %.3f %% (limit %g %%), CPU %.1f s against %.1f s" \
-                $run [expr {100 * [dict get $comparison worst]}] [expr {100 * $::shoal::conversion::tolerance}] \
-                [dict get $result cpu] [dict get $main cpu]]
+            puts [format "  %s against main: VREF charge within %.3f %% (limit %g %%) over %d conversions,\
+                CPU %.1f s a conversion against %.1f s" $run [expr {100 * [dict get $comparison worst]}] \
+                [expr {100 * $::shoal::conversion::tolerance}] \
+                [expr {min([llength [dict get $main conversions]], [llength [dict get $result conversions]])}] \
+                [dict get $result each] [dict get $main each]]
             lappend misses {*}[dict get $comparison differences]
         }
 
