@@ -58,7 +58,8 @@ namespace eval ::shoal::logic_test {
     # Each simulation is far shorter than this
     variable timeout 300
 
-    variable groups {A B C C4 C3 C2 C1 C0}
+    # Groups that move, in the logic's and the energy model's names
+    variable groups [lmap group [::shoal::switches::moving] {string toupper $group}]
     variable fields {code input d hold compares late_compares lead d_moves done_rises
         done_drops done_fall overlaps floats complements unknowns moves}
 }
