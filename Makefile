@@ -9,7 +9,7 @@ SIGNOFF  ?= signoff
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 PDK_ROOT ?= /opt/pdk
 
-CELLS    := sar8_comparator sar8_sample
+CELLS    := sar8_comparator sar8_sample sar8_delay
 BUILD    := build
 NETLISTS  = $(foreach cell,$(CELLS),$(BUILD)/netlist/$(KIT)/$(cell).spice) \
             $(BUILD)/netlist/$(KIT)/sar8_logic.spice $(BUILD)/netlist/$(KIT)/sar8.spice
@@ -54,10 +54,9 @@ xschem/sar8.sch xschem/sar8_logic.sym &: xschem/generate_sar8.tcl $(wildcard par
 # Logic macro
 # ---------------------------------------------------------------------------
 
-# The OpenROAD flow of rtl/sar8_logic.v runs in build/flow/KIT. The lengths
-# of the delay chains come from the parameter file, or for a run before
-# the sizer has set them from LOGIC_FIRST_LENGTH, LOGIC_LOOP_LENGTH and
-# LOGIC_TIMEOUT_LENGTH on the command line.
+# The OpenROAD flow of rtl/sar8_logic.v runs in build/flow/KIT. The length
+# of the timeout chain comes from the parameter file, or for a run before
+# the sizer has set it from LOGIC_TIMEOUT_LENGTH on the command line.
 FLOW_HOME       ?= /opt/orfs/flow
 OPENROAD        ?= openroad
 STA             ?= sta
@@ -72,9 +71,7 @@ FLOW_RESULTS    := $(FLOW)/results/$(FLOW_PLATFORM)/sar8_logic/base
 FLOW_INPUTS     := rtl/sar8_logic.v rtl/sar8_cells_$(KIT).v $(wildcard flow/*.mk flow/*.tcl) \
                    $(wildcard flow/$(FLOW_PLATFORM)/*)
 FLOW_OUTPUTS    := $(addprefix $(FLOW_RESULTS)/,6_final.odb 6_final.def 6_final.v 6_final.spef 1_2_yosys.v)
-LOGIC_LENGTHS   := $(if $(LOGIC_FIRST_LENGTH),--first $(LOGIC_FIRST_LENGTH)) \
-                   $(if $(LOGIC_LOOP_LENGTH),--loop $(LOGIC_LOOP_LENGTH)) \
-                   $(if $(LOGIC_TIMEOUT_LENGTH),--timeout $(LOGIC_TIMEOUT_LENGTH))
+LOGIC_LENGTHS   := $(if $(LOGIC_TIMEOUT_LENGTH),--timeout $(LOGIC_TIMEOUT_LENGTH))
 
 logic: $(BUILD)/netlist/$(KIT)/sar8_logic.spice $(FLOW)/sar8_logic.sdf
 

@@ -108,7 +108,7 @@ proc report {kit options} {
 
     # Device counts and settings, once
     set devices [::shoal::conversion::count $kit $netlist]
-    set steps   $::shoal::conversion::steps
+    set steps   [::shoal::conversion::steps_of $kit]
     puts "conversion $kit tt, [::shoal::netlist::relative $netlist]"
     puts [format "  .tran print step %g ns and maximum step %g ns (main), trtol %g, periods of %g us,\
         the first a start-up" [expr {1e9 * [dict get $steps print]}] [expr {1e9 * [dict get $steps maximum]}] \
@@ -116,11 +116,11 @@ proc report {kit options} {
     puts [format "  top-plate wiring %.1f fF a side, the unit step's routing estimate" \
         [expr {1e15 * [dict get $design route]}]]
     set parts {}
-    foreach block {array switches input_switches comparator logic} {
+    foreach block {array switches input_switches comparator logic delays} {
         lappend parts "[string map {_ " "} $block] [dict get $devices $block transistor]"
     }
     puts "  transistors [dict get $devices total transistor] ([join $parts {, }], of the logic's\
-        [dict get $devices delay_cells transistor] in delay cells), capacitors\
+        [dict get $devices delay_cells transistor] in kit delay cells), capacitors\
         [dict get $devices total capacitor], resistors [dict get $devices total resistor]"
 
     set misses {}

@@ -4,11 +4,17 @@
 //
 // One conversion starts at the falling edge of CLK. A reset pulse of
 // RESET_LENGTH delay cells clears the state, the bottom-sampled units
-// then return to VCM, and the sign compare fires FIRST_LENGTH cells later.
-// Each decision moves the next group, and the next compare fires after the
-// loop delay has passed twice, once before the comparator resets and once
-// after. A compare that has not resolved TIMEOUT_LENGTH cells after its
-// clock edge is taken as it stands.
+// then return to VCM, and the sign compare fires once the first delay has
+// passed. Each decision moves the next group, and the next compare fires
+// after the loop delay has passed twice, once before the comparator resets
+// and once after. A compare that has not resolved TIMEOUT_LENGTH cells
+// after its clock edge is taken as it stands.
+//
+// The first and loop delays are the top's current-starved delay cells,
+// outside this block: FIRST_START and LOOP_START leave it and return
+// delayed as FIRST_END and LOOP_END. A chain of kit cells would take one
+// cell transition a third of a nanosecond, and those transitions set most
+// of the time steps of a transistor-level conversion.
 //
 // Every group's direction is the OUTP of the decision that moves it, so
 // the plate of side p goes to VSS when OUTP was high. D is offset binary
@@ -26,8 +32,6 @@
 
 module sar8_logic #(
     parameter RESET_LENGTH   = 3,
-    parameter FIRST_LENGTH   = 8,
-    parameter LOOP_LENGTH    = 8,
     parameter TIMEOUT_LENGTH = 2,
     parameter K              = 4
 ) (
@@ -37,6 +41,10 @@ module sar8_logic #(
     input  VALID,
     output CMPCLK,
     output SAMPLE,
+    output FIRST_START,
+    input  FIRST_END,
+    output LOOP_START,
+    input  LOOP_END,
     output A_UP,  output A_UPB,  output A_DN,  output A_DNB,  output A_VCM,  output A_VCMB,
     output B_UP,  output B_UPB,  output B_DN,  output B_DNB,  output B_VCM,  output B_VCMB,
     output C_UP,  output C_UPB,  output C_DN,  output C_DNB,  output C_VCM,  output C_VCMB,
@@ -63,10 +71,14 @@ module sar8_logic #(
     wire valid_any, state_clock, timeout, done, done_b, finished;
 
     sar8_delay #(.LENGTH(RESET_LENGTH))   reset_chain   (.A(CLK),       .X(reset_tap));
-    sar8_delay #(.LENGTH(FIRST_LENGTH))   first_chain   (.A(reset_tap), .X(first_tap));
-    sar8_delay #(.LENGTH(LOOP_LENGTH))    loop_chain    (.A(valid_any), .X(loop_tap));
     sar8_delay #(.LENGTH(TIMEOUT_LENGTH)) timeout_chain (.A(CMPCLK),    .X(timeout_tap));
     sar8_delay #(.LENGTH(1))              state_delay   (.A(valid_any), .X(state_clock));
+
+    // First and loop delays, outside
+    assign FIRST_START = reset_tap;
+    assign first_tap   = FIRST_END;
+    assign LOOP_START  = valid_any;
+    assign loop_tap    = LOOP_END;
 
     // Reset pulse from the falling edge of CLK until the reset chain follows
     sar8_inv   clk_inverter    (.A(CLK),                  .Y(clk_b));

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# delays.tcl   delay-chain lengths and loop budget of the SAR logic
+# delays.tcl   delay lengths and loop budget of the SAR logic
 # ---------------------------------------------------------------------------
 
 namespace eval ::shoal::delays {
@@ -36,6 +36,35 @@ namespace eval ::shoal::delays {
     variable chain_length  9
     variable measured_cell 5
 
+    # Sizes of the top's current-starved delay cell (xschem/sar8_delay.sch)
+    # in um, set by hand for about 4 ns an edge at tt and 5.5 ns at the
+    # slow corners. The first and loop delays are counted in these cells,
+    # the reset and timeout chains and the state delay in kit cells.
+    variable stage_sizes {
+        sky130 {
+            dly_wn        0.42 {short NMOS}
+            dly_wp        0.84 {short PMOS}
+            dly_l         0.15 {kit's least length}
+            dly_limit_w   0.42 {current limit and restore, least width}
+            dly_limit_lp  1.5  {PMOS current limit}
+            dly_limit_ln  5    {NMOS current limit}
+            dly_load_w    1.5  {ramp load, each polarity}
+            dly_load_l    1.5  {ramp load, square}
+            dly_restore_l 1    {restoring inverter, long against crowbar current}
+        }
+        sg13g2 {
+            dly_wn        0.3  {short NMOS}
+            dly_wp        0.6  {short PMOS}
+            dly_l         0.13 {kit's least length}
+            dly_limit_w   0.3  {current limit and restore}
+            dly_limit_lp  1.5  {PMOS current limit}
+            dly_limit_ln  4    {NMOS current limit}
+            dly_load_w    1.5  {ramp load, each polarity}
+            dly_load_l    1.5  {ramp load, square}
+            dly_restore_l 1    {restoring inverter, long against crowbar current}
+        }
+    }
+
     # Comparator inputs in LSB. The timeout must outlast the decision at
     # 1/4 LSB, and the budget takes the decision at 1/2 LSB.
     variable inputs {quarter 0.25 half 0.5 hundredth 0.01}
@@ -60,9 +89,10 @@ namespace eval ::shoal::delays {
         {up_inverter   sar8_inv        A   Y fall}
     }
 
-    # Loads of the path, as the RTL draws it. valid_any drives the loop
-    # chain, the state delay and two NOR inputs, and state_clock the
-    # clocks of the nine flip-flops. Every other stage drives four inverter
+    # Loads of the path, as the RTL draws it. valid_any drives the state
+    # delay, the top's loop delay cell through LOOP_START, taken as one kit
+    # delay cell, and two NOR inputs, and state_clock the clocks of the
+    # nine flip-flops. Every other stage drives four inverter
     # inputs, its fan-out after synthesis being unknown here.
     variable loads {
         valid_gate  {sar8_delay_cell A 2 sar8_nor2 B 1 sar8_nor3 B 1}
@@ -262,12 +292,62 @@ proc ::shoal::delays::comparator_deck {kit corner_name netlist} {
         ".include [file normalize $netlist]" [bench comparator_timing.sp]] \n]
 }
 
+# Hand sizes of the delay cell as parameter entries
+proc ::shoal::delays::stage_params {kit} {
+    variable stage_sizes
+    ::shoal::kit::load $kit
+    if {![dict exists $stage_sizes $kit]} {
+        error "kit '$kit' has no delay cell sizes"
+    }
+    set entries {}
+    foreach {name value comment} [dict get $stage_sizes $kit] {
+        lappend entries [list $name $value "set by hand, $comment"]
+    }
+    return $entries
+}
+
+# Netlist of the delay cell with the hand sizes, from a copy of the
+# parameter file whose delay cell lines are replaced, so the step never
+# measures sizes that it does not write
+proc ::shoal::delays::stage_netlist {kit folder {parameters ""}} {
+    if {$parameters eq ""} {
+        set parameters [file join $::shoal::home params $kit.param]
+    }
+    set kept {}
+    foreach line [split [::shoal::spice::read_text $parameters] \n] {
+        if {![regexp {^\s*\.param\s+dly_} $line]} {
+            lappend kept $line
+        }
+    }
+    foreach entry [stage_params $kit] {
+        lassign $entry name value
+        lappend kept ".param $name = $value"
+    }
+    file mkdir $folder
+    set copy [file join $folder stage.param]
+    ::shoal::spice::write $copy "[join $kept \n]\n"
+    return [::shoal::netlist::write $kit sar8_delay $folder $copy]
+}
+
+proc ::shoal::delays::stage_deck {kit corner_name netlist} {
+    set corner [::shoal::spice::corner $kit $corner_name]
+    set lines [list "* delay cell, $kit $corner_name" [::shoal::spice::header $kit $corner] \
+        ".include [file normalize $netlist]"]
+    for {set index 1} {$index <= 3} {incr index} {
+        lappend lines "Xstage_$index tap[expr {$index - 1}] tap$index vdd 0 sar8_delay"
+    }
+    return [join [concat $lines [list [bench delay_stage.sp]]] \n]
+}
+
 proc ::shoal::delays::run_names {} {
     variable corners
     variable typical
     set names {}
     foreach corner [concat [list $typical] $corners] {
         lappend names chain_$corner
+    }
+    foreach corner [concat [list $typical] $corners] {
+        lappend names stage_$corner
     }
     foreach corner $corners {
         lappend names comparator_$corner
@@ -298,6 +378,21 @@ proc ::shoal::delays::read_chain {logs corner} {
             error "$name: $key is not positive: $value"
         }
         dict set result [string map {cell_ ""} $key] [expr {1e9 * $value}]
+    }
+    return $result
+}
+
+# Delays of the delay cell in ns
+proc ::shoal::delays::read_stage {logs corner} {
+    set name    stage_$corner
+    set figures [run_figures $logs $name {stage_rise stage_fall}]
+    set result  [dict create]
+    foreach edge {rise fall} {
+        set value [dict get $figures stage_$edge]
+        if {$value <= 0} {
+            error "$name: stage_$edge is not positive: $value"
+        }
+        dict set result $edge [expr {1e9 * $value}]
     }
     return $result
 }
@@ -585,14 +680,15 @@ proc ::shoal::delays::exceeding {time cell} {
 #
 #   lengths FIGURES
 #
-# FIGURES holds by corner t_first and t_dac (ns), cell, the shorter of
-# the delay cell's rise and fall (ns), t_quarter, the decision time at
-# 1/4 LSB (ns), logic, the latency from VALID to a switch driver's input
-# (ns), and reset, the comparator's reset (ns). Every requirement is a
-# lower bound:
+# FIGURES holds by corner t_first and t_dac (ns), stage, the shorter of
+# the top delay cell's rise and fall (ns), cell, the same of the kit's
+# delay cell (ns), t_quarter, the decision time at 1/4 LSB (ns), logic,
+# the latency from VALID to a switch driver's input (ns), and reset, the
+# comparator's reset (ns). Every requirement is a lower bound, the first
+# and loop lengths in top delay cells and the timeout in kit cells:
 #
-#   first     FIRST_LENGTH x cell >= t_first
-#   loop      2 x LOOP_LENGTH x cell + reset - logic >= t_dac
+#   first     first x stage >= t_first
+#   loop      2 x loop x stage + reset - logic >= t_dac
 #   timeout   TIMEOUT_LENGTH x cell > t_quarter
 #
 # The DAC starts to move a logic latency after VALID rises, and the next
@@ -603,13 +699,13 @@ proc ::shoal::delays::exceeding {time cell} {
 # The timeout chain must also have cleared before the next compare. Its
 # falling edge starts with the comparator's reset and the next compare
 # fires once the loop chain's falling edge has passed, so the timeout may
-# be no longer than the loop chain, or its output, still high, times the
+# be no longer than the loop delay, or its output, still high, times the
 # next compare out at once.
 proc ::shoal::delays::lengths {figures} {
     variable corners
     set required [dict create first {} loop {} timeout {}]
     foreach corner $corners {
-        foreach key {t_first t_dac cell t_quarter logic reset} {
+        foreach key {t_first t_dac stage cell t_quarter logic reset} {
             if {![dict exists $figures $corner $key]} {
                 error "delay lengths: no '$key' at '$corner'"
             }
@@ -619,8 +715,8 @@ proc ::shoal::delays::lengths {figures} {
             }
         }
         dict with figures $corner {
-            dict set required first $corner [reaching $t_first $cell]
-            dict set required loop $corner [reaching [expr {$t_dac + $logic - $reset}] [expr {2 * $cell}]]
+            dict set required first $corner [reaching $t_first $stage]
+            dict set required loop $corner [reaching [expr {$t_dac + $logic - $reset}] [expr {2 * $stage}]]
             dict set required timeout $corner [exceeding $t_quarter $cell]
         }
     }
@@ -630,14 +726,20 @@ proc ::shoal::delays::lengths {figures} {
         dict set result $chain [dict create length [dict get $pick value] corner [dict get $pick corner] \
             ties [dict get $pick ties] lengths [dict get $required $chain]]
     }
-    check_timeout [dict get $result timeout length] [dict get $result loop length]
+    foreach corner $corners {
+        dict with figures $corner {
+            check_timeout $corner [expr {[dict get $result timeout length] * $cell}] \
+                [expr {[dict get $result loop length] * $stage}]
+        }
+    }
     return $result
 }
 
-proc ::shoal::delays::check_timeout {timeout loop} {
+# Timeout and loop delays in ns, each at its shorter edge
+proc ::shoal::delays::check_timeout {corner timeout loop} {
     if {$timeout > $loop} {
-        error "the timeout chain of $timeout cells is longer than the loop chain of $loop cells,\
-            so it is still high when the next compare fires"
+        error [format "the timeout chain of %.2f ns is longer than the loop delay of %.2f ns at %s,\
+            so it is still high when the next compare fires" $timeout $loop $corner]
     }
 }
 
@@ -649,25 +751,26 @@ proc ::shoal::delays::check_timeout {timeout loop} {
 #
 #   budget FIGURES LENGTHS
 #
-# FIGURES holds rise and fall, the delay cell's delays, decision and
-# reset, the comparator's decision at 1/2 LSB and its reset, and logic,
-# the latency from VALID to a driver. LENGTHS holds reset, first and loop
-# in cells. The first delay takes the falling edge of CLK through the
-# reset and first chains, and each compare the decision, the logic, both
-# edges through the loop chain and the reset. The total of the first
+# FIGURES holds rise and fall, the kit delay cell's delays, stage_rise
+# and stage_fall, the top delay cell's, decision and reset, the
+# comparator's decision at 1/2 LSB and its reset, and logic, the latency
+# from VALID to a driver. LENGTHS holds reset in kit cells, first and loop
+# in top delay cells. The first delay takes the falling edge of CLK
+# through the reset chain and the first delay, and each compare the
+# decision, the logic, both edges through the loop delay and the reset. The total of the first
 # delay and the compares must fit the loop time.
 proc ::shoal::delays::budget {figures lengths} {
     set switch_budget [::shoal::switches::budget]
     set limit    [dict get $switch_budget loop]
     set compares [dict get $switch_budget compares]
-    foreach key {rise fall decision reset logic} {
+    foreach key {rise fall stage_rise stage_fall decision reset logic} {
         if {![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]]} {
             error "loop budget: no time '$key'"
         }
     }
     dict with figures {}
-    set first [expr {([dict get $lengths reset] + [dict get $lengths first]) * $fall}]
-    set loop  [expr {[dict get $lengths loop] * ($rise + $fall)}]
+    set first [expr {[dict get $lengths reset] * $fall + [dict get $lengths first] * $stage_fall}]
+    set loop  [expr {[dict get $lengths loop] * ($stage_rise + $stage_fall)}]
     set compare [expr {$decision + $logic + $loop + $reset}]
     set total [expr {$first + $compares * $compare}]
     return [dict create first $first decision $decision logic $logic loop $loop reset $reset \
@@ -745,11 +848,14 @@ proc ::shoal::delays::hand_check {kit chain} {
 # LOGS is a dict of run name and log text, with the runs of run_names.
 # The result is a dict of
 #
-#   params      list of {name value comment}, lengths in delay cells
+#   params      list of {name value comment}: the delay cell's sizes,
+#               then the lengths in delay cells
 #   lengths     first, loop and timeout: the length, its corner and ties,
 #               and the length each slow corner needs; reset, fixed
-#   cells       delay cell at tt and both slow corners: rise, fall and
-#               the transitions into and out of the measured cell (ns)
+#   cells       kit delay cell at tt and both slow corners: rise, fall
+#               and the transitions into and out of the measured cell (ns)
+#   stages      top delay cell at tt and both slow corners: rise and fall
+#               (ns)
 #   comparator  at each slow corner, for each input (quarter, half,
 #               hundredth) the decision, reset and VALID rise times (ns),
 #               and the noise step's decision times beside them
@@ -778,9 +884,11 @@ proc ::shoal::delays::analyse {kit design logs} {
         error "delays logs are not a dict of run name and log text"
     }
 
-    set cells [dict create]
+    set cells  [dict create]
+    set stages [dict create]
     foreach corner [concat [list $typical] $corners] {
         dict set cells $corner [read_chain $logs $corner]
+        dict set stages $corner [read_stage $logs $corner]
     }
     set comparator [dict create]
     set logic   [dict create]
@@ -798,13 +906,15 @@ proc ::shoal::delays::analyse {kit design logs} {
         }
         dict set comparator $corner $timing
         dict set logic $corner [latency $kit $corner [dict get $timing half valid_rise]]
-        set cell [dict get $cells $corner]
+        set cell  [dict get $cells $corner]
+        set stage [dict get $stages $corner]
         dict set figures $corner [dict create \
             t_first   [dict get $design t_first $corner] \
             t_dac     [dict get $design t_dac $corner] \
             t_quarter [dict get $timing quarter decision] \
             logic     [dict get $logic $corner total] \
             reset     [dict get $timing half reset] \
+            stage     [expr {min([dict get $stage rise], [dict get $stage fall])}] \
             cell      [expr {min([dict get $cell rise], [dict get $cell fall])}]]
     }
 
@@ -821,7 +931,9 @@ proc ::shoal::delays::analyse {kit design logs} {
     foreach corner $corners {
         set timing [dict get $comparator $corner]
         set cell   [dict get $cells $corner]
+        set stage  [dict get $stages $corner]
         set times [dict create rise [dict get $cell rise] fall [dict get $cell fall] \
+            stage_rise [dict get $stage rise] stage_fall [dict get $stage fall] \
             decision [dict get $timing half decision] reset [dict get $timing half reset] \
             logic [dict get $logic $corner total]]
         dict set budgets $corner [budget $times $chains]
@@ -853,8 +965,10 @@ proc ::shoal::delays::analyse {kit design logs} {
             [dict create t_dac_switch [dict get $design t_dac_switch $corner]]]
     }
     set result [dict create \
+        kit        $kit \
         lengths    $lengths \
         cells      $cells \
+        stages     $stages \
         comparator $comparator \
         required   $required \
         logic      $logic \
@@ -879,10 +993,10 @@ proc ::shoal::delays::analyse {kit design logs} {
 
 # Parameter lines of the three lengths
 proc ::shoal::delays::params {result} {
-    set entries {}
+    set entries [stage_params [dict get $result kit]]
     foreach {chain name origin} {
-        first   logic_first_length   {bottom-sampled step}
-        loop    logic_loop_length    {rail settling}
+        first   dly_first_cells      {bottom-sampled step}
+        loop    dly_loop_cells       {rail settling}
         timeout logic_timeout_length {comparator decision at 1/4 LSB}
     } {
         set pick [dict get $result lengths $chain]
@@ -895,8 +1009,8 @@ proc ::shoal::delays::params {result} {
 # Step
 # ---------------------------------------------------------------------------
 
-# Sizes the three chains for a design (see design and analyse) on a
-# comparator netlist. Five ngspice runs, at most two at a time.
+# Sizes the three delays for a design (see design and analyse) on a
+# comparator netlist. Eight ngspice runs, at most two at a time.
 proc ::shoal::delays::size {kit folder design netlist {workers 2}} {
     variable corners
     variable typical
@@ -905,9 +1019,13 @@ proc ::shoal::delays::size {kit folder design netlist {workers 2}} {
     if {![file exists $netlist]} {
         error "comparator netlist '$netlist' is missing: run make netlist KIT=$kit"
     }
+    set stage [stage_netlist $kit [file join $folder stage]]
     set jobs {}
     foreach corner [concat [list $typical] $corners] {
         lappend jobs chain_$corner [chain_deck $kit $corner]
+    }
+    foreach corner [concat [list $typical] $corners] {
+        lappend jobs stage_$corner [stage_deck $kit $corner $stage]
     }
     foreach corner $corners {
         lappend jobs comparator_$corner [comparator_deck $kit $corner $netlist]
@@ -933,12 +1051,13 @@ proc ::shoal::delays::report {kit result} {
     variable typical
     set lines {}
     set lengths [dict get $result lengths]
-    lappend lines "delays $kit: first [dict get $lengths first length], loop [dict get $lengths loop length],\
-        timeout [dict get $lengths timeout length] delay cells, reset [dict get $lengths reset]"
+    lappend lines "delays $kit: first [dict get $lengths first length] and loop [dict get $lengths loop length]\
+        top delay cells, timeout [dict get $lengths timeout length] and reset [dict get $lengths reset] kit cells"
     foreach corner [concat [list $typical] $corners] {
-        set cell [dict get $result cells $corner]
-        lappend lines [format "  delay cell at %-11s rise %.4f ns, fall %.4f ns" $corner \
-            [dict get $cell rise] [dict get $cell fall]]
+        set cell  [dict get $result cells $corner]
+        set stage [dict get $result stages $corner]
+        lappend lines [format "  at %-11s kit cell rise %.4f ns, fall %.4f ns, top cell rise %.3f ns, fall %.3f ns" \
+            $corner [dict get $cell rise] [dict get $cell fall] [dict get $stage rise] [dict get $stage fall]]
     }
     foreach corner $corners {
         set required [dict get $result required $corner]

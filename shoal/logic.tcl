@@ -29,8 +29,6 @@ namespace eval ::shoal::logic {
     # each may take
     variable parameters {
         K              {name cdac_k               least 1 most 4}
-        FIRST_LENGTH   {name logic_first_length   least 1 most 1000}
-        LOOP_LENGTH    {name logic_loop_length    least 1 most 1000}
         TIMEOUT_LENGTH {name logic_timeout_length least 1 most 1000}
     }
 
@@ -46,7 +44,7 @@ namespace eval ::shoal::logic {
 # ---------------------------------------------------------------------------
 
 # RTL parameters of a kit as a dict, from its parameter file, with any of
-# FIRST_LENGTH, LOOP_LENGTH and TIMEOUT_LENGTH given in overrides instead
+# TIMEOUT_LENGTH given in overrides instead
 proc ::shoal::logic::parameters {kit {file ""} {overrides {}}} {
     variable parameters
     ::shoal::kit::load $kit

@@ -81,9 +81,9 @@ proc ::shoal::logic_test::KitFile {relative} {
 }
 
 # RTL parameters of a kit, read as the flow reads them (shoal::logic).
-# Where the parameter file has no loop lengths yet, -development DICT of
-# FIRST_LENGTH, LOOP_LENGTH and TIMEOUT_LENGTH stands in for all three, as
-# the flow's LOGIC_*_LENGTH variables do. Option -file PATH. Returns a dict
+# Where the parameter file has no timeout length yet, -development DICT of
+# TIMEOUT_LENGTH stands in for it, as the flow's LOGIC_TIMEOUT_LENGTH
+# variable does. Option -file PATH. Returns a dict
 # of parameters and development, 1 where the development lengths stood in.
 proc ::shoal::logic_test::lengths {kit args} {
     set options [::shoal::energy::Options $args {-file "" -development {}} lengths]
@@ -104,7 +104,7 @@ proc ::shoal::logic_test::delay_cells {parameters} {
     variable reset_length
     variable state_length
     set total [expr {$reset_length + $state_length}]
-    foreach name {FIRST_LENGTH LOOP_LENGTH TIMEOUT_LENGTH} {
+    foreach name {TIMEOUT_LENGTH} {
         if {![dict exists $parameters $name]} {
             error "the parameters have no $name"
         }

@@ -222,13 +222,21 @@ proc ::shoal::sizer::write_params {kit results path} {
     # its budget, have no lengths, which the logic's build then reports
     # missing
     if {[dict exists $results delays] && [dict get $results delays met]} {
+        set sizes   {}
+        set lengths {}
         foreach entry [dict get $results delays params] {
             lassign $entry name value
+            if {[string match dly_* $name] && ![string match *_cells $name]} {
+                lappend sizes $entry
+                continue
+            }
             if {![string is entier -strict $value] || $value < 1} {
                 error "parameter '$name' is not a length in delay cells: $value"
             }
+            lappend lengths $entry
         }
-        lappend sections "SAR logic delay chains, lengths in delay cells" [dict get $results delays params]
+        lappend sections "Delay cell of the loop, sizes in um" $sizes \
+            "Delays of the loop, lengths in delay cells" $lengths
     }
 
     foreach {title entries} $sections {

@@ -77,13 +77,17 @@ proc ::delays_test::failure {script} {
 }
 
 # Requirements of both slow corners, ss_hot_low first, each t_first,
-# t_dac, cell, t_quarter, logic and reset. Logic and reset default to
-# 1 ns each, which cancel in the loop's bound.
+# t_dac, cell, t_quarter, logic, reset and stage. Logic and reset default
+# to 1 ns each, which cancel in the loop's bound, and the top delay cell's
+# stage to the kit cell's delay.
 proc ::delays_test::figures {hot cold} {
-    set keys {t_first t_dac cell t_quarter logic reset}
+    set keys {t_first t_dac cell t_quarter logic reset stage}
     foreach name {hot cold} {
         if {[llength [set $name]] == 4} {
             lappend $name 1 1
+        }
+        if {[llength [set $name]] == 6} {
+            lappend $name [lindex [set $name] 2]
         }
     }
     return [dict create ss_hot_low [dict create {*}[concat {*}[lmap key $keys value $hot {list $key $value}]]] \
@@ -115,15 +119,20 @@ test delays-1.3 {the timeout must exceed the decision at 1/4 LSB: exactly N cell
         [dict get [shoal::delays::lengths [::delays_test::figures {1 10 0.5 0.999} {1 1 0.5 0.1}]] timeout length]
 } -result {3 2}
 
-test delays-1.4 {a timeout chain as long as the loop chain passes, one cell longer fails} -body {
-    list [::delays_test::failure {shoal::delays::check_timeout 10 10}] \
-        [::delays_test::failure {shoal::delays::check_timeout 11 10}] \
-        [::delays_test::failure {shoal::delays::check_timeout 19 10}]
-} -result {{no error} {the timeout chain of 11 cells is longer than the loop chain of 10 cells, so it is still high when the next compare fires} {the timeout chain of 19 cells is longer than the loop chain of 10 cells, so it is still high when the next compare fires}}
+test delays-1.4 {a timeout chain as long as the loop delay passes, a little longer fails} -body {
+    list [::delays_test::failure {shoal::delays::check_timeout tt 5.0 5.0}] \
+        [::delays_test::failure {shoal::delays::check_timeout tt 5.01 5.0}] \
+        [::delays_test::failure {shoal::delays::check_timeout tt 9.5 5.0}]
+} -result {{no error} {the timeout chain of 5.01 ns is longer than the loop delay of 5.00 ns at tt, so it is still high when the next compare fires} {the timeout chain of 9.50 ns is longer than the loop delay of 5.00 ns at tt, so it is still high when the next compare fires}}
 
-test delays-1.5 {a decision so slow that the timeout outgrows the loop chain fails the lengths} -body {
+test delays-1.5 {a decision so slow that the timeout outgrows the loop delay fails the lengths} -body {
     shoal::delays::lengths [::delays_test::figures {1 5 0.5 5.2} {1 1 0.5 0.1}]
-} -returnCodes error -result {the timeout chain of 11 cells is longer than the loop chain of 5 cells, so it is still high when the next compare fires}
+} -returnCodes error -result {the timeout chain of 5.50 ns is longer than the loop delay of 2.50 ns at ss_hot_low, so it is still high when the next compare fires}
+
+test delays-1.5.1 {the first and loop lengths count top delay cells, the timeout kit cells} -body {
+    set lengths [shoal::delays::lengths [::delays_test::figures {10 10 0.5 0.1 1 1 5} {1 1 0.5 0.1 1 1 5}]]
+    list [dict get $lengths first length] [dict get $lengths loop length] [dict get $lengths timeout length]
+} -result {2 1 1}
 
 test delays-1.6 {the picker takes the larger length, hot larger} -body {
     set lengths [shoal::delays::lengths [::delays_test::figures {30 20 0.4 0.6} {20 10 0.5 0.5}]]
@@ -171,8 +180,8 @@ test delays-1.10 {the loop bound picks the corner whose logic is slower, in both
 # 66 ns of first delay and 9 compares of 26 ns are 300 ns exactly
 proc ::delays_test::budget {logic} {
     return [shoal::delays::budget \
-        [dict create rise 0.5 fall 0.5 decision 0.25 reset 0.25 logic $logic] \
-        {reset 3 first 129 loop 25}]
+        [dict create rise 0.5 fall 0.5 stage_rise 1.75 stage_fall 10.75 decision 0.25 reset 0.25 \
+            logic $logic] {reset 3 first 6 loop 2}]
 }
 
 test delays-2.1 {the budget adds the first delay and nine compares} -body {
@@ -186,7 +195,8 @@ test delays-2.2 {a budget of exactly 300 ns passes, just past it fails} -body {
 } -result {{no error} {loop budget at ss_cold_low: 300.0 ns for the first delay and 9 compares of 26.00 ns exceeds the 300 ns that a CLK high time of 500 ns leaves}}
 
 test delays-2.3 {a budget without the logic latency fails} -body {
-    shoal::delays::budget {rise 0.5 fall 0.5 decision 0.25 reset 0.25} {reset 3 first 10 loop 5}
+    shoal::delays::budget {rise 0.5 fall 0.5 stage_rise 5 stage_fall 5 decision 0.25 reset 0.25} \
+        {reset 3 first 2 loop 1}
 } -returnCodes error -result {loop budget: no time 'logic'}
 
 # ---------------------------------------------------------------------------
@@ -308,7 +318,7 @@ test delays-5.1 {the stored SG13G2 runs give the lengths and their parameter lin
         [::delays_test::picked [dict get $result lengths] loop] \
         [::delays_test::picked [dict get $result lengths] timeout] [dict get $result params] \
         [dict get $result misses]
-} -result {{22 ss_cold_low {ss_hot_low 3 ss_cold_low 22}} {10 ss_cold_low {ss_hot_low 9 ss_cold_low 10}} {2 ss_hot_low {ss_hot_low 2 ss_cold_low 2}} {{logic_first_length 22 {bottom-sampled step, ss_cold_low}} {logic_loop_length 10 {rail settling, ss_cold_low}} {logic_timeout_length 2 {comparator decision at 1/4 LSB, ss_hot_low and ss_cold_low}}} {}}
+} -result {{2 ss_cold_low {ss_hot_low 1 ss_cold_low 2}} {1 ss_hot_low {ss_hot_low 1 ss_cold_low 1}} {2 ss_hot_low {ss_hot_low 2 ss_cold_low 2}} {{dly_wn 0.3 {set by hand, short NMOS}} {dly_wp 0.6 {set by hand, short PMOS}} {dly_l 0.13 {set by hand, kit's least length}} {dly_limit_w 0.3 {set by hand, current limit and restore}} {dly_limit_lp 1.5 {set by hand, PMOS current limit}} {dly_limit_ln 4 {set by hand, NMOS current limit}} {dly_load_w 1.5 {set by hand, ramp load, each polarity}} {dly_load_l 1.5 {set by hand, ramp load, square}} {dly_restore_l 1 {set by hand, restoring inverter, long against crowbar current}} {dly_first_cells 2 {bottom-sampled step, ss_cold_low}} {dly_loop_cells 1 {rail settling, ss_hot_low and ss_cold_low}} {logic_timeout_length 2 {comparator decision at 1/4 LSB, ss_hot_low and ss_cold_low}}} {}}
 
 test delays-5.2 {the SG13G2 budget fits at both slow corners} -body {
     set result [::delays_test::analyse sg13g2]
@@ -316,18 +326,18 @@ test delays-5.2 {the SG13G2 budget fits at both slow corners} -body {
         set budget [dict get $result budget $corner]
         list [format %.1f [dict get $budget total]] [format %.3f [dict get $result logic $corner total]]
     }
-} -result {{141.9 1.979} {119.5 1.976}}
+} -result {{194.4 1.979} {138.5 1.976}}
 
 test delays-5.3 {the stored SKY130 runs on the earlier switch times fail the budget, with the loop that the slow Liberty gives} -body {
     ::delays_test::analyse sky130 "" [::delays_test::design sky130 over_budget_design]
-} -returnCodes error -result {loop budget at ss_cold_low: 330.0 ns for the first delay and 9 compares of 32.05 ns exceeds the 300 ns that a CLK high time of 500 ns leaves (also: with the delays of sky130_fd_sc_hd__ss_n40C_1v60.lib the loop takes 437.0 ns at ss_cold_low, over the 300 ns allowed)}
+} -returnCodes error -result {loop budget at ss_hot_low: 340.6 ns for the first delay and 9 compares of 31.65 ns exceeds the 300 ns that a CLK high time of 500 ns leaves (also: with the delays of sky130_fd_sc_hd__ss_100C_1v60.lib the loop takes 341.2 ns at ss_hot_low, over the 300 ns allowed)}
 
 test delays-5.4 {a failed budget carries the step's figures in its error code} -body {
     catch {::delays_test::analyse sky130 "" [::delays_test::design sky130 over_budget_design]} message options
     lassign [dict get $options -errorcode] system part check figures
     list $system $part $check [dict get $figures met] [dict get $figures params] \
-        [format %.1f [dict get $figures budget ss_cold_low total]]
-} -result {SHOAL DELAYS BUDGET 0 {{logic_first_length 79 {bottom-sampled step, ss_cold_low}} {logic_loop_length 24 {rail settling, ss_hot_low}} {logic_timeout_length 2 {comparator decision at 1/4 LSB, ss_hot_low and ss_cold_low}}} 330.0}
+        [format %.1f [dict get $figures budget ss_hot_low total]]
+} -result {SHOAL DELAYS BUDGET 0 {{dly_wn 0.42 {set by hand, short NMOS}} {dly_wp 0.84 {set by hand, short PMOS}} {dly_l 0.15 {set by hand, kit's least length}} {dly_limit_w 0.42 {set by hand, current limit and restore, least width}} {dly_limit_lp 1.5 {set by hand, PMOS current limit}} {dly_limit_ln 5 {set by hand, NMOS current limit}} {dly_load_w 1.5 {set by hand, ramp load, each polarity}} {dly_load_l 1.5 {set by hand, ramp load, square}} {dly_restore_l 1 {set by hand, restoring inverter, long against crowbar current}} {dly_first_cells 7 {bottom-sampled step, ss_cold_low}} {dly_loop_cells 2 {rail settling, ss_hot_low and ss_cold_low}} {logic_timeout_length 2 {comparator decision at 1/4 LSB, ss_hot_low and ss_cold_low}}} 340.6}
 
 test delays-5.5 {a missing log fails} -body {
     ::delays_test::analyse sg13g2 [dict remove [::delays_test::stored sg13g2] chain_tt]
@@ -371,7 +381,7 @@ test delays-5.11 {a slow delay cell far from the slow Liberty is a miss, not a f
     }
     set result [::delays_test::analyse sg13g2 $logs]
     list [dict get $result lengths first length] [dict get $result misses]
-} -result {39 {{the delay cell's rise delay at ss_hot_low is 0.296 ns, 0.53 times the 0.556 ns of sg13g2_stdcell_slow_1p08V_125C.lib} {the delay cell's fall delay at ss_hot_low is 0.312 ns, 0.53 times the 0.589 ns of sg13g2_stdcell_slow_1p08V_125C.lib} {the delay cell's rise delay at ss_cold_low is 0.234 ns, 0.43 times the 0.548 ns of sg13g2_stdcell_slow_1p08V_125C.lib} {the delay cell's fall delay at ss_cold_low is 0.254 ns, 0.44 times the 0.582 ns of sg13g2_stdcell_slow_1p08V_125C.lib}}}
+} -result {2 {{the delay cell's rise delay at ss_hot_low is 0.296 ns, 0.53 times the 0.556 ns of sg13g2_stdcell_slow_1p08V_125C.lib} {the delay cell's fall delay at ss_hot_low is 0.312 ns, 0.53 times the 0.589 ns of sg13g2_stdcell_slow_1p08V_125C.lib} {the delay cell's rise delay at ss_cold_low is 0.234 ns, 0.43 times the 0.548 ns of sg13g2_stdcell_slow_1p08V_125C.lib} {the delay cell's fall delay at ss_cold_low is 0.254 ns, 0.44 times the 0.582 ns of sg13g2_stdcell_slow_1p08V_125C.lib}}}
 
 test delays-5.12 {the logic path names its cells and takes the slew of VALID} -body {
     set logic [dict get [::delays_test::analyse sg13g2] logic ss_cold_low]
@@ -401,7 +411,7 @@ test delays-5.14 {the stored SKY130 runs give the lengths and fit the budget at 
         {*}[lmap corner {ss_hot_low ss_cold_low} {
             format %.1f [dict get $result budget $corner total]
         }]
-} -result {{17 ss_cold_low {ss_hot_low 2 ss_cold_low 17}} {11 ss_hot_low {ss_hot_low 11 ss_cold_low 11}} {} 148.9 164.9}
+} -result {{2 ss_cold_low {ss_hot_low 1 ss_cold_low 2}} {1 ss_hot_low {ss_hot_low 1 ss_cold_low 1}} {} 178.1 160.9}
 
 # A listed miss. The SKY130 ss models give the pfet_01v8_hvt of W 0.42 um
 # and L 0.5 um in dlygate4sd3_1 a threshold near zero, so that cell
@@ -436,11 +446,11 @@ proc ::delays_test::results {} {
     return $results
 }
 
-test delays-6.1 {the parameter file holds the three lengths under their comments} -body {
+test delays-6.1 {the parameter file holds the three lengths under their comments, after the delay cell's sizes} -body {
     set path [shoal::sizer::write_params sg13g2 [::delays_test::results] \
         [file join $::delays_test::scratch lengths.param]]
     lrange [split [string trim [shoal::spice::read_text $path]] \n] end-8 end
-} -result {{* ---------------------------------------------------------------------------} {* SAR logic delay chains, lengths in delay cells} {* ---------------------------------------------------------------------------} {* bottom-sampled step, ss_cold_low} {.param logic_first_length   = 22} {* rail settling, ss_cold_low} {.param logic_loop_length    = 10} {* comparator decision at 1/4 LSB, ss_hot_low and ss_cold_low} {.param logic_timeout_length = 2}}
+} -result {{* ---------------------------------------------------------------------------} {* Delays of the loop, lengths in delay cells} {* ---------------------------------------------------------------------------} {* bottom-sampled step, ss_cold_low} {.param dly_first_cells      = 2} {* rail settling, ss_hot_low and ss_cold_low} {.param dly_loop_cells       = 1} {* comparator decision at 1/4 LSB, ss_hot_low and ss_cold_low} {.param logic_timeout_length = 2}}
 
 test delays-6.2 {a length that is not a whole number of cells fails} -body {
     set results [::delays_test::results]
@@ -483,7 +493,7 @@ test delays-6.3 {the step alone replaces its figures and leaves the rest of the 
         [dict get $after command] [dict get $after results delays command] \
         [expr {[dict remove [dict get $after results] delays] eq [dict remove [dict get $before results] delays]}] \
         [expr {$new eq $old}] [lindex $new end-7]
-} -output "sizer: sg13g2 delay chains\n" -result {0 1 {make size KIT=sg13g2} {tclsh bin/shoal size --kit sg13g2 --step delays} 1 1 {* SAR logic delay chains, lengths in delay cells}}
+} -output "sizer: sg13g2 delay chains\n" -result {0 1 {make size KIT=sg13g2} {tclsh bin/shoal size --kit sg13g2 --step delays} 1 1 {* Delays of the loop, lengths in delay cells}}
 
 # The committed parameter file ends in the nine lines of the lengths
 test delays-6.4 {a step alone that fails its budget records itself, writes no lengths and fails} -body {
@@ -492,8 +502,8 @@ test delays-6.4 {a step alone that fails its budget records itself, writes no le
     set old [split [string trim [shoal::spice::read_text [file join $::root params sky130.param]]] \n]
     set new [split [string trim [shoal::spice::read_text [file join $copy sky130.param]]] \n]
     list $status [string range $result 0 38] [dict get $after results delays met] \
-        [llength [lsearch -all -regexp $new {^\.param logic_}]] [expr {$new eq [lrange $old 0 end-9]}]
-} -output "sizer: sky130 delay chains\n" -result {1 {delays step: loop budget at ss_cold_low} 0 0 1}
+        [llength [lsearch -all -regexp $new {^\.param (logic|dly)_}]] [expr {$new eq [lrange $old 0 end-30]}]
+} -output "sizer: sky130 delay chains\n" -result {1 {delays step: loop budget at ss_hot_low:} 0 0 1}
 
 test delays-6.5 {only the delays step runs alone} -body {
     lrange [::delays_test::rerun switches] 0 1

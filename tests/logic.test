@@ -25,9 +25,9 @@ namespace eval ::logic_test {
     variable results [dict create]
     variable noticed {}
 
-    # Loop lengths for development runs, taken only while the parameter
-    # file does not give them
-    variable development {FIRST_LENGTH 43 LOOP_LENGTH 11 TIMEOUT_LENGTH 3}
+    # Timeout length for development runs, taken only while the parameter
+    # file does not give it
+    variable development {TIMEOUT_LENGTH 3}
 }
 
 # Lengths of a kit, with a notice when the development lengths are taken
@@ -391,35 +391,35 @@ test logic-6.4 {an unknown kit fails} -body {
     ::logic_test::failure {shoal::logic_test::models nokit}
 } -result {unknown kit 'nokit': known kits are sky130, sg13g2}
 
-test logic-6.5 {a parameter file without the loop lengths fails without development lengths} -body {
+test logic-6.5 {a parameter file without the timeout length fails without a development length} -body {
     set file [file join $::logic_test::scratch lengths.param]
     file mkdir $::logic_test::scratch
     set channel [open $file w]
-    puts $channel ".param cdac_k = 4\n.param logic_first_length = 40"
+    puts $channel ".param cdac_k = 4\n.param dly_loop_cells = 1"
     close $channel
     list [::logic_test::failure {shoal::logic_test::lengths sky130 -file $file}] \
         [shoal::logic_test::lengths sky130 -file $file -development $::logic_test::development]
-} -result {{parameter 'logic_loop_length' is missing from build/tests/logic/lengths.param} {parameters {K 4 FIRST_LENGTH 43 LOOP_LENGTH 11 TIMEOUT_LENGTH 3} development 1}}
+} -result {{parameter 'logic_timeout_length' is missing from build/tests/logic/lengths.param} {parameters {K 4 TIMEOUT_LENGTH 3} development 1}}
 
 test logic-6.6 {a parameter file without cdac_k fails with the development lengths too} -body {
     set file [file join $::logic_test::scratch lengths.param]
     set channel [open $file w]
-    puts $channel ".param logic_first_length = 40"
+    puts $channel ".param dly_first_cells = 2"
     close $channel
     ::logic_test::failure {
         shoal::logic_test::lengths sky130 -file $file -development $::logic_test::development
     }
 } -result {parameter 'cdac_k' is missing from build/tests/logic/lengths.param}
 
-test logic-6.7 {the delay cells are the three chains, the reset chain and the state clock's cell} -body {
-    shoal::logic_test::delay_cells {K 4 FIRST_LENGTH 43 LOOP_LENGTH 11 TIMEOUT_LENGTH 3}
-} -result 61
+test logic-6.7 {the delay cells are the timeout chain, the reset chain and the state clock's cell} -body {
+    shoal::logic_test::delay_cells {K 4 TIMEOUT_LENGTH 3}
+} -result 7
 
 test logic-6.8 {a netlist whose delay cells the parameters do not give fails} -body {
     set result [::logic_test::result sky130 clean]
     set parameters [::logic_test::parameters sky130]
     set held [shoal::logic_test::delay_cells $parameters]
-    set longer [dict replace $parameters LOOP_LENGTH [expr {[dict get $parameters LOOP_LENGTH] + 1}]]
+    set longer [dict replace $parameters TIMEOUT_LENGTH [expr {[dict get $parameters TIMEOUT_LENGTH] + 1}]]
     set copy [file join $::logic_test::scratch sky130 clean]
     set failure [lindex [dict get [shoal::logic_test::run sky130 [file join $copy yosys.v] \
         [file join $copy yosys.sdf] [file join $copy recount] -parameters $longer] failures] 0]

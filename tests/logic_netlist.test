@@ -102,26 +102,26 @@ foreach kit {sky130 sg13g2} {
 test logic_netlist-1.1 {the parameters come from the file, in the RTL's names} -body {
     set file [logic_netlist_test::params full {
         {.param cdac_k               = 3}
-        {.param logic_first_length   = 43}
-        {.param logic_loop_length    = 11}
+        {.param dly_first_cells      = 2}
+        {.param dly_loop_cells       = 1}
         {.param logic_timeout_length = 2}
     }]
     shoal::logic::parameters sky130 $file
-} -result {K 3 FIRST_LENGTH 43 LOOP_LENGTH 11 TIMEOUT_LENGTH 2}
+} -result {K 3 TIMEOUT_LENGTH 2}
 
 test logic_netlist-1.2 {a missing length fails, naming the parameter} -body {
     set file [logic_netlist_test::params short {{.param cdac_k = 4}}]
     logic_netlist_test::failure {shoal::logic::parameters sky130 $file}
-} -match glob -result "parameter 'logic_first_length' is missing from *short.param"
+} -match glob -result "parameter 'logic_timeout_length' is missing from *short.param"
 
-test logic_netlist-1.3 {lengths given on the command line stand in for missing ones} -body {
+test logic_netlist-1.3 {a length given on the command line stands in for a missing one} -body {
     set file [logic_netlist_test::params short {{.param cdac_k = 4}}]
-    shoal::logic::parameters sky130 $file {FIRST_LENGTH 43 LOOP_LENGTH 11 TIMEOUT_LENGTH 3}
-} -result {K 4 FIRST_LENGTH 43 LOOP_LENGTH 11 TIMEOUT_LENGTH 3}
+    shoal::logic::parameters sky130 $file {TIMEOUT_LENGTH 3}
+} -result {K 4 TIMEOUT_LENGTH 3}
 
 test logic_netlist-1.4 {k holds from 1 to 4, and fails just past either end} -body {
     set file [logic_netlist_test::params short {{.param cdac_k = 4}}]
-    set lengths {FIRST_LENGTH 1 LOOP_LENGTH 1 TIMEOUT_LENGTH 1}
+    set lengths {TIMEOUT_LENGTH 1}
     set rows {}
     foreach k {0 1 4 5} {
         if {[catch {shoal::logic::parameters sky130 $file [dict merge $lengths [list K $k]]} result]} {
@@ -137,20 +137,20 @@ test logic_netlist-1.5 {a length of 0, or one that is no whole number, fails} -b
     set file [logic_netlist_test::params short {{.param cdac_k = 4}}]
     list \
         [logic_netlist_test::failure {
-            shoal::logic::parameters sky130 $file {FIRST_LENGTH 0 LOOP_LENGTH 1 TIMEOUT_LENGTH 1}}] \
+            shoal::logic::parameters sky130 $file {TIMEOUT_LENGTH 0}}] \
         [logic_netlist_test::failure {
-            shoal::logic::parameters sky130 $file {FIRST_LENGTH 1 LOOP_LENGTH 2.5 TIMEOUT_LENGTH 1}}]
-} -result {{parameter 'logic_first_length' (FIRST_LENGTH) must lie from 1 to 1000, not 0} {parameter 'logic_loop_length' (LOOP_LENGTH) must be a whole number, not '2.5'}}
+            shoal::logic::parameters sky130 $file {TIMEOUT_LENGTH 2.5}}]
+} -result {{parameter 'logic_timeout_length' (TIMEOUT_LENGTH) must lie from 1 to 1000, not 0} {parameter 'logic_timeout_length' (TIMEOUT_LENGTH) must be a whole number, not '2.5'}}
 
 test logic_netlist-1.6 {the flow's parameters file is rewritten only when it changes} -body {
     set path [file join $logic_netlist_test::scratch parameters.mk]
     file delete $path
-    set values {K 4 FIRST_LENGTH 43 LOOP_LENGTH 11 TIMEOUT_LENGTH 3}
+    set values {K 4 TIMEOUT_LENGTH 3}
     set first  [shoal::logic::write_parameters sky130 $values $path params/sky130.param]
     set again  [shoal::logic::write_parameters sky130 $values $path params/sky130.param]
     set change [shoal::logic::write_parameters sky130 [dict replace $values K 3] $path params/sky130.param]
     list $first $again $change [lindex [split [logic_netlist_test::slurp $path] \n] 1]
-} -result {1 0 1 {export VERILOG_TOP_PARAMS = K 3 FIRST_LENGTH 43 LOOP_LENGTH 11 TIMEOUT_LENGTH 3}}
+} -result {1 0 1 {export VERILOG_TOP_PARAMS = K 3 TIMEOUT_LENGTH 3}}
 
 test logic_netlist-1.7 {an unknown kit fails} -body {
     logic_netlist_test::failure {shoal::logic::parameters nokit}
@@ -184,8 +184,8 @@ test logic_netlist-2.3 {the SKY130 delay cell of the wrapper has 8 transistors} 
 
 test logic_netlist-2.4 {the ports of the RTL, a bus most significant bit first} -body {
     set ports [shoal::logic::rtl_ports [file join $root rtl sar8_logic.v]]
-    list [llength $ports] [join [lrange $ports 0 5]] [join [lrange $ports end-8 end]]
-} -result {65 {CLK OUTP OUTN VALID CMPCLK SAMPLE} {D[7] D[6] D[5] D[4] D[3] D[2] D[1] D[0] DONE}}
+    list [llength $ports] [join [lrange $ports 0 9]] [join [lrange $ports end-8 end]]
+} -result {69 {CLK OUTP OUTN VALID CMPCLK SAMPLE FIRST_START FIRST_END LOOP_START LOOP_END} {D[7] D[6] D[5] D[4] D[3] D[2] D[1] D[0] DONE}}
 
 test logic_netlist-2.5 {a missing library or RTL fails} -body {
     list \

@@ -6,12 +6,14 @@
 #   tclsh xschem/generate_sar8.tcl [--out FOLDER] [--params FILE]...
 #
 # Types out xschem/sar8.sch, both arrays of 128 units with their padding,
-# switches and drivers, the input switches, the comparator and the logic,
-# and xschem/sar8_logic.sym, whose pins follow the ports of
-# rtl/sar8_logic.v. Sizes are parameter names, so one schematic serves
-# both kits. The top is drawn for k = 4, where T, C0 and C1 sample the
-# input on their bottom plates, and the script fails on a parameter file
-# with another k. Without --params it reads params/KIT.param of every kit.
+# switches and drivers, the input switches, the comparator, the logic and
+# the delay cells of its first and loop delays, and xschem/sar8_logic.sym,
+# whose pins follow the ports of rtl/sar8_logic.v. Sizes are parameter
+# names, so one schematic serves both kits. The top is drawn for k = 4,
+# where T, C0 and C1 sample the input on their bottom plates, and with the
+# delay cell counts that every parameter file must give alike. The script
+# fails on a parameter file with another k or other counts. Without
+# --params it reads params/KIT.param of every kit.
 
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require shoal
@@ -63,24 +65,48 @@ proc ::generate_sar8::parameter_files {given} {
     return $files
 }
 
+proc ::generate_sar8::value {file name} {
+    if {![file exists $file]} {
+        error "parameter file '$file' is missing"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*\$" $text -> value]} {
+        error "$file gives no $name"
+    }
+    return $value
+}
+
 # Every file must give cdac_k equal to the k drawn
 proc ::generate_sar8::check_k {files} {
     variable k
     foreach file $files {
-        if {![file exists $file]} {
-            error "parameter file '$file' is missing"
-        }
-        set channel [open $file r]
-        set text [read $channel]
-        close $channel
-        if {![regexp -line {^\.param\s+cdac_k\s*=\s*(\S+)\s*$} $text -> value]} {
-            error "$file gives no cdac_k"
-        }
+        set value [value $file cdac_k]
         if {$value != $k} {
             error "$file gives cdac_k = $value, but the top is drawn for k = $k only\
                 (T, C0 and C1 sampled on their bottom plates)"
         }
     }
+}
+
+# Delay cells of the first and loop delays, alike in every file
+proc ::generate_sar8::delay_cells {files} {
+    set counts [dict create]
+    foreach name {dly_first_cells dly_loop_cells} {
+        foreach file $files {
+            set value [value $file $name]
+            if {![string is integer -strict $value] || $value < 1} {
+                error "$file gives $name = $value, not a count of delay cells"
+            }
+            if {[dict exists $counts $name] && [dict get $counts $name] != $value} {
+                error "the parameter files give $name as [dict get $counts $name] and $value,\
+                    but one top serves every kit"
+            }
+            dict set counts $name $value
+        }
+    }
+    return $counts
 }
 
 # ---------------------------------------------------------------------------
@@ -90,7 +116,8 @@ proc ::generate_sar8::check_k {files} {
 # Pins of the logic in the order of rtl/sar8_logic.v, name and direction
 proc ::generate_sar8::logic_pins {} {
     variable groups
-    set pins {CLK in OUTP in OUTN in VALID in CMPCLK out SAMPLE out}
+    set pins {CLK in OUTP in OUTN in VALID in CMPCLK out SAMPLE out FIRST_START out FIRST_END in
+        LOOP_START out LOOP_END in}
     foreach group [lrange [dict keys $groups] 0 end-1] {
         set prefix [string toupper $group]
         foreach control {UP UPB DN DNB VCM VCMB} {
@@ -228,7 +255,7 @@ proc ::generate_sar8::bottom_switch {state x y name type width rail plate input 
 # Top schematic
 # ---------------------------------------------------------------------------
 
-proc ::generate_sar8::schematic {} {
+proc ::generate_sar8::schematic {delays} {
     variable groups
     variable pins
     variable k
@@ -240,7 +267,7 @@ proc ::generate_sar8::schematic {} {
     array set drawing {label 0 lines {}}
     set drawing(offsets) [dict create]
     foreach symbol {symbols/nmos.sym symbols/pmos.sym symbols/cap.sym sar8_sample.sym
-            sar8_comparator.sym} {
+            sar8_comparator.sym sar8_delay.sym} {
         dict set drawing(offsets) $symbol [pin_offsets $symbol]
     }
     dict set drawing(offsets) sar8_logic.sym [pin_offsets sar8_logic.sym [logic_symbol]]
@@ -255,7 +282,8 @@ proc ::generate_sar8::schematic {} {
         "* ---------------------------------------------------------------------------" \
         "}" "G {}" "K {}" "V {}" "S {}" "E {}" \
         "T {Side p above, side n below. Each bottom plate has a rail switch to VREF and to VSS and a transmission gate to VCM, and T has the gate alone. Every switch has its own driver.} -3600 -1400 0 0 0.4 0.4 {}" \
-        "T {T, C0 and C1 sample the input on their bottom plates through the input switches.} -3600 -1360 0 0 0.4 0.4 {}"]
+        "T {T, C0 and C1 sample the input on their bottom plates through the input switches.} -3600 -1360 0 0 0.4 0.4 {}" \
+        "T {The first and loop delays of the logic are chains of current-starved delay cells.} -3600 -1320 0 0 0.4 0.4 {}"]
 
     # Pins of the converter
     set y -1200
@@ -272,6 +300,17 @@ proc ::generate_sar8::schematic {} {
         dict set logic $pin $pin
     }
     place drawing sar8_logic.sym -3000 0 name=xlogic $logic
+    set y 300
+    foreach {chain count} [list first [dict get $delays dly_first_cells] loop [dict get $delays dly_loop_cells]] {
+        set start [string toupper $chain]_START
+        for {set index 1} {$index <= $count} {incr index} {
+            set output [expr {$index == $count ? "[string toupper $chain]_END" : "${chain}_$index"}]
+            place drawing sar8_delay.sym -2400 $y name=x${chain}_delay_$index \
+                [dict create A $start X $output VDD VDD VSS VSS]
+            set start $output
+            incr y 160
+        }
+    }
     place drawing sar8_comparator.sym -1800 0 name=xcomparator [dict create \
         CLK CMPCLK INP top_p INN top_n OUTP OUTP OUTN OUTN VALID VALID VDD VDD VSS VSS]
     foreach side {p n} y {-500 500} input {VINP VINN} {
@@ -350,10 +389,12 @@ proc ::generate_sar8::main {arguments} {
             default  {error $usage}
         }
     }
-    check_k [parameter_files $given]
+    set files [parameter_files $given]
+    check_k $files
+    set delays [delay_cells $files]
     file mkdir $folder
     write [file join $folder sar8_logic.sym] [logic_symbol]
-    write [file join $folder sar8.sch] [schematic]
+    write [file join $folder sar8.sch] [schematic $delays]
     puts "generate_sar8: wrote [file join $folder sar8.sch] and [file join $folder sar8_logic.sym]"
 }
 

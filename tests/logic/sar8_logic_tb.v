@@ -25,6 +25,10 @@ module sar8_logic_tb;
     localparam real HOLD_READ = 1.0;
     localparam real REPORT    = 20.0;
 
+    // First and loop delays of the top's delay cells, about as at typical
+    localparam real FIRST_DELAY = 8.0;
+    localparam real LOOP_DELAY  = 4.0;
+
     // Codes are taken in the order (index * STRIDE) mod 256, so that
     // neighbouring conversions differ in sign and region.
     parameter CONVERSIONS = 256;
@@ -35,6 +39,7 @@ module sar8_logic_tb;
     reg        OUTP, OUTN, VALID;
     wire       CMPCLK, SAMPLE, DONE;
     wire [7:0] D;
+    wire       FIRST_START, FIRST_END, LOOP_START, LOOP_END;
 
     wire A_UP,  A_UPB,  A_DN,  A_DNB,  A_VCM,  A_VCMB;
     wire B_UP,  B_UPB,  B_DN,  B_DNB,  B_VCM,  B_VCMB;
@@ -48,6 +53,7 @@ module sar8_logic_tb;
 
     sar8_logic dut (
         .CLK(CLK), .OUTP(OUTP), .OUTN(OUTN), .VALID(VALID), .CMPCLK(CMPCLK), .SAMPLE(SAMPLE),
+        .FIRST_START(FIRST_START), .FIRST_END(FIRST_END), .LOOP_START(LOOP_START), .LOOP_END(LOOP_END),
         .A_UP(A_UP),   .A_UPB(A_UPB),   .A_DN(A_DN),   .A_DNB(A_DNB),   .A_VCM(A_VCM),   .A_VCMB(A_VCMB),
         .B_UP(B_UP),   .B_UPB(B_UPB),   .B_DN(B_DN),   .B_DNB(B_DNB),   .B_VCM(B_VCM),   .B_VCMB(B_VCMB),
         .C_UP(C_UP),   .C_UPB(C_UPB),   .C_DN(C_DN),   .C_DNB(C_DNB),   .C_VCM(C_VCM),   .C_VCMB(C_VCMB),
@@ -60,6 +66,9 @@ module sar8_logic_tb;
     );
 
     initial $sdf_annotate(`SDF_FILE, dut);
+
+    assign #(FIRST_DELAY) FIRST_END = FIRST_START;
+    assign #(LOOP_DELAY)  LOOP_END  = LOOP_START;
 
     // -----------------------------------------------------------------------
     // Array
