@@ -20,7 +20,7 @@ XSCHEM   := xschem/xschemrc $(wildcard xschem/symbols/*.sym) $(wildcard xschem/k
 
 .PHONY: all netlist layout rules test check energy-report size sizer-report signoff-sky130 signoff-sg13g2 clean
 .PHONY: logic logic-kits FORCE
-.PHONY: conversion
+.PHONY: conversion sweep
 
 KITS     := $(basename $(notdir $(wildcard kits/*.tcl)))
 ifeq ($(filter $(KIT),$(KITS)),)
@@ -147,6 +147,11 @@ RUNS ?= main
 conversion: $(BUILD)/netlist/$(KIT)/sar8.spice
 	$(TCLSH) benches/conversion.tcl --kit $(KIT) --runs "$(RUNS)"
 
+# The sweep bench at one corner, as signoff runs it, into build/sweep/
+CORNER ?= tt
+sweep: $(BUILD)/netlist/$(KIT)/sar8.spice
+	$(TCLSH) benches/sweep.tcl --kit $(KIT) --corner $(CORNER) --out $(BUILD)/sweep/$(KIT)/$(CORNER)
+
 # ---------------------------------------------------------------------------
 # Reports
 # ---------------------------------------------------------------------------
@@ -176,8 +181,11 @@ signoff-sg13g2:
 	$(SIGNOFF) run signoff/sar8_sg13g2.toml
 
 # The logic of both kits comes first, since a test compares its subcircuit
-# with the routed DEF and fails in CI where the flow has not run
-check: logic-kits test rules signoff-sky130 signoff-sg13g2
+# with the routed DEF and fails in CI where the flow has not run. Both
+# sign-off runs go side by side, since each is held up by its slowest
+# sweep corner, and each one's output is printed once it ends.
+check: logic-kits test rules
+	$(MAKE) -j2 --output-sync=target signoff-sky130 signoff-sg13g2
 
 clean:
 	rm -rf $(BUILD)

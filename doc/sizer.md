@@ -3,7 +3,7 @@
 
 ## 1 Sizer
 
-The sizer turns the kit's own capacitor and transistor models into the sizes of the converter's comparator, capacitor array and input switch. It sizes the comparator's input pair from .noise and its latch NMOS from the offset, writes the comparator's noise as a trnoise source for the behavioural loop and checks that source twice, then sizes the unit capacitor, the number k of units that sample the input on their bottom plates, the padding of the top plates, every bottom-plate switch with its driver, and the bootstrapped input switch. Last it sets the lengths of the delay chains that time the SAR logic's loop.
+The sizer turns the kit's own capacitor and transistor models into the sizes of the converter's comparator, capacitor array and input switch. It sizes the comparator's input pair from .noise and its latch NMOS from the offset, writes the comparator's noise as a trnoise source for the behavioural loop and checks that source twice, then sizes the unit capacitor, the number k of units that sample the input on their bottom plates, the padding of the top plates, every bottom-plate switch with its driver, and the bootstrapped input switch. Last it sets the lengths of the delays that time the SAR logic's loop.
 
 `make size KIT=sky130` and `make size KIT=sg13g2` run the steps below in order, each with its own ngspice bench under benches/sizer/ or the offset bench of signoff, and write params/KIT.param and the results from which `make sizer-report` writes this report. The runs are outside CI. Each ngspice run loads its corner's models once and runs all its cases in one control script, with KLU and one thread, and takes the same model lines that signoff writes for that corner. .noise runs with the Sparse solver, the only one with which ngspice 45 runs it.
 
@@ -18,7 +18,7 @@ The top plate carries the drain of the input switch, and the input switch is siz
 | unit capacitor | top_plate.sp, AC at the operating point | all four | unit side, k, padding |
 | array switches | switch_settle.sp and switch_resistance.sp, transients and operating points | ss_hot_low, ss_cold_low | switch and driver widths, delay before the sign compare, t_track |
 | input switch | sample_gate.sp, sample_settle.sp, sample_resistance.sp and sample_linearity.sp | ss_hot_low, ss_cold_low, and all four for the linearity | input switch sizes, boot capacitor |
-| delay chains | delay_chain.sp and comparator_timing.sp, transients, and the kit's Liberty | ss_hot_low, ss_cold_low, and tt for the hand check | first, loop and timeout lengths |
+| delays | delay_chain.sp, delay_stage.sp and comparator_timing.sp, transients, and the kit's Liberty | ss_hot_low, ss_cold_low, and tt for the hand check | first, loop and timeout lengths |
 
 Wherever a step meets a quantity at more than one corner, the worst-corner picker of the shoal package takes the corner with the least margin, the greatest requirement or the least room. Tied corners are named together.
 
@@ -282,7 +282,7 @@ Its VCM switches follow, with the bench that set each width.
 | C0 | 5.65 | 11.3 | bottom-sampled step, ss_cold_low | 0.6 / 8.5 |
 | T | 5.65 | 11.3 | bottom-sampled step, ss_cold_low | 0.6 / 8.5 |
 
-With k = 4, the bottom-sampled step needs a delay of 8.5 ns before the sign compare, set at ss_cold_low (0.6 ns at ss_hot_low and 8.5 ns at ss_cold_low), which the first delay chain of section 8 provides. The restore sets t_track to 148.3 ns at ss_cold_low, within the 250 ns allowed. The converter's pin table will give the CLK high time from t_track to 500 ns once the top is built.
+With k = 4, the bottom-sampled step needs a delay of 8.5 ns before the sign compare, set at ss_cold_low (0.6 ns at ss_hot_low and 8.5 ns at ss_cold_low), which the first delay of section 8 provides. The restore sets t_track to 148.3 ns at ss_cold_low, within the 250 ns allowed. The converter's pin table will give the CLK high time from t_track to 500 ns once the top is built.
 
 The SG13G2 rail switches came out as follows, `make size KIT=sg13g2` at commit 8d7cdca. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
 
@@ -311,7 +311,7 @@ Its VCM switches follow, with the bench that set each width.
 | C0 | 1.2 | 2.4 | bottom-sampled step, ss_cold_low | 1.5 / 9.1 |
 | T | 1.2 | 2.4 | bottom-sampled step, ss_cold_low | 1.5 / 9.1 |
 
-With k = 4, the bottom-sampled step needs a delay of 9.1 ns before the sign compare, set at ss_cold_low (1.5 ns at ss_hot_low and 9.1 ns at ss_cold_low), which the first delay chain of section 8 provides. The restore sets t_track to 128.3 ns at ss_cold_low, within the 250 ns allowed. The converter's pin table will give the CLK high time from t_track to 500 ns once the top is built.
+With k = 4, the bottom-sampled step needs a delay of 9.1 ns before the sign compare, set at ss_cold_low (1.5 ns at ss_hot_low and 9.1 ns at ss_cold_low), which the first delay of section 8 provides. The restore sets t_track to 128.3 ns at ss_cold_low, within the 250 ns allowed. The converter's pin table will give the CLK high time from t_track to 500 ns once the top is built.
 
 One settling time of each kit is compared with a hand figure, the switch's on-resistance from an operating point at the corner with 10 mV across it, times the capacitance its bottom plate sees, times the logarithm of the step over the tolerance. Each side carries half of the differential step and settles to 1/8 LSB of it, so the logarithm is ln(4 units). The switch starts the step at a large drain voltage, where its resistance is higher than at the end, so the transient runs 20 to 35 % longer than the estimate. The ratio must lie from 0.8 to 1.6, which fails a factor of 2 either way.
 
@@ -397,49 +397,55 @@ The SG13G2 sampled input gave the following, `make size KIT=sg13g2` at commit 8d
 
 The worst cost is 0.0024 dB at ss_cold_low, within the limit of 1 dB.
 
-## 8 Delay chains of the SAR logic
+## 8 Delays of the SAR loop
 
-The asynchronous logic (rtl/sar8_logic.v) times its loop with chains of the kit's delay cell, the one that rtl/sar8_cells_KIT.v keeps. On SKY130 that is clkdlybuf4s50_1, because the kit's ss models make dlygate4sd3_1 faster at ss than at tt. After the falling edge of CLK a reset chain of 3 cells, fixed in the RTL, ends the reset pulse and lets the k bottom-sampled units return to VCM, and the sign compare fires a first chain later. Each decision enters the loop chain, whose output resets the comparator, and one delay cell later clocks the search state, which moves the next group. The state waits that cell because its next state is decoded from OUTP, which rises together with VALID. The next compare fires when the falling edge has passed the loop chain too, so the DAC settles while both edges pass it. A timeout chain starts with each compare and takes a decision that has not resolved by its end as it stands.
+The asynchronous logic (rtl/sar8_logic.v) times its loop with two kinds of delay. Its reset chain, its timeout chain and its state delay are chains of the kit's delay cell inside the logic macro, the one that rtl/sar8_cells_KIT.v keeps. On SKY130 that is clkdlybuf4s50_1, because the kit's ss models make dlygate4sd3_1 faster at ss than at tt. Its first delay and its loop delay are chains of the top's current-starved delay cell, xschem/sar8_delay.sch, which the logic reaches through FIRST_START, FIRST_END, LOOP_START and LOOP_END. One slow edge of that cell gives about 4 ns at tt where a kit cell gives a third of a nanosecond, so a transistor-level conversion takes far fewer time steps.
 
-The step sets the three lengths in delay cells from the following requirements, each a lower bound, so t_cell is the shorter of the cell's rise and fall delay at the corner. The DAC starts to move t_logic after VALID rises, the latency from VALID to a switch driver's input given below, and the next compare fires after both edges have passed the loop chain with the comparator's reset t_reset at 1/2 LSB between them. Each is met at ss_hot_low and at ss_cold_low, and the picker takes the larger length.
+After the falling edge of CLK a reset chain of 3 kit cells, fixed in the RTL, ends the reset pulse and lets the k bottom-sampled units return to VCM, and the sign compare fires once the first delay has passed. Each decision enters the loop delay, whose output resets the comparator, and one kit cell later clocks the search state, which moves the next group. The state waits that cell because its next state is decoded from OUTP, which rises together with VALID. The next compare fires when the falling edge has passed the loop delay too, so the DAC settles while both edges pass it. A timeout chain starts with each compare and takes a decision that has not resolved by its end as it stands.
 
-| Chain | Requirement | Set from |
+The step sets the first and loop lengths in top delay cells and the timeout length in kit cells from the following requirements, each a lower bound, so t_stage is the shorter of the top cell's rise and fall delay at the corner and t_cell the same of the kit cell. The DAC starts to move t_logic after VALID rises, the latency from VALID to a switch driver's input given below, and the next compare fires after both edges have passed the loop delay with the comparator's reset t_reset at 1/2 LSB between them. Each is met at ss_hot_low and at ss_cold_low, and the picker takes the larger length.
+
+| Delay | Requirement | Set from |
 |---|---|---|
-| first | FIRST_LENGTH x t_cell >= t_first | the bottom-sampled step to 1/16 LSB, section 6 |
-| loop | 2 x LOOP_LENGTH x t_cell + t_reset - t_logic >= t_dac | the longest rail settling to 1/4 LSB of any group at the corner, section 6 |
+| first | first x t_stage >= t_first | the bottom-sampled step to 1/16 LSB, section 6 |
+| loop | 2 x loop x t_stage + t_reset - t_logic >= t_dac | the longest rail settling to 1/4 LSB of any group at the corner, section 6 |
 | timeout | TIMEOUT_LENGTH x t_cell > t_dec | the comparator's decision at 1/4 LSB, so every input of 1/4 LSB or more resolves by itself |
 
-The timeout chain must also have cleared before the next compare. Its falling edge enters when the comparator resets, and the next compare fires once the falling edge has passed the loop chain, so a timeout chain longer than the loop chain would still be high at the next compare and time it out at once. The step fails unless TIMEOUT_LENGTH <= LOOP_LENGTH.
+The timeout chain must also have cleared before the next compare. Its falling edge enters when the comparator resets, and the next compare fires once the falling edge has passed the loop delay, so a timeout chain longer than the loop delay would still be high at the next compare and time it out at once. The step fails unless TIMEOUT_LENGTH x t_cell is at most loop x t_stage at both corners.
+
+The top delay cell drives a ramp node, loaded by a PMOS and an NMOS gate, through a switching inverter whose current is limited by a long PMOS and a long NMOS that are always on, and a long restoring inverter and an output inverter square the ramp again. Its sizes are set by hand and written into the parameter file with the lengths. delay_stage.sp runs three top delay cells from a pulse with edges of 200 ps and measures the second, loaded by the third, between VDD/2 crossings.
 
 delay_chain.sp runs 9 delay cells from the kit's cell netlist, each loaded by the next and the last by one more, from an ideal pulse, and measures cell 5, whose input edge comes from a delay cell. Delays run between VDD/2 crossings and transitions from 20 % to 80 % of VDD, the thresholds of the kit's Liberty. comparator_timing.sp repeats the timing transient of comparator_noise.sp on the comparator netlist at inputs of 1/4, 1/2 and 1/100 LSB. The decision time runs from the rising CLK edge to VALID at VDD/2, and the reset time from the falling CLK edge to VALID falling through VDD/2. Its decision times at 1/2 and 1/100 LSB must agree with those of the noise step within 2 %.
 
 The Liberty of each slow corner is the kit's slow one nearest its supply and temperature, sky130_fd_sc_hd__ss_100C_1v60.lib and sky130_fd_sc_hd__ss_n40C_1v60.lib on SKY130. SG13G2 has no slow Liberty at -40 C, so both of its slow corners take sg13g2_stdcell_slow_1p08V_125C.lib.
 
-The SKY130 delay cell, sky130_fd_sc_hd__clkdlybuf4s50_1, and the comparator gave the following, `make size KIT=sky130` at commit 8d7cdca.
+The SKY130 top delay cell has the sizes dly_wn 0.42, dly_wp 0.84, dly_l 0.15, dly_limit_w 0.42, dly_limit_lp 1.5, dly_limit_ln 5, dly_load_w 1.5, dly_load_l 1.5, dly_restore_l 1 (um).
 
-| Corner | cell rise (ns) | cell fall (ns) | t_first (ns) | t_dac (ns) | t_dec 1/4 LSB (ps) | reset (ps) | first | loop | timeout |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_hot_low | 0.5583 | 0.4727 | 0.58 | 7.39, A to VSS | 542.2 | 389.4 | 2 | 11 | 2 |
-| ss_cold_low | 0.6357 | 0.5071 | 8.53 | 7.51, C4 to VREF | 647.8 | 414.8 | 17 | 11 | 2 |
+The SKY130 kit delay cell, sky130_fd_sc_hd__clkdlybuf4s50_1, the top delay cell and the comparator gave the following, `tclsh bin/shoal size --kit sky130 --step delays` at commit 8ad607f.
 
-The first chain takes 17 cells, set at ss_cold_low. The loop chain takes 11 cells, set at ss_hot_low and ss_cold_low. The timeout chain takes 2 cells, set at ss_hot_low and ss_cold_low.
+| Corner | kit cell rise (ns) | kit cell fall (ns) | top cell rise (ns) | top cell fall (ns) | t_first (ns) | t_dac (ns) | t_dec 1/4 LSB (ps) | reset (ps) | first | loop | timeout |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_low | 0.5583 | 0.4727 | 5.980 | 7.766 | 0.58 | 7.39, A to VSS | 542.2 | 389.4 | 1 | 1 | 2 |
+| ss_cold_low | 0.6357 | 0.5071 | 6.063 | 5.746 | 8.53 | 7.51, C4 to VREF | 647.8 | 414.8 | 2 | 1 | 2 |
 
-The loop budget at the same lengths follows, in ns. The first delay takes the falling edge of CLK through the reset and first chains at the cell's fall delay. Each compare takes the comparator's decision at 1/2 LSB, the logic from VALID to a switch driver's input, both edges through the loop chain and the comparator's reset. Nine compares and the first delay must fit the 300 ns that a CLK high time of 500 ns leaves.
+The first delay takes 2 top delay cells, set at ss_cold_low. The loop delay takes 1 top delay cell, set at ss_hot_low and ss_cold_low. The timeout chain takes 2 kit cells, set at ss_hot_low and ss_cold_low.
+
+The loop budget at the same lengths follows, in ns. The first delay takes the falling edge of CLK through the reset chain at the kit cell's fall delay and through the first delay at the top cell's. Each compare takes the comparator's decision at 1/2 LSB, the logic from VALID to a switch driver's input, both edges through the loop delay and the comparator's reset. Nine compares and the first delay must fit the 300 ns that a CLK high time of 500 ns leaves.
 
 | Part | ss_hot_low | ss_cold_low |
 |---|---|---|
-| first delay | 9.5 | 10.1 |
+| first delay | 16.9 | 13.0 |
 | comparator decision | 0.519 (1/100 LSB 0.655) | 0.616 (1/100 LSB 1.028) |
 | logic | 3.247 | 3.594 |
-| loop chain | 11.3 | 12.6 |
+| loop delay | 13.7 | 11.8 |
 | comparator reset | 0.389 | 0.415 |
-| each compare | 15.5 | 17.2 |
-| first delay and 9 compares | 148.9 | 164.9 |
-| reserve | 151.1 | 135.1 |
+| each compare | 17.9 | 16.4 |
+| first delay and 9 compares | 178.1 | 160.9 |
+| reserve | 121.9 | 139.1 |
 
 The budget holds at both corners.
 
-The logic latency sums the Liberty delays of the path below, each stage at the slew that the stage before it leaves and the first at the rise time of VALID from comparator_timing.sp. valid_any drives the loop chain, the state delay and two NOR inputs, 8.8 fF at ss_hot_low, the state delay drives the clocks of the nine flip-flops, 15.2 fF, and every later stage four inverter inputs.
+The logic latency sums the Liberty delays of the path below, each stage at the slew that the stage before it leaves and the first at the rise time of VALID from comparator_timing.sp. valid_any drives the state delay, the top's loop delay cell through LOOP_START, taken as one kit delay cell, and two NOR inputs, 8.8 fF at ss_hot_low, the state delay drives the clocks of the nine flip-flops, 15.2 fF, and every later stage four inverter inputs.
 
 | Stage | Cell | Arc | ss_hot_low (ps) | ss_cold_low (ps) |
 |---|---|---|---|---|
@@ -453,31 +459,33 @@ The logic latency sums the Liberty delays of the path below, each stage at the s
 | up_inverter | sky130_fd_sc_hd__inv_1 | A to Y, fall | 288.8 | 333.4 |
 | total |  |  | 3246.6 | 3593.9 |
 
-The SG13G2 delay cell, sg13g2_dlygate4sd3_1, and the comparator gave the following, `make size KIT=sg13g2` at commit 8d7cdca.
+The SG13G2 top delay cell has the sizes dly_wn 0.3, dly_wp 0.6, dly_l 0.13, dly_limit_w 0.3, dly_limit_lp 1.5, dly_limit_ln 4, dly_load_w 1.5, dly_load_l 1.5, dly_restore_l 1 (um).
 
-| Corner | cell rise (ns) | cell fall (ns) | t_first (ns) | t_dac (ns) | t_dec 1/4 LSB (ps) | reset (ps) | first | loop | timeout |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_hot_low | 0.5385 | 0.5673 | 1.51 | 7.95, A to VREF | 676.1 | 520.7 | 3 | 9 | 2 |
-| ss_cold_low | 0.4261 | 0.4611 | 9.07 | 7.01, A to VREF | 720.4 | 492.5 | 22 | 10 | 2 |
+The SG13G2 kit delay cell, sg13g2_dlygate4sd3_1, the top delay cell and the comparator gave the following, `tclsh bin/shoal size --kit sg13g2 --step delays` at commit 8ad607f.
 
-The first chain takes 22 cells, set at ss_cold_low. The loop chain takes 10 cells, set at ss_cold_low. The timeout chain takes 2 cells, set at ss_hot_low and ss_cold_low.
+| Corner | kit cell rise (ns) | kit cell fall (ns) | top cell rise (ns) | top cell fall (ns) | t_first (ns) | t_dac (ns) | t_dec 1/4 LSB (ps) | reset (ps) | first | loop | timeout |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_low | 0.5385 | 0.5673 | 7.072 | 9.162 | 1.51 | 7.95, A to VREF | 676.1 | 520.7 | 1 | 1 | 2 |
+| ss_cold_low | 0.4261 | 0.4611 | 5.519 | 5.386 | 9.07 | 7.01, A to VREF | 720.4 | 492.5 | 2 | 1 | 2 |
 
-The loop budget at the same lengths follows, in ns. The first delay takes the falling edge of CLK through the reset and first chains at the cell's fall delay. Each compare takes the comparator's decision at 1/2 LSB, the logic from VALID to a switch driver's input, both edges through the loop chain and the comparator's reset. Nine compares and the first delay must fit the 300 ns that a CLK high time of 500 ns leaves.
+The first delay takes 2 top delay cells, set at ss_cold_low. The loop delay takes 1 top delay cell, set at ss_hot_low and ss_cold_low. The timeout chain takes 2 kit cells, set at ss_hot_low and ss_cold_low.
+
+The loop budget at the same lengths follows, in ns. The first delay takes the falling edge of CLK through the reset chain at the kit cell's fall delay and through the first delay at the top cell's. Each compare takes the comparator's decision at 1/2 LSB, the logic from VALID to a switch driver's input, both edges through the loop delay and the comparator's reset. Nine compares and the first delay must fit the 300 ns that a CLK high time of 500 ns leaves.
 
 | Part | ss_hot_low | ss_cold_low |
 |---|---|---|
-| first delay | 14.2 | 11.5 |
+| first delay | 20.0 | 12.2 |
 | comparator decision | 0.638 (1/100 LSB 0.835) | 0.660 (1/100 LSB 1.002) |
 | logic | 1.979 | 1.976 |
-| loop chain | 11.1 | 8.9 |
+| loop delay | 16.2 | 10.9 |
 | comparator reset | 0.521 | 0.492 |
-| each compare | 14.2 | 12.0 |
-| first delay and 9 compares | 141.9 | 119.5 |
-| reserve | 158.1 | 180.5 |
+| each compare | 19.4 | 14.0 |
+| first delay and 9 compares | 194.4 | 138.5 |
+| reserve | 105.6 | 161.5 |
 
 The budget holds at both corners.
 
-The logic latency sums the Liberty delays of the path below, each stage at the slew that the stage before it leaves and the first at the rise time of VALID from comparator_timing.sp. valid_any drives the loop chain, the state delay and two NOR inputs, 8.4 fF at ss_hot_low, the state delay drives the clocks of the nine flip-flops, 23.3 fF, and every later stage four inverter inputs.
+The logic latency sums the Liberty delays of the path below, each stage at the slew that the stage before it leaves and the first at the rise time of VALID from comparator_timing.sp. valid_any drives the state delay, the top's loop delay cell through LOOP_START, taken as one kit delay cell, and two NOR inputs, 8.4 fF at ss_hot_low, the state delay drives the clocks of the nine flip-flops, 23.3 fF, and every later stage four inverter inputs.
 
 | Stage | Cell | Arc | ss_hot_low (ps) | ss_cold_low (ps) |
 |---|---|---|---|---|
@@ -504,14 +512,14 @@ At the slow corners the simulated cell is set beside the slow Liberty of the sam
 
 | Kit | Corner | Liberty | simulated rise, fall (ns) | Liberty rise, fall (ns) | ratio rise, fall | loop with the Liberty (ns) |
 |---|---|---|---|---|---|---|
-| SKY130 | ss_hot_low | sky130_fd_sc_hd__ss_100C_1v60.lib | 0.558, 0.473 | 0.770, 0.681 | 0.73, 0.69 | 194.6 |
-| SKY130 | ss_cold_low | sky130_fd_sc_hd__ss_n40C_1v60.lib | 0.636, 0.507 | 0.840, 0.718 | 0.76, 0.71 | 210.2 |
-| SG13G2 | ss_hot_low | sg13g2_stdcell_slow_1p08V_125C.lib | 0.539, 0.567 | 0.556, 0.589 | 0.97, 0.96 | 146.0 |
-| SG13G2 | ss_cold_low | sg13g2_stdcell_slow_1p08V_125C.lib | 0.426, 0.461 | 0.548, 0.582 | 0.78, 0.79 | 144.5 |
+| SKY130 | ss_hot_low | sky130_fd_sc_hd__ss_100C_1v60.lib | 0.558, 0.473 | 0.770, 0.681 | 0.73, 0.69 | 178.7 |
+| SKY130 | ss_cold_low | sky130_fd_sc_hd__ss_n40C_1v60.lib | 0.636, 0.507 | 0.840, 0.718 | 0.76, 0.71 | 161.5 |
+| SG13G2 | ss_hot_low | sg13g2_stdcell_slow_1p08V_125C.lib | 0.539, 0.567 | 0.556, 0.589 | 0.97, 0.96 | 194.4 |
+| SG13G2 | ss_cold_low | sg13g2_stdcell_slow_1p08V_125C.lib | 0.426, 0.461 | 0.548, 0.582 | 0.78, 0.79 | 138.8 |
 
 ## 9 Parameter files
 
-params/sky130.param and params/sg13g2.param hold the comparator's sizes, those set by hand in one block and the sized ones each under its step, the noise source of each corner, the unit side (unit_w, unit_l), k (cdac_k), the padding side (pad_w, pad_l, zero for none), every switch and driver width, the sizes of the bootstrapped input switch, in um, and the lengths of the three delay chains in delay cells (logic_first_length, logic_loop_length, logic_timeout_length). Each sized value follows a comment that names the step and the corner that set it. Only `make size` rewrites these files, so a fault planted in a copy survives the build of that copy (third review of the plan, finding 21), and a fresh run reproduces them line for line. The trnoise check and the decision fit draw new noise on every run, and neither writes a value into the files.
+params/sky130.param and params/sg13g2.param hold the comparator's sizes, those set by hand in one block and the sized ones each under its step, the noise source of each corner, the unit side (unit_w, unit_l), k (cdac_k), the padding side (pad_w, pad_l, zero for none), every switch and driver width, the sizes of the bootstrapped input switch, in um, the sizes of the top delay cell (dly_*), and the lengths of the first and loop delays in top delay cells and of the timeout chain in kit cells (dly_first_cells, dly_loop_cells, logic_timeout_length). Each sized value follows a comment that names the step and the corner that set it. Only `make size` rewrites these files, so a fault planted in a copy survives the build of that copy (third review of the plan, finding 21), and a fresh run reproduces them line for line. The trnoise check and the decision fit draw new noise on every run, and neither writes a value into the files.
 
 `tclsh bin/shoal size --kit KIT --step delays` runs the delays step alone on the committed results, on the comparator netlist that `make netlist` builds from the committed parameter file. It rewrites both files with that step's figures replaced, and the other figures keep the commit and command that made them.
 
@@ -523,5 +531,5 @@ The following are estimates or are not yet done, and each stands on the pending 
 - The rail settling bench holds the other groups at VCM with ideal sources, so the coupling through their switches is left to the carry bench of the top.
 - The comparator is sized on its schematic. The latch noise after integration is not in the static .noise bench, and no transient-noise run of the comparator's own devices checks the half of the noise budget kept for it. The extracted layout draws other offset samples, which signoff judges (comparator datasheet, section 5).
 - The input switch is sized on its schematic, and it is not laid out yet.
-- The logic latency is a Liberty estimate along one path at an assumed fan-out, not a timing analysis of the routed macro. The chains are sized on the kit's cell netlist, without the wiring of the macro.
+- The logic latency is a Liberty estimate along one path at an assumed fan-out, not a timing analysis of the routed macro. The chains are sized on the kit's cell netlist, without the wiring of the macro, and the top delay cell on its schematic.
 - The end-code check of the linearity bench on the extracted array is not built, so the second review's case 4 stays a listed miss.
