@@ -12,7 +12,7 @@ namespace eval ::shoal {
 # Parts
 # ---------------------------------------------------------------------------
 
-foreach part {kit params corners netlist bench energy spice pick mismatch unit switches sampling noise comparator delays sizer logic logic_test conversion} {
+foreach part {kit params corners netlist bench energy spice pick mismatch unit switches sampling noise comparator delays sizer logic logic_test conversion array sweep} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 

@@ -23,6 +23,7 @@ The other targets are listed below. `make size` runs outside CI, takes its kit's
 | `make test`             | runs the tcltest files under tests/ only                    |
 | `make size KIT=name`    | sizes the kit's comparator, array, input switch and delays  |
 | `make conversion KIT=name` | converts eight inputs on the top at typical, outside CI  |
+| `make sweep KIT=name CORNER=c` | runs the sweep bench of signoff at one corner, outside signoff |
 | `make sizer-report`     | writes the sizer report into doc/ from both kits' results   |
 | `make energy-report`    | writes the energy model report and its plot into doc/       |
 | `make signoff-sky130`   | builds and signs off the SKY130 configuration               |
