@@ -5,7 +5,7 @@
 #
 #   tclsh benches/sweep.tcl --kit KIT                     (under signoff)
 #   tclsh benches/sweep.tcl --kit KIT --corner NAME [--netlist FILE]
-#       [--out FOLDER] [--count N] [--scale S]
+#       [--out FOLDER] [--count N] [--scale S] [--high NS]
 #
 # Measures the array's capacitances in AC on the netlist of sar8, then
 # converts a start-up input and the 32 sweep inputs in one transient run,
@@ -13,9 +13,9 @@
 # as 'name = number'. Under signoff the header, netlist, folder and corner
 # come from SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
 # SIGNOFF_CORNER. Outside it the bench writes its own header for the
-# corner, and --count converts only the first N inputs and --scale
-# multiplies both time steps. Exits 1 on a failed run or check, after
-# printing what figures it has.
+# corner, and --count converts only the first N inputs, --scale
+# multiplies both time steps and --high sets the CLK high time in ns.
+# Exits 1 on a failed run or check, after printing what figures it has.
 
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require shoal
@@ -23,7 +23,7 @@ package require shoal
 proc usage {message} {
     puts stderr "sweep: $message"
     puts stderr "usage: sweep.tcl --kit KIT \[--corner NAME\] \[--netlist FILE\] \[--out FOLDER\]\
-        \[--count N\] \[--scale S\]"
+        \[--count N\] \[--scale S\] \[--high NS\]"
     exit 2
 }
 
@@ -37,6 +37,7 @@ if {[catch {::shoal::sweep::settings $argv [array get env]} settings]} {
 
 proc sweep {settings} {
     dict with settings {}
+    set ::shoal::sweep::high_time $high
     set description [::shoal::kit::load $kit]
     set design  [::shoal::conversion::design $kit]
     set library [::shoal::conversion::library $kit]

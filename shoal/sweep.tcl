@@ -20,6 +20,9 @@ namespace eval ::shoal::sweep {
     # and the end of the run after the last falling edge
     variable reading [dict create hold 1e-9 tail 2e-9]
 
+    # CLK high time of an own run in s, the conversion bench's when empty
+    variable high_time ""
+
     # A bit read between these shares of VDD is neither high nor low
     variable band {0.1 0.9}
 
@@ -57,10 +60,20 @@ namespace eval ::shoal::sweep {
 # Settings
 # ---------------------------------------------------------------------------
 
+# CLK high time of the run in s
+proc ::shoal::sweep::clock_high {} {
+    variable high_time
+    if {$high_time eq ""} {
+        return [dict get $::shoal::conversion::timing high]
+    }
+    return $high_time
+}
+
 # Settings of one run from the command line and the environment. Under
 # signoff (SIGNOFF_DIR set) the header, netlist, folder and corner come
 # from the environment and only --kit is taken. Returns a dict of mode,
-# kit, corner, vdd, header, netlist, folder, count and scale.
+# kit, corner, vdd, header, netlist, folder, count, scale and, for own
+# runs, high, the CLK high time in s or empty for the bench's.
 proc ::shoal::sweep::settings {arguments environment} {
     variable points
     if {[llength $arguments] % 2} {
@@ -69,7 +82,7 @@ proc ::shoal::sweep::settings {arguments environment} {
     set options [dict create]
     foreach {name value} $arguments {
         set key [string range $name 2 end]
-        if {![string match --* $name] || $key ni {kit corner netlist out count scale}} {
+        if {![string match --* $name] || $key ni {kit corner netlist out count scale high}} {
             error "unknown option '$name'"
         }
         if {[dict exists $options $key]} {
@@ -84,7 +97,7 @@ proc ::shoal::sweep::settings {arguments environment} {
     set description [::shoal::kit::load $kit]
 
     if {[dict exists $environment SIGNOFF_DIR]} {
-        foreach key {corner netlist out count scale} {
+        foreach key {corner netlist out count scale high} {
             if {[dict exists $options $key]} {
                 error "--$key is not taken under signoff, which sets the run (SIGNOFF_DIR is set)"
             }
@@ -110,7 +123,7 @@ proc ::shoal::sweep::settings {arguments environment} {
         }
         return [dict create mode signoff kit $kit corner [dict get $corner name] vdd $given \
             header $header netlist [dict get $environment SIGNOFF_NETLIST] \
-            folder [dict get $environment SIGNOFF_DIR] count $points scale 1]
+            folder [dict get $environment SIGNOFF_DIR] count $points scale 1 high ""]
     }
 
     if {![dict exists $options corner]} {
@@ -140,10 +153,19 @@ proc ::shoal::sweep::settings {arguments environment} {
             error "--scale takes a share of the steps above 0 and at most 1, not '$scale'"
         }
     }
+    set high ""
+    if {[dict exists $options high]} {
+        set given [dict get $options high]
+        set most [format %.6g [expr {1e9 * [dict get $::shoal::conversion::timing high]}]]
+        if {![string is double -strict $given] || !($given > 0 && $given <= $most)} {
+            error "--high takes a CLK high time in ns above 0 and at most [format %g $most], not '$given'"
+        }
+        set high [expr {1e-9 * $given}]
+    }
     set folder [file normalize $folder]
     return [dict create mode own kit $kit corner $name vdd [expr {double([dict get $corner vdd])}] \
         header [file join $folder header.spice] netlist [file normalize $netlist] \
-        folder $folder count $count scale $scale]
+        folder $folder count $count scale $scale high $high]
 }
 
 # Supply of a model header, from its one '.param vdd' line
@@ -212,6 +234,7 @@ proc ::shoal::sweep::deck {kit corner header netlist vdd route inputs {scale 1}}
     set timing $::shoal::conversion::timing
     set steps  [::shoal::conversion::steps_of $kit]
     dict with timing {}
+    set high   [clock_high]
     set count [llength $inputs]
     set hold  [dict get $reading hold]
     set stop  [expr {($count + 1) * $period + $high + [dict get $reading tail]}]
@@ -474,7 +497,7 @@ proc ::shoal::sweep::analyse {log inputs vdd array corner} {
     variable reading
     set timing $::shoal::conversion::timing
     set period [dict get $timing period]
-    set high   [dict get $timing high]
+    set high   [clock_high]
     set edge   [dict get $timing clock_edge]
     set hold   [dict get $reading hold]
     set half   [expr {$vdd / 2}]

@@ -128,6 +128,12 @@ test sweep-1.4 {--scale takes a share above 0 and at most 1} -body {
     }
 } -result {{--scale takes a share of the steps above 0 and at most 1, not '0'} 0.0001 1 {--scale takes a share of the steps above 0 and at most 1, not '1.0001'} {--scale takes a share of the steps above 0 and at most 1, not '-0.25'} {--scale takes a share of the steps above 0 and at most 1, not 'quarter'}}
 
+test sweep-1.4.1 {--high takes a CLK high time above 0 and at most the bench's 500 ns} -body {
+    lmap high {0 148.4 500 500.1 -1 short} {
+        sweep_test::outcome {format %.4g [dict get [shoal::sweep::settings [list --kit sky130 --corner ss_cold_low --high $high] {}] high]}
+    }
+} -result {{--high takes a CLK high time in ns above 0 and at most 500, not '0'} 1.484e-07 5e-07 {--high takes a CLK high time in ns above 0 and at most 500, not '500.1'} {--high takes a CLK high time in ns above 0 and at most 500, not '-1'} {--high takes a CLK high time in ns above 0 and at most 500, not 'short'}}
+
 test sweep-1.5 {a wrong command line fails naming what is wrong} -body {
     lmap arguments {
         {--corner tt} {--kit nokit --corner tt} {--kit sky130 --corner typical} {--kit sky130}
@@ -154,10 +160,10 @@ test sweep-1.6 {under signoff the environment sets the run and the header the su
 } -result {signoff ss_hot_low 1.62 build/tests/sweep/header.spice build/tests/sweep/cells.spice build/tests/sweep/signoff 32 1}
 
 test sweep-1.7 {under signoff the options of own runs are refused} -body {
-    lmap arguments {{--kit sky130 --count 2} {--kit sky130 --corner tt} {--kit sky130 --scale 0.25}} {
+    lmap arguments {{--kit sky130 --count 2} {--kit sky130 --corner tt} {--kit sky130 --scale 0.25} {--kit sky130 --high 200}} {
         sweep_test::failure {shoal::sweep::settings $arguments $sweep_test::environment}
     }
-} -result {{--count is not taken under signoff, which sets the run (SIGNOFF_DIR is set)} {--corner is not taken under signoff, which sets the run (SIGNOFF_DIR is set)} {--scale is not taken under signoff, which sets the run (SIGNOFF_DIR is set)}}
+} -result {{--count is not taken under signoff, which sets the run (SIGNOFF_DIR is set)} {--corner is not taken under signoff, which sets the run (SIGNOFF_DIR is set)} {--scale is not taken under signoff, which sets the run (SIGNOFF_DIR is set)} {--high is not taken under signoff, which sets the run (SIGNOFF_DIR is set)}}
 
 test sweep-1.8 {under signoff a missing variable, another kit's PDK or process, or another supply fails} -body {
     set environment $sweep_test::environment
@@ -192,6 +198,15 @@ proc ::sweep_test::deck {{count 32} {scale 1} {kit sky130}} {
     variable route
     return [split [shoal::sweep::deck $kit tt $header $netlist 1.8 $route [shoal::sweep::inputs $count] $scale] \n]
 }
+
+test sweep-2.0 {a high time moves the clock's pulse, the DONE window and the hold read} -body {
+    set shoal::sweep::high_time 1.5e-7
+    set lines [sweep_test::deck 2]
+    list [lsearch -inline -glob $lines "VCLK *"] [lsearch -inline -glob $lines "meas tran done_1 *"] \
+        [lsearch -inline -glob $lines "meas tran hold_0_1 *"] [lsearch -inline -glob $lines "tran *"]
+} -cleanup {
+    set shoal::sweep::high_time ""
+} -result {{VCLK    clk  0 pulse(0 {vdd} 0 100e-12 100e-12 1.499e-07 1e-6)} {meas tran done_1 when v(done)=0.9 rise=1 td=1.15e-06} {meas tran hold_0_1 find v(d0) at=2.149e-06} {tran 2e-09 3.152e-06 0 2e-09 uic}}
 
 test sweep-2.1 {the deck takes the header, KLU, trtol 1, bypass, the method and the cells, the library after the netlist} -body {
     lrange [sweep_test::deck 2] 1 5
