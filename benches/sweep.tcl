@@ -6,6 +6,7 @@
 #   tclsh benches/sweep.tcl --kit KIT                     (under signoff)
 #   tclsh benches/sweep.tcl --kit KIT --corner NAME [--netlist FILE]
 #       [--out FOLDER] [--count N] [--scale S] [--high NS]
+#       [--temp C] [--vdd V] [--res low|nom|high] [--cap low|nom|high]
 #
 # Measures the array's capacitances in AC on the netlist of sar8, then
 # converts a start-up input and the 32 sweep inputs in one transient run,
@@ -15,6 +16,8 @@
 # SIGNOFF_CORNER. Outside it the bench writes its own header for the
 # corner, and --count converts only the first N inputs, --scale
 # multiplies both time steps and --high sets the CLK high time in ns.
+# --temp, --vdd, --res and --cap cross the locked corner for runs at the
+# crossings that the specification's ranges allow.
 # Exits 1 on a failed run or check, after printing what figures it has.
 
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
@@ -23,7 +26,7 @@ package require shoal
 proc usage {message} {
     puts stderr "sweep: $message"
     puts stderr "usage: sweep.tcl --kit KIT \[--corner NAME\] \[--netlist FILE\] \[--out FOLDER\]\
-        \[--count N\] \[--scale S\] \[--high NS\]"
+        \[--count N\] \[--scale S\] \[--high NS\] \[--temp C\] \[--vdd V\] \[--res R\] \[--cap C\]"
     exit 2
 }
 
@@ -49,8 +52,7 @@ proc sweep {settings} {
     # signoff's, and a .spiceinit in the folder would take its place.
     file mkdir $folder
     if {$mode eq "own"} {
-        set locked [::shoal::spice::corner $kit $corner]
-        ::shoal::spice::write $header "[::shoal::spice::header $kit $locked]\n"
+        ::shoal::spice::write $header "[::shoal::spice::header $kit $point]\n"
         if {[dict exists $description spiceinit]} {
             file copy -force [dict get $description spiceinit] [file join $folder .spiceinit]
         }

@@ -27,14 +27,13 @@ namespace eval ::shoal::conversion {
     # 0.1 ns over a conversion.
     variable steps [dict create print 2e-9 maximum 2e-9 trtol 1 method trap rshunt 0]
 
-    # Settings of one kit where they differ. On SG13G2 the trapezoidal rule
-    # stopped with a time step too small on the output of an XNOR of the
-    # logic, 16 ns into the first conversion with steps of 2 ns and in the
-    # second with steps of 1 ns, while the inner nodes of the XNOR's off
-    # stacks floated. Gear's method stopped there too, at any step, gmin or
-    # iteration limit tried, and ran through with a shunt of 10 Gohm from
-    # every node to ground. That shunt moves a top plate of 2 pF by 5 ppm
-    # over a conversion of 100 ns, and draws under 0.1 pJ a conversion.
+    # Settings of one kit where they differ. On the SG13G2 top with the
+    # delay cells, ngspice stops with a time step too small at the first
+    # gate that OUTP drives, under every method, step, shunt and iteration
+    # limit tried (sar8 datasheet, section 8). Gear's method with a shunt
+    # of 10 Gohm from every node to ground runs furthest, to the seventh
+    # conversion. The shunt moves a floating top plate by under 5 ppm over
+    # a conversion and draws about 0.1 pJ.
     variable kit_steps {sg13g2 {method gear rshunt 1e10}}
 
     # Device bypass skips devices whose terminals have not moved. On one

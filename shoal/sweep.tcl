@@ -73,7 +73,8 @@ proc ::shoal::sweep::clock_high {} {
 # signoff (SIGNOFF_DIR set) the header, netlist, folder and corner come
 # from the environment and only --kit is taken. Returns a dict of mode,
 # kit, corner, vdd, header, netlist, folder, count, scale and, for own
-# runs, high, the CLK high time in s or empty for the bench's.
+# runs, high, the CLK high time in s or empty for the bench's, and point,
+# the corner's dict with any --temp, --vdd, --res and --cap applied.
 proc ::shoal::sweep::settings {arguments environment} {
     variable points
     if {[llength $arguments] % 2} {
@@ -82,7 +83,7 @@ proc ::shoal::sweep::settings {arguments environment} {
     set options [dict create]
     foreach {name value} $arguments {
         set key [string range $name 2 end]
-        if {![string match --* $name] || $key ni {kit corner netlist out count scale high}} {
+        if {![string match --* $name] || $key ni {kit corner netlist out count scale high temp vdd res cap}} {
             error "unknown option '$name'"
         }
         if {[dict exists $options $key]} {
@@ -97,7 +98,7 @@ proc ::shoal::sweep::settings {arguments environment} {
     set description [::shoal::kit::load $kit]
 
     if {[dict exists $environment SIGNOFF_DIR]} {
-        foreach key {corner netlist out count scale high} {
+        foreach key {corner netlist out count scale high temp vdd res cap} {
             if {[dict exists $options $key]} {
                 error "--$key is not taken under signoff, which sets the run (SIGNOFF_DIR is set)"
             }
@@ -131,6 +132,33 @@ proc ::shoal::sweep::settings {arguments environment} {
     }
     set corner [::shoal::spice::corner $kit [dict get $options corner]]
     set name   [dict get $corner name]
+
+    # A crossing of the locked corner, for the runs outside signoff
+    set crossed {}
+    foreach key {temp vdd} {
+        if {[dict exists $options $key]} {
+            set value [dict get $options $key]
+            if {![string is double -strict $value] || ($key eq "vdd" && $value <= 0)} {
+                error "--$key takes a number[expr {$key eq "vdd" ? " above 0" : ""}], not '$value'"
+            }
+            dict set corner $key $value
+            lappend crossed $key=$value
+        }
+    }
+    foreach key {res cap} {
+        if {[dict exists $options $key]} {
+            set value [dict get $options $key]
+            if {$value ni {low nom high}} {
+                error "--$key takes low, nom or high, not '$value'"
+            }
+            dict set corner $key $value
+            lappend crossed $key=$value
+        }
+    }
+    if {[llength $crossed]} {
+        append name _[join $crossed _]
+        dict set corner name $name
+    }
     set netlist [file join $::shoal::home build netlist $kit sar8.spice]
     if {[dict exists $options netlist]} {
         set netlist [dict get $options netlist]
@@ -165,7 +193,7 @@ proc ::shoal::sweep::settings {arguments environment} {
     set folder [file normalize $folder]
     return [dict create mode own kit $kit corner $name vdd [expr {double([dict get $corner vdd])}] \
         header [file join $folder header.spice] netlist [file normalize $netlist] \
-        folder $folder count $count scale $scale high $high]
+        folder $folder count $count scale $scale high $high point $corner]
 }
 
 # Supply of a model header, from its one '.param vdd' line

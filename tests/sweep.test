@@ -134,6 +134,20 @@ test sweep-1.4.1 {--high takes a CLK high time above 0 and at most the bench's 5
     }
 } -result {{--high takes a CLK high time in ns above 0 and at most 500, not '0'} 1.484e-07 5e-07 {--high takes a CLK high time in ns above 0 and at most 500, not '500.1'} {--high takes a CLK high time in ns above 0 and at most 500, not '-1'} {--high takes a CLK high time in ns above 0 and at most 500, not 'short'}}
 
+test sweep-1.4.2 {a crossing sets temperature, supply and passives on the locked corner, and names the run} -body {
+    set settings [shoal::sweep::settings {--kit sky130 --corner ff_cold_high --temp 125 --vdd 1.62 --res high --cap high} {}]
+    set point [dict get $settings point]
+    list [dict get $settings corner] [dict get $settings vdd] [shoal::netlist::relative [dict get $settings folder]] \
+        [lmap key {process temp vdd res cap} {dict get $point $key}]
+} -result {ff_cold_high_temp=125_vdd=1.62_res=high_cap=high 1.62 build/sweep/sky130_ff_cold_high_temp=125_vdd=1.62_res=high_cap=high {ff 125 1.62 high high}}
+
+test sweep-1.4.3 {a crossing of a wrong value fails, and a run without one keeps the locked corner} -body {
+    list [sweep_test::failure {shoal::sweep::settings {--kit sky130 --corner tt --res typical} {}}] \
+        [sweep_test::failure {shoal::sweep::settings {--kit sky130 --corner tt --vdd 0} {}}] \
+        [sweep_test::failure {shoal::sweep::settings {--kit sky130 --corner tt --temp hot} {}}] \
+        [dict get [shoal::sweep::settings {--kit sky130 --corner ss_cold_low} {}] point]
+} -result {{--res takes low, nom or high, not 'typical'} {--vdd takes a number above 0, not '0'} {--temp takes a number, not 'hot'} {name ss_cold_low process ss vdd 1.62 temp -40 res high cap high}}
+
 test sweep-1.5 {a wrong command line fails naming what is wrong} -body {
     lmap arguments {
         {--corner tt} {--kit nokit --corner tt} {--kit sky130 --corner typical} {--kit sky130}
@@ -160,10 +174,11 @@ test sweep-1.6 {under signoff the environment sets the run and the header the su
 } -result {signoff ss_hot_low 1.62 build/tests/sweep/header.spice build/tests/sweep/cells.spice build/tests/sweep/signoff 32 1}
 
 test sweep-1.7 {under signoff the options of own runs are refused} -body {
-    lmap arguments {{--kit sky130 --count 2} {--kit sky130 --corner tt} {--kit sky130 --scale 0.25} {--kit sky130 --high 200}} {
+    lmap arguments {{--kit sky130 --count 2} {--kit sky130 --corner tt} {--kit sky130 --scale 0.25} {--kit sky130 --high 200}
+            {--kit sky130 --temp 125}} {
         sweep_test::failure {shoal::sweep::settings $arguments $sweep_test::environment}
     }
-} -result {{--count is not taken under signoff, which sets the run (SIGNOFF_DIR is set)} {--corner is not taken under signoff, which sets the run (SIGNOFF_DIR is set)} {--scale is not taken under signoff, which sets the run (SIGNOFF_DIR is set)} {--high is not taken under signoff, which sets the run (SIGNOFF_DIR is set)}}
+} -result {{--count is not taken under signoff, which sets the run (SIGNOFF_DIR is set)} {--corner is not taken under signoff, which sets the run (SIGNOFF_DIR is set)} {--scale is not taken under signoff, which sets the run (SIGNOFF_DIR is set)} {--high is not taken under signoff, which sets the run (SIGNOFF_DIR is set)} {--temp is not taken under signoff, which sets the run (SIGNOFF_DIR is set)}}
 
 test sweep-1.8 {under signoff a missing variable, another kit's PDK or process, or another supply fails} -body {
     set environment $sweep_test::environment

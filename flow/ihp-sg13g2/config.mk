@@ -27,12 +27,3 @@ export PDN_TCL = $(SAR8_HOME)/flow/ihp-sg13g2/pdn.tcl
 
 # Fill cells alone, without the kit's decap cells that the platform adds
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
-
-# ---------------------------------------------------------------------------
-# Synthesis
-# ---------------------------------------------------------------------------
-
-# ngspice stops with a time step too small on the output of the kit's
-# XNOR2 in transistor-level conversions, whichever integration method,
-# step or iteration limit is taken, so synthesis maps no XNOR or XOR.
-export DONT_USE_CELLS += sg13g2_xnor2_1 sg13g2_xor2_1
