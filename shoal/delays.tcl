@@ -48,7 +48,7 @@ namespace eval ::shoal::delays {
             dly_l         0.15 {kit's least length}
             dly_limit_w   0.42 {current limit and restore, least width}
             dly_limit_lp  1.9  {PMOS current limit}
-            dly_limit_ln  6.3  {NMOS current limit}
+            dly_limit_ln  7.2  {NMOS current limit}
             dly_load_w    1.5  {ramp load, each polarity}
             dly_load_l    1.5  {ramp load, square}
             dly_restore_l 1    {restoring inverter, long against crowbar current}

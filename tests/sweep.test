@@ -603,4 +603,29 @@ test sweep-6.3 {the command refuses a wrong kit or a count under signoff before 
         [sweep_test::command {--kit sky130 --count 2} [list SIGNOFF_DIR=[file join $sweep_test::scratch signoff]]]
 } -result {{2 {sweep: unknown kit 'nokit': known kits are sg13g2, sky130}} {2 {sweep: --count is not taken under signoff, which sets the run (SIGNOFF_DIR is set)}}}
 
+# ---------------------------------------------------------------------------
+# Margin of the code check
+# ---------------------------------------------------------------------------
+
+# The code check needs every midpoint well away from a transition of the
+# model, or a transistor-level difference of a tenth of an LSB moves a code.
+# On the sizer's Cp/Cu of each locked corner the held full scale comes near
+# 128 units at ff_cold_high, where the midpoints fall on the transitions.
+test sweep_code_margin {every midpoint lies at least 1/4 LSB from a model transition at every locked corner} -body {
+    set close {}
+    foreach kit {sky130 sg13g2} {
+        set results [dict get [shoal::sizer::read_results [file join $::root doc sizer $kit.results]] results]
+        foreach corner {tt ss_hot_low ss_cold_low ff_cold_high} {
+            set ratio [dict get $results unit corners $corner ratio]
+            set array [shoal::energy::ideal asymmetric 8 -sampled [dict get $results design k] -cp $ratio]
+            set least [tcl::mathfunc::min {*}[lmap margin [shoal::sweep::margins $array [shoal::sweep::inputs]] {
+                dict get $margin margin}]]
+            if {$least < 0.25} {
+                lappend close [format "%s %s %.4f" $kit $corner $least]
+            }
+        }
+    }
+    set close
+} -result {}
+
 cleanupTests

@@ -4,7 +4,7 @@
 
 sar8_logic is the asynchronous SAR logic of the 8-bit converter. It runs the asymmetric binary search, clocks the comparator, drives the bottom-plate switches of both capacitor arrays and maps the decisions to an offset-binary code. The logic is written once in Verilog (rtl/sar8_logic.v) and built as a macro of kit cells on both kits by the OpenROAD flow, with sky130_fd_sc_hd on SKY130 and sg13g2_stdcell on SG13G2.
 
-Every transistor of the logic is evaluated at every time point of every transistor-level bench, so the logic is written for few transistors. The state is nine flip-flops with reset and seven latches, the delays are chains of one kit delay cell, and the asynchronous control and the plate drivers are kit cells instantiated by name through small wrapper modules (rtl/sar8_cells_sky130.v, rtl/sar8_cells_sg13g2.v), so that synthesis keeps their structure. Only the next-state logic of the flip-flops and the code mapping are synthesised.
+Every transistor of the logic is evaluated at every time point of every transistor-level bench, so the logic is written for few transistors. The state is nine flip-flops with reset and seven latches, the short delays are chains of one kit delay cell, the first and loop delays are the top's current-starved delay cells outside the macro, and the asynchronous control and the plate drivers are kit cells instantiated by name through small wrapper modules (rtl/sar8_cells_sky130.v, rtl/sar8_cells_sg13g2.v), so that synthesis keeps their structure. Only the next-state logic of the flip-flops and the code mapping are synthesised.
 
 ## 2 Ports
 
@@ -17,6 +17,10 @@ The macro has the following ports.
 | VALID               | input     | comparator decision made                                           |
 | CMPCLK              | output    | comparator clock, high evaluates                                   |
 | SAMPLE              | output    | bootstrapped input switch control, equal to CLK                    |
+| FIRST_START         | output    | end of the reset pulse, into the top's first delay                 |
+| FIRST_END           | input     | the first delay's output, which fires the sign compare             |
+| LOOP_START          | output    | a decision made or timed out, into the top's loop delay            |
+| LOOP_END            | input     | the loop delay's output, which resets the comparator and fires the next compare |
 | g_UP, g_UPB         | output    | group g to VREF on side p and to VSS on side n, and its complement |
 | g_DN, g_DNB         | output    | group g to VSS on side p and to VREF on side n, and its complement |
 | g_VCM, g_VCMB       | output    | group g at VCM on both sides, and its complement                   |
@@ -27,13 +31,11 @@ The macro has the following ports.
 
 The group g is one of A, B, C, C4, C3, C2, C1 and C0. Each switch of the array has its own driver inverter in the top schematic, so each output drives the input of one or two drivers.
 
-The parameters of the module are set from the kit's parameter file by the flow.
+The parameters of the module are set from the kit's parameter file by the flow. The top chains dly_first_cells delay cells from FIRST_START to FIRST_END and dly_loop_cells from LOOP_START to LOOP_END.
 
 | Parameter      | Source                | Meaning                                                    |
 |----------------|-----------------------|------------------------------------------------------------|
 | RESET_LENGTH   | fixed, 3              | delay cells of the reset pulse after the falling edge of CLK |
-| FIRST_LENGTH   | logic_first_length    | delay cells before the sign compare                        |
-| LOOP_LENGTH    | logic_loop_length     | delay cells of the loop delay, passed twice a compare      |
 | TIMEOUT_LENGTH | logic_timeout_length  | delay cells after which an open compare is taken as it stands |
 | K              | cdac_k                | bottom-sampled units, which set the sampled groups          |
 
@@ -41,7 +43,7 @@ The parameters of the module are set from the kit's parameter file by the flow.
 
 While CLK is high the input is tracked. CMPCLK is low, every group but the bottom-sampled ones rests at VCM, and D and DONE hold the code of the last conversion.
 
-The falling edge of CLK starts a conversion. A reset pulse of three delay cells clears the state, and only then may a plate leave VCM, so the plates never see the state of the last conversion. When the pulse ends, the bottom-sampled groups (T, C0 and C1 for k = 4) return from the input to VCM, and the sign compare fires FIRST_LENGTH delay cells later, once that step has settled.
+The falling edge of CLK starts a conversion. A reset pulse of three delay cells clears the state, and only then may a plate leave VCM, so the plates never see the state of the last conversion. When the pulse ends, the bottom-sampled groups (T, C0 and C1 for k = 4) return from the input to VCM, and the sign compare fires once the first delay has passed, when that step has settled.
 
 Each rising edge of VALID stores the decision and moves the next group. The loop delay then passes VALID on, and when it arrives CMPCLK falls and the comparator resets. When the falling edge of VALID has passed the loop delay too, CMPCLK rises for the next compare. The DAC therefore settles for two loop delays and the comparator reset, while OUTP stays valid for one loop delay after VALID rises, which is when the latches that store it close. A compare that has not resolved TIMEOUT_LENGTH delay cells after CMPCLK rose is taken as it stands.
 
@@ -71,33 +73,35 @@ DONE rises after the last decision, once the comparator has reset and the fallin
 
 Each group has one driver block of kit cells for both sides. UP, DN and VCM form a loop of three NOR gates, so a rail output rises only after VCM has fallen, and VCM rises only after both rail outputs have fallen. No two switches of a plate are therefore on together, whichever way the group moves. The block's inverters give the complements that the switch drivers of the other polarity need. A bottom-sampled group's VCM output is also held low while CLK is high and during the reset pulse, while its plate follows the input.
 
-## 5 Delay chains and loop budget
+## 5 Delays and loop budget
 
-Each delay chain is a series of one kit delay cell, sky130_fd_sc_hd__clkdlybuf4s50_1 on SKY130 and sg13g2_dlygate4sd3_1 on SG13G2. SKY130's dlygate4sd3_1 is not used, because the kit's ss models give its slow pfet_01v8_hvt a threshold near -0.1 V, so it runs faster at ss than at tt. The sizer's `delays` step sets the lengths at ss_hot_low and at ss_cold_low and takes the larger (sizer report, section 8).
+The logic has two kinds of delay. The reset chain, the timeout chain and the state delay are chains of one kit delay cell inside the macro, sky130_fd_sc_hd__clkdlybuf4s50_1 on SKY130 and sg13g2_dlygate4sd3_1 on SG13G2. SKY130's dlygate4sd3_1 is not used, because the kit's ss models give its slow pfet_01v8_hvt a threshold near -0.1 V, so it runs faster at ss than at tt. The first and loop delays are chains of the top's current-starved delay cell (xschem/sar8_delay.sch), between the ports FIRST_START and FIRST_END and between LOOP_START and LOOP_END. That cell switches a ramp node through a current limited by long devices that are always on, and squares the ramp again with a long restoring inverter, so one slow edge gives about 4 ns at tt. A chain of kit cells of the same delay takes about a dozen cell transitions, each of which a transistor-level bench must follow with its time step (section 9). The sizer's `delays` step sets every length at ss_hot_low and at ss_cold_low and takes the larger (sizer report, section 8).
 
-| Chain   | Rule at each slow corner                                              |
+| Delay   | Rule at each slow corner                                              |
 |---------|-----------------------------------------------------------------------|
-| first   | FIRST_LENGTH cell delays cover the settling of the bottom-sampled step |
-| loop    | two loop delays and the comparator reset, less the logic latency, cover the slowest rail step |
-| timeout | TIMEOUT_LENGTH cell delays outlast a decision at 1/4 LSB, and the chain is no longer than the loop chain |
+| first   | dly_first_cells top cell delays cover the settling of the bottom-sampled step |
+| loop    | two passes of dly_loop_cells top cells and the comparator reset, less the logic latency, cover the slowest rail step |
+| timeout | TIMEOUT_LENGTH kit cell delays outlast a decision at 1/4 LSB, and the chain is no longer than the loop delay |
 
-The lengths of both kits follow, from `make size KIT=sky130` and `make size KIT=sg13g2` at commit 8d7cdca.
+The lengths of both kits follow, from `tclsh bin/shoal size --kit sky130 --step delays` and `--kit sg13g2` at commit 8ad607f. The reset chain, the timeout chain and the state delay hold the kit cells of the macro.
 
-| Kit    | Reset | First | Loop | Timeout | State | Delay cells | Transistors in delay cells |
-|--------|-------|-------|------|---------|-------|-------------|----------------------------|
-| SKY130 | 3     | 17    | 11   | 2       | 1     | 34          | 272                        |
-| SG13G2 | 3     | 22    | 10   | 2       | 1     | 38          | 304                        |
+| Kit    | Reset | Timeout | State | Kit cells | First (top cells) | Loop (top cells) | Transistors in kit cells | Transistors in top cells |
+|--------|-------|---------|-------|-----------|-------------------|------------------|--------------------------|--------------------------|
+| SKY130 | 3     | 2       | 1     | 6         | 2                 | 1                | 48                       | 36                       |
+| SG13G2 | 3     | 2       | 1     | 6         | 2                 | 1                | 48                       | 36                       |
 
-The loop budget at both slow corners is given below in ns. A compare takes the decision at 1/2 LSB, the logic latency from VALID to a switch driver's input, both edges through the loop chain and the comparator reset. The DAC settles in the window from the end of the logic latency to the next compare, which must cover the slowest rail step of the switch step. The first delay is the reset and first chains. With a CLK high time of 500 ns the loop has 300 ns for the first delay and up to nine compares.
+The loop budget at both slow corners is given below in ns. A compare takes the decision at 1/2 LSB, the logic latency from VALID to a switch driver's input, both edges through the loop delay and the comparator reset. The DAC settles in the window from the end of the logic latency to the next compare, which must cover the slowest rail step of the switch step. The first delay is the reset chain and the first delay. With a CLK high time of 500 ns the loop has 300 ns for the first delay and up to nine compares.
 
-| Kit    | Corner      | First delay | Decision | Logic | Loop chain | Reset | DAC window | Slowest DAC step | One compare | First and nine compares |
+| Kit    | Corner      | First delay | Decision | Logic | Loop delay | Reset | DAC window | Slowest DAC step | One compare | First and nine compares |
 |--------|-------------|-------------|----------|-------|------------|-------|------------|------------------|-------------|-------------------------|
-| SKY130 | ss_hot_low  | 9.45        | 0.52     | 3.25  | 11.34      | 0.39  | 8.48       | 7.39             | 15.50       | 148.9                   |
-| SKY130 | ss_cold_low | 10.14       | 0.62     | 3.59  | 12.57      | 0.41  | 9.39       | 7.51             | 17.19       | 164.9                   |
-| SG13G2 | ss_hot_low  | 14.18       | 0.64     | 1.98  | 11.06      | 0.52  | 9.60       | 7.95             | 14.20       | 141.9                   |
-| SG13G2 | ss_cold_low | 11.53       | 0.66     | 1.98  | 8.87       | 0.49  | 7.38       | 7.01             | 12.00       | 119.5                   |
+| SKY130 | ss_hot_low  | 16.95       | 0.52     | 3.25  | 13.75      | 0.39  | 10.89      | 7.39             | 17.90       | 178.1                   |
+| SKY130 | ss_cold_low | 13.01       | 0.62     | 3.59  | 11.81      | 0.41  | 8.63       | 7.51             | 16.43       | 160.9                   |
+| SG13G2 | ss_hot_low  | 20.02       | 0.64     | 1.98  | 16.23      | 0.52  | 14.78      | 7.95             | 19.37       | 194.4                   |
+| SG13G2 | ss_cold_low | 12.16       | 0.66     | 1.98  | 10.91      | 0.49  | 9.42       | 7.01             | 14.03       | 138.5                   |
 
-The logic latency is the sum of the slow Liberty delays of the cells on the path, each at the slew that the one before it leaves. SG13G2 has no slow Liberty at -40 C, so both of its corners take the one at 125 C. The delay cell's delay is simulated at each corner, and at tt the simulation gives 0.82 and 0.77 of the Liberty delay of sky130_fd_sc_hd__clkdlybuf4s50_1 for the rising and falling edge, and 0.97 of that of sg13g2_dlygate4sd3_1 (sizer report, section 8).
+The top cell's delay is set by a current, so it spreads over the corners more than a kit cell's. Its two edges at ss_hot_low are 5.98 and 7.77 ns on SKY130 and 7.07 and 9.16 ns on SG13G2, and with one cell a pass the DAC window can only move in steps of a whole cell, so the loop keeps 3.4 to 6.8 ns more window than the slowest rail step needs.
+
+The logic latency is the sum of the slow Liberty delays of the cells on the path, each at the slew that the one before it leaves. SG13G2 has no slow Liberty at -40 C, so both of its corners take the one at 125 C. The kit delay cell's delay is simulated at each corner, and at tt the simulation gives 0.82 and 0.77 of the Liberty delay of sky130_fd_sc_hd__clkdlybuf4s50_1 for the rising and falling edge, and 0.97 of that of sg13g2_dlygate4sd3_1 (sizer report, section 8). The top cell has no Liberty, and its delay is compared with a hand calculation in the datasheet of the converter.
 
 ## 6 Macro
 
@@ -105,18 +109,18 @@ The OpenROAD flow builds the macro from the RTL on sky130hd and on ihp-sg13g2 (f
 
 The flow is set so that it adds as little as it can. It places no decap cells, only fill cells, buffers no port and runs no timing repair, since the logic is self-timed and its loops are cut by OpenSTA at points of its own choosing. Every cell of the wrappers and every net on them is dont_touch, so that repair neither resizes a cell nor buffers a net of the asynchronous control. Each port's shape is drawn in metal of its net, so that LVS sees every port on a wire.
 
-The macros of both kits are described below, from the flow run of `make check` in a fresh clone at commit 695fc34. Fill and tap cells hold no transistor of the subcircuit and are not counted.
+The macros of both kits are described below, from the flow runs of `make netlist` at commit d82d846. Fill and tap cells hold no transistor of the subcircuit and are not counted. The top's delay cells lie outside the macro.
 
-| Kit    | Cells | Transistors | In delay cells | Cell area (um^2) | Core (um^2) | Die (um^2) |
-|--------|-------|-------------|----------------|------------------|-------------|------------|
-| SKY130 | 159   | 1,066       | 272            | 1,172            | 2,432       | 2,940      |
-| SG13G2 | 160   | 1,144       | 304            | 2,029            | 4,287       | 5,061      |
+| Kit    | Cells | Transistors | In kit delay cells | Cell area (um^2) | Core (um^2) | Die (um^2) |
+|--------|-------|-------------|--------------------|------------------|-------------|------------|
+| SKY130 | 131   | 842         | 48                 | 886              | 1,772       | 2,264      |
+| SG13G2 | 128   | 888         | 48                 | 1,506            | 3,012       | 3,825      |
 
 The cells by type follow.
 
 | Cells                         | SKY130 | SG13G2 |
 |-------------------------------|--------|--------|
-| delay cell                    | 34     | 38     |
+| delay cell                    | 6      | 6      |
 | inverter                      | 49     | 48     |
 | NOR3                          | 24     | 24     |
 | NAND2                         | 20     | 19     |
