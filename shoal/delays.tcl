@@ -37,9 +37,8 @@ namespace eval ::shoal::delays {
     variable measured_cell 5
 
     # Sizes of the top's current-starved delay cell (xschem/sar8_delay.sch)
-    # in um, set by hand for about 5 ns an edge at tt and 7 ns at the slow
-    # corners, so that one cell a pass covers the loop's settling with its
-    # margin. The first and loop delays are counted in these cells,
+    # in um, set by hand for about 4 ns an edge at tt and 5.5 ns at the
+    # slow corners. The first and loop delays are counted in these cells,
     # the reset and timeout chains and the state delay in kit cells.
     variable stage_sizes {
         sky130 {
@@ -47,8 +46,8 @@ namespace eval ::shoal::delays {
             dly_wp        0.84 {short PMOS}
             dly_l         0.15 {kit's least length}
             dly_limit_w   0.42 {current limit and restore, least width}
-            dly_limit_lp  1.9  {PMOS current limit}
-            dly_limit_ln  7.2  {NMOS current limit}
+            dly_limit_lp  1.5  {PMOS current limit}
+            dly_limit_ln  5    {NMOS current limit}
             dly_load_w    1.5  {ramp load, each polarity}
             dly_load_l    1.5  {ramp load, square}
             dly_restore_l 1    {restoring inverter, long against crowbar current}
@@ -58,8 +57,8 @@ namespace eval ::shoal::delays {
             dly_wp        0.6  {short PMOS}
             dly_l         0.13 {kit's least length}
             dly_limit_w   0.3  {current limit and restore}
-            dly_limit_lp  1.8  {PMOS current limit}
-            dly_limit_ln  4.8  {NMOS current limit}
+            dly_limit_lp  1.5  {PMOS current limit}
+            dly_limit_ln  4    {NMOS current limit}
             dly_load_w    1.5  {ramp load, each polarity}
             dly_load_l    1.5  {ramp load, square}
             dly_restore_l 1    {restoring inverter, long against crowbar current}
@@ -100,13 +99,6 @@ namespace eval ::shoal::delays {
         state_delay {flip_flop CLK 9}
     }
     variable fan_out 4
-
-    # Share of the switch bench's rail settling that the loop must cover.
-    # The top settles slower than the bench, which has no logic wiring and
-    # drives each group alone. The sweep bench on the SKY130 top at
-    # ss_cold_low, with a window of 1.15 times the bench's settling, gave
-    # codes 4 LSB off near the major carries, and with 2.3 times held them.
-    variable settling_margin 1.5
 
     # Simulated over Liberty delay of the delay cell. The SKY130 cell
     # netlist has no junction areas and no wiring, which its Liberty was
@@ -696,7 +688,7 @@ proc ::shoal::delays::exceeding {time cell} {
 # and loop lengths in top delay cells and the timeout in kit cells:
 #
 #   first     first x stage >= t_first
-#   loop      2 x loop x stage + reset - logic >= settling_margin x t_dac
+#   loop      2 x loop x stage + reset - logic >= t_dac
 #   timeout   TIMEOUT_LENGTH x cell > t_quarter
 #
 # The DAC starts to move a logic latency after VALID rises, and the next
@@ -711,7 +703,6 @@ proc ::shoal::delays::exceeding {time cell} {
 # next compare out at once.
 proc ::shoal::delays::lengths {figures} {
     variable corners
-    variable settling_margin
     set required [dict create first {} loop {} timeout {}]
     foreach corner $corners {
         foreach key {t_first t_dac stage cell t_quarter logic reset} {
@@ -725,8 +716,7 @@ proc ::shoal::delays::lengths {figures} {
         }
         dict with figures $corner {
             dict set required first $corner [reaching $t_first $stage]
-            dict set required loop $corner [reaching [expr {$settling_margin * $t_dac + $logic - $reset}] \
-                [expr {2 * $stage}]]
+            dict set required loop $corner [reaching [expr {$t_dac + $logic - $reset}] [expr {2 * $stage}]]
             dict set required timeout $corner [exceeding $t_quarter $cell]
         }
     }

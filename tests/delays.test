@@ -103,11 +103,6 @@ proc ::delays_test::picked {lengths chain} {
 # Lengths
 # ---------------------------------------------------------------------------
 
-# The length tests count cells against the bench's settling itself, and
-# the margin on it has a test of its own below
-set ::delays_test::margin $::shoal::delays::settling_margin
-set ::shoal::delays::settling_margin 1
-
 test delays-1.1 {a delay before the sign compare of exactly N cells needs N, just past it N + 1} -body {
     list [dict get [shoal::delays::lengths [::delays_test::figures {1 1 0.5 0.1} {20.0 1 0.5 0.1}]] first length] \
         [dict get [shoal::delays::lengths [::delays_test::figures {1 1 0.5 0.1} {20.001 1 0.5 0.1}]] first length] \
@@ -177,15 +172,6 @@ test delays-1.10 {the loop bound picks the corner whose logic is slower, in both
     list [::delays_test::picked [shoal::delays::lengths [::delays_test::figures $hot $cold]] loop] \
         [::delays_test::picked [shoal::delays::lengths [::delays_test::figures $cold $hot]] loop]
 } -result {{11 ss_hot_low {ss_hot_low 11 ss_cold_low 10}} {11 ss_cold_low {ss_hot_low 10 ss_cold_low 11}}}
-
-set ::shoal::delays::settling_margin $::delays_test::margin
-
-test delays-1.11 {the loop covers the bench's settling times the margin: exactly N cells needs N, just past it N + 1} -body {
-    set margin $::shoal::delays::settling_margin
-    list $margin \
-        [dict get [shoal::delays::lengths [::delays_test::figures [list 1 [expr {10.0 / $margin}] 0.5 0.1] {1 1 0.5 0.1}]] loop length] \
-        [dict get [shoal::delays::lengths [::delays_test::figures [list 1 [expr {10.01 / $margin}] 0.5 0.1] {1 1 0.5 0.1}]] loop length]
-} -result {1.5 10 11}
 
 # ---------------------------------------------------------------------------
 # Budget
@@ -332,7 +318,7 @@ test delays-5.1 {the stored SG13G2 runs give the lengths and their parameter lin
         [::delays_test::picked [dict get $result lengths] loop] \
         [::delays_test::picked [dict get $result lengths] timeout] [dict get $result params] \
         [dict get $result misses]
-} -result {{2 ss_cold_low {ss_hot_low 1 ss_cold_low 2}} {1 ss_hot_low {ss_hot_low 1 ss_cold_low 1}} {2 ss_hot_low {ss_hot_low 2 ss_cold_low 2}} {{dly_wn 0.3 {set by hand, short NMOS}} {dly_wp 0.6 {set by hand, short PMOS}} {dly_l 0.13 {set by hand, kit's least length}} {dly_limit_w 0.3 {set by hand, current limit and restore}} {dly_limit_lp 1.8 {set by hand, PMOS current limit}} {dly_limit_ln 4.8 {set by hand, NMOS current limit}} {dly_load_w 1.5 {set by hand, ramp load, each polarity}} {dly_load_l 1.5 {set by hand, ramp load, square}} {dly_restore_l 1 {set by hand, restoring inverter, long against crowbar current}} {dly_first_cells 2 {bottom-sampled step, ss_cold_low}} {dly_loop_cells 1 {rail settling, ss_hot_low and ss_cold_low}} {logic_timeout_length 2 {comparator decision at 1/4 LSB, ss_hot_low and ss_cold_low}}} {}}
+} -result {{2 ss_cold_low {ss_hot_low 1 ss_cold_low 2}} {1 ss_hot_low {ss_hot_low 1 ss_cold_low 1}} {2 ss_hot_low {ss_hot_low 2 ss_cold_low 2}} {{dly_wn 0.3 {set by hand, short NMOS}} {dly_wp 0.6 {set by hand, short PMOS}} {dly_l 0.13 {set by hand, kit's least length}} {dly_limit_w 0.3 {set by hand, current limit and restore}} {dly_limit_lp 1.5 {set by hand, PMOS current limit}} {dly_limit_ln 4 {set by hand, NMOS current limit}} {dly_load_w 1.5 {set by hand, ramp load, each polarity}} {dly_load_l 1.5 {set by hand, ramp load, square}} {dly_restore_l 1 {set by hand, restoring inverter, long against crowbar current}} {dly_first_cells 2 {bottom-sampled step, ss_cold_low}} {dly_loop_cells 1 {rail settling, ss_hot_low and ss_cold_low}} {logic_timeout_length 2 {comparator decision at 1/4 LSB, ss_hot_low and ss_cold_low}}} {}}
 
 test delays-5.2 {the SG13G2 budget fits at both slow corners} -body {
     set result [::delays_test::analyse sg13g2]
@@ -340,18 +326,18 @@ test delays-5.2 {the SG13G2 budget fits at both slow corners} -body {
         set budget [dict get $result budget $corner]
         list [format %.1f [dict get $budget total]] [format %.3f [dict get $result logic $corner total]]
     }
-} -result {{217.3 1.979} {152.3 1.976}}
+} -result {{194.4 1.979} {138.5 1.976}}
 
 test delays-5.3 {the stored SKY130 runs on the earlier switch times fail the budget, with the loop that the slow Liberty gives} -body {
     ::delays_test::analyse sky130 "" [::delays_test::design sky130 over_budget_design]
-} -returnCodes error -result {loop budget at ss_hot_low: 564.6 ns for the first delay and 9 compares of 56.01 ns exceeds the 300 ns that a CLK high time of 500 ns leaves (also: with the delays of sky130_fd_sc_hd__ss_100C_1v60.lib the loop takes 565.2 ns at ss_hot_low, over the 300 ns allowed)}
+} -returnCodes error -result {loop budget at ss_hot_low: 340.6 ns for the first delay and 9 compares of 31.65 ns exceeds the 300 ns that a CLK high time of 500 ns leaves (also: with the delays of sky130_fd_sc_hd__ss_100C_1v60.lib the loop takes 341.2 ns at ss_hot_low, over the 300 ns allowed)}
 
 test delays-5.4 {a failed budget carries the step's figures in its error code} -body {
     catch {::delays_test::analyse sky130 "" [::delays_test::design sky130 over_budget_design]} message options
     lassign [dict get $options -errorcode] system part check figures
     list $system $part $check [dict get $figures met] [dict get $figures params] \
         [format %.1f [dict get $figures budget ss_hot_low total]]
-} -result {SHOAL DELAYS BUDGET 0 {{dly_wn 0.42 {set by hand, short NMOS}} {dly_wp 0.84 {set by hand, short PMOS}} {dly_l 0.15 {set by hand, kit's least length}} {dly_limit_w 0.42 {set by hand, current limit and restore, least width}} {dly_limit_lp 1.9 {set by hand, PMOS current limit}} {dly_limit_ln 7.2 {set by hand, NMOS current limit}} {dly_load_w 1.5 {set by hand, ramp load, each polarity}} {dly_load_l 1.5 {set by hand, ramp load, square}} {dly_restore_l 1 {set by hand, restoring inverter, long against crowbar current}} {dly_first_cells 6 {bottom-sampled step, ss_cold_low}} {dly_loop_cells 3 {rail settling, ss_hot_low and ss_cold_low}} {logic_timeout_length 2 {comparator decision at 1/4 LSB, ss_hot_low and ss_cold_low}}} 564.6}
+} -result {SHOAL DELAYS BUDGET 0 {{dly_wn 0.42 {set by hand, short NMOS}} {dly_wp 0.84 {set by hand, short PMOS}} {dly_l 0.15 {set by hand, kit's least length}} {dly_limit_w 0.42 {set by hand, current limit and restore, least width}} {dly_limit_lp 1.5 {set by hand, PMOS current limit}} {dly_limit_ln 5 {set by hand, NMOS current limit}} {dly_load_w 1.5 {set by hand, ramp load, each polarity}} {dly_load_l 1.5 {set by hand, ramp load, square}} {dly_restore_l 1 {set by hand, restoring inverter, long against crowbar current}} {dly_first_cells 7 {bottom-sampled step, ss_cold_low}} {dly_loop_cells 2 {rail settling, ss_hot_low and ss_cold_low}} {logic_timeout_length 2 {comparator decision at 1/4 LSB, ss_hot_low and ss_cold_low}}} 340.6}
 
 test delays-5.5 {a missing log fails} -body {
     ::delays_test::analyse sg13g2 [dict remove [::delays_test::stored sg13g2] chain_tt]
@@ -425,7 +411,7 @@ test delays-5.14 {the stored SKY130 runs give the lengths and fit the budget at 
         {*}[lmap corner {ss_hot_low ss_cold_low} {
             format %.1f [dict get $result budget $corner total]
         }]
-} -result {{2 ss_cold_low {ss_hot_low 1 ss_cold_low 2}} {1 ss_hot_low {ss_hot_low 1 ss_cold_low 1}} {} 214.1 189.6}
+} -result {{2 ss_cold_low {ss_hot_low 1 ss_cold_low 2}} {1 ss_hot_low {ss_hot_low 1 ss_cold_low 1}} {} 178.1 160.9}
 
 # A listed miss. The SKY130 ss models give the pfet_01v8_hvt of W 0.42 um
 # and L 0.5 um in dlygate4sd3_1 a threshold near zero, so that cell

@@ -419,14 +419,14 @@ delay_chain.sp runs 9 delay cells from the kit's cell netlist, each loaded by th
 
 The Liberty of each slow corner is the kit's slow one nearest its supply and temperature, sky130_fd_sc_hd__ss_100C_1v60.lib and sky130_fd_sc_hd__ss_n40C_1v60.lib on SKY130. SG13G2 has no slow Liberty at -40 C, so both of its slow corners take sg13g2_stdcell_slow_1p08V_125C.lib.
 
-The SKY130 top delay cell has the sizes dly_wn 0.42, dly_wp 0.84, dly_l 0.15, dly_limit_w 0.42, dly_limit_lp 1.9, dly_limit_ln 7.2, dly_load_w 1.5, dly_load_l 1.5, dly_restore_l 1 (um).
+The SKY130 top delay cell has the sizes dly_wn 0.42, dly_wp 0.84, dly_l 0.15, dly_limit_w 0.42, dly_limit_lp 1.5, dly_limit_ln 5, dly_load_w 1.5, dly_load_l 1.5, dly_restore_l 1 (um).
 
-The SKY130 kit delay cell, sky130_fd_sc_hd__clkdlybuf4s50_1, the top delay cell and the comparator gave the following, `tclsh bin/shoal size --kit sky130 --step delays` at commit 81762a2.
+The SKY130 kit delay cell, sky130_fd_sc_hd__clkdlybuf4s50_1, the top delay cell and the comparator gave the following, `tclsh bin/shoal size --kit sky130 --step delays` at commit 8ad607f.
 
 | Corner | kit cell rise (ns) | kit cell fall (ns) | top cell rise (ns) | top cell fall (ns) | t_first (ns) | t_dac (ns) | t_dec 1/4 LSB (ps) | reset (ps) | first | loop | timeout |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot_low | 0.5583 | 0.4727 | 7.434 | 9.850 | 0.58 | 7.39, A to VSS | 542.2 | 389.4 | 1 | 1 | 2 |
-| ss_cold_low | 0.6357 | 0.5071 | 7.324 | 7.326 | 8.53 | 7.51, C4 to VREF | 647.8 | 414.8 | 2 | 1 | 2 |
+| ss_hot_low | 0.5583 | 0.4727 | 5.980 | 7.766 | 0.58 | 7.39, A to VSS | 542.2 | 389.4 | 1 | 1 | 2 |
+| ss_cold_low | 0.6357 | 0.5071 | 6.063 | 5.746 | 8.53 | 7.51, C4 to VREF | 647.8 | 414.8 | 2 | 1 | 2 |
 
 The first delay takes 2 top delay cells, set at ss_cold_low. The loop delay takes 1 top delay cell, set at ss_hot_low and ss_cold_low. The timeout chain takes 2 kit cells, set at ss_hot_low and ss_cold_low.
 
@@ -434,14 +434,14 @@ The loop budget at the same lengths follows, in ns. The first delay takes the fa
 
 | Part | ss_hot_low | ss_cold_low |
 |---|---|---|
-| first delay | 21.1 | 16.2 |
+| first delay | 16.9 | 13.0 |
 | comparator decision | 0.519 (1/100 LSB 0.655) | 0.616 (1/100 LSB 1.028) |
 | logic | 3.247 | 3.594 |
-| loop delay | 17.3 | 14.6 |
+| loop delay | 13.7 | 11.8 |
 | comparator reset | 0.389 | 0.415 |
-| each compare | 21.4 | 19.3 |
-| first delay and 9 compares | 214.1 | 189.6 |
-| reserve | 85.9 | 110.4 |
+| each compare | 17.9 | 16.4 |
+| first delay and 9 compares | 178.1 | 160.9 |
+| reserve | 121.9 | 139.1 |
 
 The budget holds at both corners.
 
@@ -459,14 +459,14 @@ The logic latency sums the Liberty delays of the path below, each stage at the s
 | up_inverter | sky130_fd_sc_hd__inv_1 | A to Y, fall | 288.8 | 333.4 |
 | total |  |  | 3246.6 | 3593.9 |
 
-The SG13G2 top delay cell has the sizes dly_wn 0.3, dly_wp 0.6, dly_l 0.13, dly_limit_w 0.3, dly_limit_lp 1.8, dly_limit_ln 4.8, dly_load_w 1.5, dly_load_l 1.5, dly_restore_l 1 (um).
+The SG13G2 top delay cell has the sizes dly_wn 0.3, dly_wp 0.6, dly_l 0.13, dly_limit_w 0.3, dly_limit_lp 1.5, dly_limit_ln 4, dly_load_w 1.5, dly_load_l 1.5, dly_restore_l 1 (um).
 
-The SG13G2 kit delay cell, sg13g2_dlygate4sd3_1, the top delay cell and the comparator gave the following, `tclsh bin/shoal size --kit sg13g2 --step delays` at commit 81762a2.
+The SG13G2 kit delay cell, sg13g2_dlygate4sd3_1, the top delay cell and the comparator gave the following, `tclsh bin/shoal size --kit sg13g2 --step delays` at commit 8ad607f.
 
 | Corner | kit cell rise (ns) | kit cell fall (ns) | top cell rise (ns) | top cell fall (ns) | t_first (ns) | t_dac (ns) | t_dec 1/4 LSB (ps) | reset (ps) | first | loop | timeout |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot_low | 0.5385 | 0.5673 | 8.111 | 10.395 | 1.51 | 7.95, A to VREF | 676.1 | 520.7 | 1 | 1 | 2 |
-| ss_cold_low | 0.4261 | 0.4611 | 6.285 | 6.018 | 9.07 | 7.01, A to VREF | 720.4 | 492.5 | 2 | 1 | 2 |
+| ss_hot_low | 0.5385 | 0.5673 | 7.072 | 9.162 | 1.51 | 7.95, A to VREF | 676.1 | 520.7 | 1 | 1 | 2 |
+| ss_cold_low | 0.4261 | 0.4611 | 5.519 | 5.386 | 9.07 | 7.01, A to VREF | 720.4 | 492.5 | 2 | 1 | 2 |
 
 The first delay takes 2 top delay cells, set at ss_cold_low. The loop delay takes 1 top delay cell, set at ss_hot_low and ss_cold_low. The timeout chain takes 2 kit cells, set at ss_hot_low and ss_cold_low.
 
@@ -474,14 +474,14 @@ The loop budget at the same lengths follows, in ns. The first delay takes the fa
 
 | Part | ss_hot_low | ss_cold_low |
 |---|---|---|
-| first delay | 22.5 | 13.4 |
+| first delay | 20.0 | 12.2 |
 | comparator decision | 0.638 (1/100 LSB 0.835) | 0.660 (1/100 LSB 1.002) |
 | logic | 1.979 | 1.976 |
-| loop delay | 18.5 | 12.3 |
+| loop delay | 16.2 | 10.9 |
 | comparator reset | 0.521 | 0.492 |
-| each compare | 21.6 | 15.4 |
-| first delay and 9 compares | 217.3 | 152.3 |
-| reserve | 82.7 | 147.7 |
+| each compare | 19.4 | 14.0 |
+| first delay and 9 compares | 194.4 | 138.5 |
+| reserve | 105.6 | 161.5 |
 
 The budget holds at both corners.
 
@@ -512,10 +512,10 @@ At the slow corners the simulated cell is set beside the slow Liberty of the sam
 
 | Kit | Corner | Liberty | simulated rise, fall (ns) | Liberty rise, fall (ns) | ratio rise, fall | loop with the Liberty (ns) |
 |---|---|---|---|---|---|---|
-| SKY130 | ss_hot_low | sky130_fd_sc_hd__ss_100C_1v60.lib | 0.558, 0.473 | 0.770, 0.681 | 0.73, 0.69 | 214.7 |
-| SKY130 | ss_cold_low | sky130_fd_sc_hd__ss_n40C_1v60.lib | 0.636, 0.507 | 0.840, 0.718 | 0.76, 0.71 | 190.3 |
-| SG13G2 | ss_hot_low | sg13g2_stdcell_slow_1p08V_125C.lib | 0.539, 0.567 | 0.556, 0.589 | 0.97, 0.96 | 217.4 |
-| SG13G2 | ss_cold_low | sg13g2_stdcell_slow_1p08V_125C.lib | 0.426, 0.461 | 0.548, 0.582 | 0.78, 0.79 | 152.7 |
+| SKY130 | ss_hot_low | sky130_fd_sc_hd__ss_100C_1v60.lib | 0.558, 0.473 | 0.770, 0.681 | 0.73, 0.69 | 178.7 |
+| SKY130 | ss_cold_low | sky130_fd_sc_hd__ss_n40C_1v60.lib | 0.636, 0.507 | 0.840, 0.718 | 0.76, 0.71 | 161.5 |
+| SG13G2 | ss_hot_low | sg13g2_stdcell_slow_1p08V_125C.lib | 0.539, 0.567 | 0.556, 0.589 | 0.97, 0.96 | 194.4 |
+| SG13G2 | ss_cold_low | sg13g2_stdcell_slow_1p08V_125C.lib | 0.426, 0.461 | 0.548, 0.582 | 0.78, 0.79 | 138.8 |
 
 ## 9 Parameter files
 
