@@ -108,8 +108,14 @@ The nine findings are listed below in the review's order.
        finding says (tests/energy.test, ``shoal:miss:energy_bottom_share``).
        The model's charge accounting agrees with an ngspice testbench of
        ideal switches within 0.002 % on three conversions
-       (tests/energy_spice.test). The comparison with the transistor level
-       waits for the sweep bench (``sar8_sky130:spec:dac_energy``)
+       (tests/energy_spice.test). The sweep bench measures each group's
+       bottom-plate capacitance in AC and runs the model on it in both
+       schemes. On the SKY130 schematic top at tt, in the signoff run at
+       commit abd4f98, the transistor-level VREF energy is 1.009 of the
+       model's asymmetric energy, and the ratio is 0.853; the own row
+       model_vref holds the 3 % at tt (sar8 datasheet, sections 5 and 6).
+       The ratio at ss_cold_low and ff_cold_high waits for the code check
+       there (``sar8_sky130:spec:dac_energy/schematic``)
    * - 6
      - LVS of the top cannot match a schematic taken from the Yosys
        netlist
@@ -131,8 +137,13 @@ The nine findings are listed below in the review's order.
        (tests/energy.test, energy-4.5 and 4.6). The patch is written, and
        the Icarus test of the logic catches it on both kits and finds its
        moves equal to the model's Vcm-based order on every code
-       (tests/logic.test, logic-3.9). The faults check waits for the sweep
-       bench (``shoal:fault:first_compare_half``)
+       (tests/logic.test, logic-3.9). The SKY130 configuration plants it
+       as a fault against the own row dac_energy_tt, the dac_energy row at
+       tt. A first signoff run at commit abd4f98 did not count it caught,
+       because the patched converter's VREF energy lay 19 % from the model's
+       and the bench then stopped on its own check instead of printing the
+       ratio. That check is now the own row model_vref, and the fault's
+       state is in the closing run of the sar8 datasheet, section 8
    * - 8
      - fault entries added before their target passes make CI fail
      - low
@@ -195,7 +206,11 @@ pending list as a ``shoal:miss`` row until a test of that part holds it.
        both slow corners and fails when it exceeds 250 ns (sizer report,
        section 4). The sampling switch adds its settling in the second
        part of the sizer, and the pin table comes with the top
-     - ``shoal:miss:clock_high_time``
+     - ``shoal:miss:clock_high_time``. The sar8 datasheet, section 3,
+       gives the window, 150 to 500 ns on SKY130 and 130 to 500 ns on
+       SG13G2. The sweep bench drives 500 ns at every locked corner, and a
+       run at ss_cold_low drives 150 ns (section 3 of the datasheet). SG13G2
+       has no sweep run
    * - 4
      - the range rule for Cp leaves the end codes unreachable at full-scale
        input
@@ -214,7 +229,11 @@ pending list as a ``shoal:miss`` row until a test of that part holds it.
      - DONE rises only after D has settled, and both hold until CLK falls.
        The pin table states this, and the benches capture D at the DONE
        rise and at the next CLK rise. The Icarus test of the logic holds
-       both edges on both kits (tests/logic.test, logic-1.1 and 1.2)
+       both edges on both kits (tests/logic.test, logic-1.1 and 1.2). The
+       sweep bench reads D at the rising edge of DONE and 1 ns before the
+       next falling edge of CLK, and on the SKY130 schematic top no
+       conversion differed at any of the four locked corners (sar8
+       datasheet, section 5)
      - none
 
 4 Findings of the third review
@@ -257,9 +276,15 @@ covers each, or will.
        121.6 s on SG13G2 (1,399 transistors, 38,170 time points), against
        6 s and 12 s. Shorter delay chains took SKY130 from 139.1 s, and
        looser time steps gave wrong codes (logic datasheet, section 8).
-       The extracted top is not built
+       The first and loop delays moved to a current-starved delay cell of
+       the top, and device bypass was added: 25.9 s a conversion in
+       ``make conversion`` and 26.9 to 31.9 s in the sweep on SKY130. The
+       SG13G2 top stops ngspice and takes about 140 s a conversion
+       (logic datasheet, section 9). The CI run was measured on 2 cores
+       (sar8 datasheet, section 8). The extracted top is not built
      - ``shoal:miss:conversion_cpu_sky130``,
-       ``shoal:miss:conversion_cpu_sg13g2``, ``shoal:layout:sky130_top``
+       ``shoal:miss:conversion_cpu_sg13g2``, ``shoal:miss:ci_budget``,
+       ``shoal:layout:sky130_top``
    * - 18
      - the end codes ignore comparator offset
      - no change to the window. The offset row holds the offset, and the
@@ -274,9 +299,11 @@ covers each, or will.
        with its SDF: all 256 codes exact on both kits, D at the rise of
        DONE equal to D 1 ns before the next falling edge of CLK in every
        conversion, and a copy whose DONE clears at the rising edge of CLK
-       fails (tests/logic.test, logic-1.1, 1.2, 3.3 and 3.7). The
-       sweep bench is not built
-     - ``sar8_sky130:spec:busy``
+       fails (tests/logic.test, logic-1.1, 1.2, 3.3 and 3.7). The sweep
+       bench counts the conversions whose two readings differ, and found
+       none on the SKY130 schematic top at the four locked corners in the
+       signoff run at commit abd4f98 (sar8 datasheet, section 5)
+     - ``sar8_sky130:spec:busy/schematic``
    * - 20
      - the weights of A, B and C were given as fractions of the
        differential full scale

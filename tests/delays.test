@@ -569,4 +569,27 @@ test delays-6.7 {a whole run sizes the delays last, on the final switches and th
         [dict get $delays design t_dac]
 } -output {*sizer: sg13g2 delay chains*} -match glob -result {0 delays comparator.spice {ss_hot_low 2 ss_cold_low 30} {ss_hot_low 12 ss_cold_low 15}}
 
+# ---------------------------------------------------------------------------
+# Delay cell in the top
+# ---------------------------------------------------------------------------
+
+# The second simulation of the top delay cell: its delays between
+# LOOP_START and LOOP_END in a transient of the whole top at tt, against
+# the stage bench, whose edges come 40 ns apart. In the loop the cell's
+# input stays high for about one delay, so its ramp has not reached the
+# rail when the falling edge comes.
+test delay_cell_fall {the loop cell's edges in the top lie within 20 % of the stage bench at tt} -body {
+    set top [shoal::spice::figures [shoal::spice::read_text \
+        [file join $::delays_test::cases sky130_top_loop_tt.out]] {loop_rise loop_fall} top]
+    set stage [shoal::delays::read_stage [::delays_test::stored sky130] tt]
+    set far {}
+    foreach edge {rise fall} {
+        set ratio [expr {1e9 * [dict get $top loop_$edge] / [dict get $stage $edge]}]
+        if {abs($ratio - 1) > 0.2} {
+            lappend far [format "%s %.3f" $edge $ratio]
+        }
+    }
+    set far
+} -result {}
+
 cleanupTests

@@ -101,7 +101,7 @@ The loop budget at both slow corners is given below in ns. A compare takes the d
 
 The top cell's delay is set by a current, so it spreads over the corners more than a kit cell's. Its two edges at ss_hot_low are 5.98 and 7.77 ns on SKY130 and 7.07 and 9.16 ns on SG13G2, and with one cell a pass the DAC window can only move in steps of a whole cell, so the loop keeps 3.4 to 6.8 ns more window than the slowest rail step needs.
 
-The logic latency is the sum of the slow Liberty delays of the cells on the path, each at the slew that the one before it leaves. SG13G2 has no slow Liberty at -40 C, so both of its corners take the one at 125 C. The kit delay cell's delay is simulated at each corner, and at tt the simulation gives 0.82 and 0.77 of the Liberty delay of sky130_fd_sc_hd__clkdlybuf4s50_1 for the rising and falling edge, and 0.97 of that of sg13g2_dlygate4sd3_1 (sizer report, section 8). The top cell has no Liberty, and its delay is compared with a hand calculation in the datasheet of the converter.
+The logic latency is the sum of the slow Liberty delays of the cells on the path, each at the slew that the one before it leaves. SG13G2 has no slow Liberty at -40 C, so both of its corners take the one at 125 C. The kit delay cell's delay is simulated at each corner, and at tt the simulation gives 0.82 and 0.77 of the Liberty delay of sky130_fd_sc_hd__clkdlybuf4s50_1 for the rising and falling edge, and 0.97 of that of sg13g2_dlygate4sd3_1 (sizer report, section 8). The top cell has no Liberty. Its delays in a transient of the whole SKY130 top at tt, between LOOP_START and LOOP_END, are 3.82 ns for the rising edge and 2.21 ns for the falling edge, against 3.84 and 4.41 ns in the stage bench (tests/delays.test). In the loop the cell's input stays high for about one delay, so its ramp has not reached the rail when the falling edge comes, and the second pass of each compare is about half as long as the sizer counts it. The stage bench's edges come 40 ns apart and do not show this, so the DAC windows of the table above are about 2 ns too long at tt, and the case is listed as a miss.
 
 ## 6 Macro
 
@@ -220,14 +220,25 @@ Three ways to cut the cost were tried on the SKY130 top, and the first on both k
 
 The wider switches cost no simulation time, since the transistor count stays the same, and they shortened the chains because the DAC now settles faster. Attempts 2 and 3 move codes by up to 5 LSB and by 1 LSB. That is an error of the integration and not of the circuit, since the run at a quarter of the step agrees with attempt 1 (section 8), but where in the circuit it arises was not traced. Neither can serve a bench. The start figures of both kits ran on the same draft top before the resize, SKY130 with 1,537 transistors and SG13G2 with 1,951.
 
-The best figures, those of attempt 1, stay 16 times over the limit on SKY130 and 10 times on SG13G2. The plan's proxy of about 1,000 transistors took 4.2 s with a print step of 2 ns and no maximum step. This top needs a maximum step of 2 ns and trtol 1 to hold its codes, and takes about 5,000 time points a conversion on SKY130 and 4,200 on SG13G2, against the proxy's 882. Both rows stay listed as misses.
+The figures of attempt 1 stayed 16 times over the limit on SKY130 and 10 times on SG13G2. The plan's proxy of about 1,000 transistors took 4.2 s with a print step of 2 ns and no maximum step. This top needs a maximum step of 2 ns and trtol 1 to hold its codes, and took about 5,000 time points a conversion on SKY130 and 4,200 on SG13G2, against the proxy's 882.
+
+A histogram of the time points of one SKY130 conversion showed them spread evenly over the loop, about 36 a nanosecond from the falling edge of CLK to DONE, because some cell of a delay chain was always switching. Two further attempts followed on the SKY130 top, each measured by `make conversion KIT=sky130` on the eight inputs of section 8, and both are in the design now.
+
+| Attempt | Change                                                                 | SKY130 (s) | Time points | Codes     |
+|---------|------------------------------------------------------------------------|------------|-------------|-----------|
+| 4       | the first and loop chains replaced by the top's current-starved delay cells (section 5), 1,133 transistors | 36.1 | 20,551 | all exact |
+| 5       | device bypass as well                                                  | 25.9       | 20,659      | all exact |
+
+Attempt 4 ran on the tree of commit 8ad607f and attempt 5 on the bench of commit 50a5fe0. A prototype of attempt 4 had first shown the effect on one conversion: replacing the loop chain alone took the time points of the conversion's period from 3,825 to 2,214, and both chains cut the Newton iterations by 46 %. Bypass skips the devices whose terminals have not moved since the last iteration. On one SKY130 conversion it gave the same iterations, a VREF charge within 0.013 % and 21 % less CPU, and across the eight conversions the VREF charges moved by at most 0.03 %. SG13G2's compiled PSP models take no bypass, and gave the same iterations and CPU with it. The sweep bench takes 26.9 to 31.9 s a conversion at the four locked corners (sar8 datasheet, section 5), so SKY130 stays about five times over its limit.
+
+On SG13G2 the top with the delay cells stops ngspice with a time step too small, always at the first gate that OUTP drives in the logic. The trapezoidal rule stopped 16 ns into the first conversion at steps of 2 ns and in the second at 1 ns. Gear's method at steps of 2 and 0.5 ns, gmin of 1e-10, an iteration limit of 50 and 100, tighter and looser tolerances, a shunt of 10 or 1 Gohm and shunt capacitors of 0.1 and 1 fF on every node stopped between the first and the seventh conversion. Backward Euler ran three periods without stopping, at 242 s of CPU a period, and was not run further. Synthesis without the kit's XNOR moved the stop to the inverter that took its place. Gear's method with a shunt of 10 Gohm ran furthest, six exact conversions at about 140 s of CPU each, with 8.6 Newton iterations a time point. The cause was not found, and both rows stay listed as misses.
 
 ## 10 Not yet done
 
 The following parts are not built or not run yet, and each stands in the pending list.
 
-- The conversion cost stays far over its limits on both kits (section 9).
-- The top is a first draft for k = 4. Its top-plate wiring is a capacitor in the bench, and no signoff bench runs on it yet, so the busy, dac_energy and energy rows are not measured.
+- The conversion cost stays over its limits on both kits, and the SG13G2 top stops ngspice (section 9).
+- The top is drawn for k = 4, and its top-plate wiring is a capacitor in the benches.
 - The logic test runs at the typical Liberty only, with no setup or hold check and no case of a comparator that never decides.
 - The SG13G2 macro is built by the flow but not signed off, since SG13G2 is laid out in the next release.
-- The first-compare fault waits for the dac_energy row of the sweep bench.
+- The delay cell's falling edge in the loop is about half that of the sizer's stage bench (section 5).
