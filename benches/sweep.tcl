@@ -67,7 +67,7 @@ proc sweep {settings} {
 
     # Conversions
     set deck [::shoal::sweep::deck $kit $corner $header $netlist $vdd $route $inputs $scale]
-    set run  [::shoal::sweep::run $folder sweep $deck]
+    set run  [::shoal::spice::run_deck $folder sweep $deck]
     set source [::shoal::netlist::relative [file join $folder sweep.log]]
     if {[catch {::shoal::sweep::read_log [dict get $run log] $count $source} log]} {
         if {[dict get $run status] != 0} {

@@ -327,39 +327,6 @@ proc ::shoal::sweep::deck {kit corner header netlist vdd route inputs {scale 1}}
 }
 
 # ---------------------------------------------------------------------------
-# Run
-# ---------------------------------------------------------------------------
-
-# Runs name.sp in a folder with ngspice, in the environment as it stands,
-# into name.log. Returns a dict of status and log text. stdbuf keeps a
-# message on standard error from landing inside a printed number.
-proc ::shoal::sweep::run {folder name deck} {
-    foreach tool {ngspice stdbuf} {
-        if {[auto_execok $tool] eq ""} {
-            error "$tool is not on the PATH"
-        }
-    }
-    file mkdir $folder
-    set log [file join $folder $name.log]
-    file delete -force $log
-    ::shoal::spice::write [file join $folder $name.sp] $deck
-
-    set status 0
-    set script {cd "$1" && stdbuf -oL ngspice -b "$2.sp" > "$2.log" 2>&1}
-    if {[catch {exec sh -c $script sh $folder $name} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            error "ngspice did not run on [::shoal::netlist::relative [file join $folder $name.sp]]: $message"
-        }
-        set status [lindex $code 2]
-    }
-    if {![file exists $log]} {
-        error "ngspice left no log [::shoal::netlist::relative $log]"
-    }
-    return [dict create status $status log [::shoal::spice::read_text $log]]
-}
-
-# ---------------------------------------------------------------------------
 # Log
 # ---------------------------------------------------------------------------
 

@@ -139,7 +139,7 @@ test array-2.5 {a negative or garbled route, a missing file or an unknown option
         [array_test::failure {array_test::lines -library [file join $array_test::scratch none.spice]}] \
         [array_test::failure {shoal::array::deck [file join $array_test::scratch none.sp] $array_test::netlist}] \
         [array_test::failure {array_test::lines -kit sky130}]
-} -result {{the route capacitance must be a number of farads, 0 or more, not '-1e-18'} {the route capacitance must be a number of farads, 0 or more, not '1e-13F'} {library build/tests/array/none.spice is missing} {header build/tests/array/none.sp is missing} {unknown option '-kit': known are -library, -route, -nodeset}}
+} -result {{the route capacitance must be a number of farads, 0 or more, not '-1e-18'} {the route capacitance must be a number of farads, 0 or more, not '1e-13F'} {library build/tests/array/none.spice is missing} {header build/tests/array/none.sp is missing} {array: unknown option '-kit': known are -library, -route, -nodeset}}
 
 test array-2.6 {the nodesets of a settling run are included when given} -body {
     set path [file join $array_test::scratch given.nodeset]

@@ -567,14 +567,14 @@ test sweep-6.1 {a run of ngspice gives its status and log, a failed measure not 
         "meas tran done_2 when v(done)=0.5 rise=1 td=19n"
         ".endc"
         ".end"} \n]
-    set run [shoal::sweep::run [file join $sweep_test::scratch small] small $deck]
+    set run [shoal::spice::run_deck [file join $sweep_test::scratch small] small $deck]
     list [dict get $run status] [regexp -line {^done_1\s+=\s+5.000000e-10$} [dict get $run log]] \
         [regexp -line {^\s*meas tran done_2 .* failed!$} [dict get $run log]]
 } -result {0 1 1}
 
 test sweep-6.2 {a deck that ngspice cannot read exits non-zero and its log fails} -body {
     set deck "* broken deck for tests/sweep.test\nV1 a 0 1\nX1 a 0 nosuch\n.control\ntran 1n 10n\n.endc\n.end\n"
-    set run [shoal::sweep::run [file join $sweep_test::scratch broken] broken $deck]
+    set run [shoal::spice::run_deck [file join $sweep_test::scratch broken] broken $deck]
     list [dict get $run status] [sweep_test::failure {shoal::sweep::read_log [dict get $run log] 1 broken}]
 } -result {1 {broken: ngspice reported 'Error: unknown subckt: x1 a 0 nosuch'}}
 
