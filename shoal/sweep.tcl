@@ -23,6 +23,9 @@ namespace eval ::shoal::sweep {
     # CLK high time of an own run in s, the conversion bench's when empty
     variable high_time ""
 
+    # VREF energy at tt against the model's asymmetric energy
+    variable window 0.03
+
     # A bit read between these shares of VDD is neither high nor low
     variable band {0.1 0.9}
 
@@ -484,6 +487,7 @@ proc ::shoal::sweep::margins {array inputs} {
 # on the measured capacitances.
 proc ::shoal::sweep::analyse {log inputs vdd array corner} {
     variable band
+    variable window
     variable measures
     variable reading
     set timing $::shoal::conversion::timing
@@ -610,6 +614,12 @@ proc ::shoal::sweep::analyse {log inputs vdd array corner} {
             model_vref_ratio [expr {$sum(vref) / $sum(asymmetric)}] \
             code_errors      [llength $codes] \
             hold_errors      [llength $holds]] $figures]
+
+        set ratio [dict get $figures model_vref_ratio]
+        if {$corner eq "tt" && abs($ratio - 1) > $window} {
+            lappend failures [format "model_vref_ratio: the VREF energy of conversions %s is %.4f of the\
+                model's at tt, outside 1 +- %g %%" [Span $conversions] $ratio [expr {100 * $window}]]
+        }
     }
     foreach message $codes {
         lappend failures "code_errors: $message"
@@ -618,6 +628,25 @@ proc ::shoal::sweep::analyse {log inputs vdd array corner} {
         lappend failures "hold_errors: $message"
     }
     return [dict create conversions $conversions figures $figures failures $failures]
+}
+
+# Numbers of conversions as ranges, such as 1 to 32 or 1, 3 to 5
+proc ::shoal::sweep::Span {conversions} {
+    set runs {}
+    foreach conversion $conversions {
+        set number [dict get $conversion number]
+        if {[llength $runs] && [lindex $runs end 1] == $number - 1} {
+            lset runs end 1 $number
+        } else {
+            lappend runs [list $number $number]
+        }
+    }
+    set parts {}
+    foreach run $runs {
+        lassign $run first last
+        lappend parts [expr {$first == $last ? $first : "$first to $last"}]
+    }
+    return [join $parts {, }]
 }
 
 # ---------------------------------------------------------------------------

@@ -521,12 +521,18 @@ proc ::sweep_test::shared {share {corner tt}} {
     return [analyse $changes $corner $log]
 }
 
-test sweep-5.14 {the VREF energy against the model's is printed and fails no run, signoff's row judges it} -body {
-    lmap share {1.0301 0.9699} {
+test sweep-5.14 {at tt the VREF energy must lie within 3 % of the model's, just inside passes on both sides} -body {
+    lmap share {1.0299 0.9701} {
         set result [sweep_test::shared $share]
         list [sweep_test::figure $result model_vref_ratio] [dict get $result failures]
     }
-} -result {{1.0301 {}} {0.9699 {}}}
+} -result {{1.0299 {}} {0.9701 {}}}
+
+test sweep-5.15 {just outside on either side fails naming the figure and the conversions} -body {
+    lmap share {1.0301 0.9699} {
+        dict get [sweep_test::shared $share] failures
+    }
+} -result {{{model_vref_ratio: the VREF energy of conversions 1 to 2 is 1.0301 of the model's at tt, outside 1 +- 3 %}} {{model_vref_ratio: the VREF energy of conversions 1 to 2 is 0.9699 of the model's at tt, outside 1 +- 3 %}}}
 
 test sweep-5.16 {at another corner the VREF energy is only printed} -body {
     set result [sweep_test::shared 1.2 ss_hot_low]
@@ -550,6 +556,12 @@ test sweep-5.19 {the figures print as 'name = number' in a fixed order, the tabl
     list [shoal::sweep::figures $result] [llength [lsearch -all -glob [shoal::sweep::table $result] *=*]] \
         [llength [shoal::sweep::table $result]]
 } -result {{{busy_pct = 58.534} {dac_energy_ratio = 1.16446} {energy_pj = 21.0150} {vref_energy_pj = 5.5749} {vdd_energy_pj = 15.5957} {vcm_energy_pj = -0.1557} {model_vref_ratio = 1.01673} {code_errors = 0} {hold_errors = 0} {least_margin_lsb = 0.4729} {cpu_per_conversion_s = 74.313} {timepoints_per_conversion = 5387.7}} 0 3}
+
+test sweep-5.20 {conversions are named as runs of numbers} -body {
+    lmap numbers {{1} {1 2 3} {1 3 4 5 7}} {
+        shoal::sweep::Span [lmap number $numbers {dict create number $number}]
+    }
+} -result {1 {1 to 3} {1, 3 to 5, 7}}
 
 # ---------------------------------------------------------------------------
 # Runs and the command
