@@ -112,8 +112,8 @@ The nine findings are listed below in the review's order.
        bottom-plate capacitance in AC and runs the model on it in both
        schemes. On the SKY130 schematic top at tt, in the signoff run at
        commit abd4f98, the transistor-level VREF energy is 1.009 of the
-       model's asymmetric energy, and the ratio is 0.853; the own row
-       model_vref holds the 3 % at tt (sar8 datasheet, sections 5 and 6).
+       model's asymmetric energy, and the ratio is 0.853; the bench
+       fails a run at tt outside 3 % (sar8 datasheet, sections 5 and 6).
        The ratio at ss_cold_low and ff_cold_high waits for the code check
        there (``sar8_sky130:spec:dac_energy/schematic``)
    * - 6
@@ -137,13 +137,14 @@ The nine findings are listed below in the review's order.
        (tests/energy.test, energy-4.5 and 4.6). The patch is written, and
        the Icarus test of the logic catches it on both kits and finds its
        moves equal to the model's Vcm-based order on every code
-       (tests/logic.test, logic-3.9). The SKY130 configuration plants it
-       as a fault against the own row dac_energy_tt, the dac_energy row at
-       tt. A first signoff run at commit abd4f98 did not count it caught,
-       because the patched converter's VREF energy lay 19 % from the model's
-       and the bench then stopped on its own check instead of printing the
-       ratio. That check is now the own row model_vref, and the fault's
-       state is in the closing run of the sar8 datasheet, section 8
+       (tests/logic.test, logic-3.9). Its target, the dac_energy row,
+       fails on the SKY130 schematic at ss_cold_low and ff_cold_high, so
+       the entry waits (``shoal:fault:first_compare_half``). A trial at
+       commit abd4f98 planted it against an own dac_energy row at tt: the
+       patched converter drew 1.19 times the model's VREF energy, and the
+       bench stopped on its 3 % check rather than print the ratio, so
+       signoff did not count it caught. The locked pending list takes no
+       own row, so the trial entry was removed (sar8 datasheet, section 5)
    * - 8
      - fault entries added before their target passes make CI fail
      - low
@@ -278,7 +279,7 @@ covers each, or will.
        looser time steps gave wrong codes (logic datasheet, section 8).
        The first and loop delays moved to a current-starved delay cell of
        the top, and device bypass was added: 25.9 s a conversion in
-       ``make conversion`` and 26.9 to 31.9 s in the sweep on SKY130. The
+       ``make conversion`` and 27.8 to 29.3 s in the sweep on SKY130. The
        SG13G2 top stops ngspice and takes about 140 s a conversion
        (logic datasheet, section 9). The CI run was measured on 2 cores
        (sar8 datasheet, section 8). The extracted top is not built

@@ -229,7 +229,7 @@ A histogram of the time points of one SKY130 conversion showed them spread evenl
 | 4       | the first and loop chains replaced by the top's current-starved delay cells (section 5), 1,133 transistors | 36.1 | 20,551 | all exact |
 | 5       | device bypass as well                                                  | 25.9       | 20,659      | all exact |
 
-Attempt 4 ran on the tree of commit 8ad607f and attempt 5 on the bench of commit 50a5fe0. A prototype of attempt 4 had first shown the effect on one conversion: replacing the loop chain alone took the time points of the conversion's period from 3,825 to 2,214, and both chains cut the Newton iterations by 46 %. Bypass skips the devices whose terminals have not moved since the last iteration. On one SKY130 conversion it gave the same iterations, a VREF charge within 0.013 % and 21 % less CPU, and across the eight conversions the VREF charges moved by at most 0.03 %. SG13G2's compiled PSP models take no bypass, and gave the same iterations and CPU with it. The sweep bench takes 26.9 to 31.9 s a conversion at the four locked corners (sar8 datasheet, section 5), so SKY130 stays about five times over its limit.
+Attempt 4 ran on the tree of commit 8ad607f, and attempt 5 on the same tree with the bypass option that commit 50a5fe0 added to the bench. A prototype of attempt 4 had first shown the effect on one conversion: replacing the loop chain alone took the time points of the conversion's period from 3,825 to 2,214, and both chains cut the Newton iterations by 46 %. Bypass skips the devices whose terminals have not moved since the last iteration. On one SKY130 conversion it gave the same iterations, a VREF charge within 0.013 % and 21 % less CPU, and across the eight conversions the VREF charges moved by at most 0.03 %. SG13G2's compiled PSP models take no bypass, and gave the same iterations and CPU with it. The sweep bench takes 27.8 to 29.3 s a conversion at the four locked corners (sar8 datasheet, section 8), so SKY130 stays about five times over its limit.
 
 On SG13G2 the top with the delay cells stops ngspice with a time step too small, always at the first gate that OUTP drives in the logic. The trapezoidal rule stopped 16 ns into the first conversion at steps of 2 ns and in the second at 1 ns. Gear's method at steps of 2 and 0.5 ns, gmin of 1e-10, an iteration limit of 50 and 100, tighter and looser tolerances, a shunt of 10 or 1 Gohm and shunt capacitors of 0.1 and 1 fF on every node stopped between the first and the seventh conversion. Backward Euler ran three periods without stopping, at 242 s of CPU a period, and was not run further. Synthesis without the kit's XNOR moved the stop to the inverter that took its place. Gear's method with a shunt of 10 Gohm ran furthest, six exact conversions at about 140 s of CPU each, with 8.6 Newton iterations a time point. The cause was not found, and both rows stay listed as misses.
 

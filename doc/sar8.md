@@ -44,13 +44,22 @@ The CLK high time may lie anywhere in the window below. Its least value is the s
 | SKY130 | 150                      | ss_cold_low | 500                         |
 | SG13G2 | 130                      | ss_cold_low | 500                         |
 
-The busy time is the time from the rising edge of CLK to the rising edge of DONE, as a share of the period. With the greatest high time it is at most 80 % at every corner (section 5).
+The busy time is the time from the rising edge of CLK to the rising edge of DONE, as a share of the period. With the greatest high time it stays below 80 % at every locked corner, as the sweep prints it (section 5).
+
+The sweep bench drives the greatest high time at every locked corner. It was run once more at each slow corner with the least high time of SKY130, 150 ns, by `tclsh benches/sweep.tcl --kit sky130 --corner CORNER --high 150` on the tree of commit 650d6e6, whose SKY130 top equals that of this release. The results follow.
+
+| Corner      | CLK high time (ns) | busy (%) | dac_energy_ratio | Code errors | Hold errors |
+|-------------|--------------------|----------|------------------|-------------|-------------|
+| ss_hot_low  | 150                | 25.5     | 0.868            | 0           | 0           |
+| ss_cold_low | 150                | 26.6     | 0.810            | 18          | 0           |
+
+At ss_hot_low every code equals the model's and holds, with a busy time of 255 ns. At ss_cold_low 18 codes are off. Fifteen of them are the VCM-hold errors that the run at 500 ns shows too (section 5), but three are gross, 171 as 68, 187 as 91 and 124 as 102, and the first conversion gives 6 for the model's 4. The array has not returned to VCM within 150 ns there, although the sizer's restore bench settled in 148.3 ns, which points to the same weak VCM switches. The least CLK high time therefore holds at ss_hot_low only, and the case stays listed as shoal:miss:clock_high_time.
 
 ## 4 Sweep bench
 
 The sweep bench (benches/sweep.tcl, shoal/sweep.tcl) is the bench of the busy, dac_energy and energy rows, and signoff runs it at every locked corner as the command `tclsh benches/sweep.tcl --kit KIT` on the netlist and model header that it supplies. `make sweep KIT=sky130 CORNER=tt` runs it alone on build/netlist/KIT/sar8.spice.
 
-The bench first measures the capacitances of both arrays in AC (benches/array.sp, shoal/array.tcl). Every top plate and bottom plate is held at VDD/2 by a source, and one net at a time is driven at 1 MHz, which gives each group's capacitance to its top plate, each bottom plate's capacitance to everything else, and Cp, the top plate's capacitance to all but the groups. The logic of SG13G2 has no DC operating point that ngspice finds by Newton's method or by stepping, so a transient of 200 ns from zero settles the circuit first and its node voltages are the nodesets of the AC run.
+The bench first measures the capacitances of both arrays in AC (benches/array.sp, shoal/array.tcl). Every top plate and bottom plate is held at VDD/2 by a source, and one net at a time is driven at 1 MHz, which gives each group's capacitance to its top plate, each bottom plate's capacitance to everything else, and Cp, the top plate's capacitance to all but the groups. ngspice finds no DC operating point of the SG13G2 logic by Newton's method or by stepping, so on both kits a transient of 200 ns from zero settles the circuit first, and its node voltages are the nodesets of the AC run.
 
 One ngspice run then converts a start-up input at mid-scale and the midpoints of 32 equal slices of 2 VREF p-p, one a period, with a CLK high time of 500 ns, from zero and with KLU. The steps are those of the logic datasheet, section 8, a print and maximum step of 2 ns with trtol 1, with device bypass. SG13G2 runs take Gear's method and a shunt of 10 Gohm from every node to ground (section 8). The bench reads, for each conversion, the rising edge of DONE, D at that edge, D 1 ns before the next falling edge of CLK, and the charge that VREF, VDD and VCM deliver over the period.
 
@@ -75,7 +84,7 @@ The midpoints do not lie 4 LSB from a transition of this array. The held full sc
 
 ## 5 Results of the sweep
 
-The sweep ran on the SKY130 schematic top at the four locked corners in the signoff run of `make check`. The figures below are from the run at commit abd4f98, whose SKY130 top equals that of every later commit of this release, on 8 cores shared with other runs. The top-plate wiring is the routing estimate of 136.9 fF a side.
+The sweep ran on the SKY130 schematic top at the four locked corners in the signoff run of `bash .ci/run` on a fresh clone at commit c1e7c68, on 6 cores of a machine shared with other runs. An earlier signoff run at commit abd4f98, whose SKY130 top is the same, gave the same figures but the CPU times. The top-plate wiring is the routing estimate of 136.9 fF a side.
 
 | Corner       | busy (%) | dac_energy_ratio | energy (pJ) | VREF (pJ) | VDD (pJ) | VCM (pJ) | model_vref_ratio | Code errors | Hold errors | Least margin (LSB) |
 |--------------|----------|------------------|-------------|-----------|----------|----------|------------------|-------------|-------------|--------------------|
@@ -84,7 +93,7 @@ The sweep ran on the SKY130 schematic top at the four locked corners in the sign
 | ss_cold_low  | 61.6     | 0.762            | 13.51       | 5.57      | 7.72     | 0.22     | 0.901            | 15          | 0           | 0.028              |
 | ff_cold_high | 54.5     | 0.851            | 20.14       | 6.93      | 13.26    | -0.05    | 1.008            | 8           | 0           | 0.004              |
 
-At tt and ss_hot_low every code equals the model's, D holds from DONE to the next falling edge of CLK in every conversion, busy stays below 80 %, the DAC energy ratio below 0.9, and the energy at tt below 30 pJ. The energy model's asymmetric energy on the measured capacitances lies within 1 % of the transistor-level VREF energy at tt. At the other two corners the bench fails its code check, so signoff takes no figure there and the busy and dac_energy rows stay open. The figures of those corners are printed by the bench before it fails, and are given here as printed.
+At tt and ss_hot_low every code equals the model's, D holds from DONE to the next falling edge of CLK in every conversion, busy stays below 80 %, the DAC energy ratio below 0.9, and the energy at tt below 30 pJ. The energy model's asymmetric energy on the measured capacitances lies within 1 % of the transistor-level VREF energy at tt. At the other two corners the bench fails its code check, so signoff takes no figure there and the busy and dac_energy rows stay open. The first-compare fault of the shoal-sizer architecture, section 8, lands with the first dac_energy row that holds at every corner, so its patch is not planted by signoff yet. A trial run at commit abd4f98 planted it against an own row of dac_energy at tt, and the patched converter drew 1.19 times the model's VREF energy, which stops the bench on its own check at tt. The figures of those corners are printed by the bench before it fails, and are given here as printed.
 
 At ff_cold_high the held full scale is 127.9 units, so the midpoints lie 0.004 to 0.11 LSB from the model's transitions, and 8 codes come out one code off, each away from mid-scale. That is a gain difference of about 0.1 % between the transistor level and the model, not a fault of the converter, but the check has no room for it. The test sweep_code_margin of tests/sweep.test holds the midpoints to 1/4 LSB from a transition at every corner and is listed as a miss.
 
@@ -101,7 +110,7 @@ Each figure of the sweep that signoff does not re-simulate is set beside a hand 
 | Figure                              | Compared with                                                        | Result |
 |-------------------------------------|----------------------------------------------------------------------|--------|
 | capacitance of group A to its top plate | 32 units of the kit's MIM model from the unit size of the parameter file, by hand (tests/array.test) | 1764.0 fF on SKY130 and 1324.5 fF on SG13G2, equal to the hand figures within 0.01 % |
-| DAC energy from VREF                | the energy model's asymmetric energy on the measured capacitances, the own row model_vref at tt | 1.009 at tt (section 5) |
+| DAC energy from VREF                | the energy model's asymmetric energy on the measured capacitances, held to 3 % at tt by the bench | 1.009 at tt (section 5) |
 | codes                               | the energy model's codes on the measured capacitances                | equal at tt and ss_hot_low |
 | step of the transient               | a run at a quarter of both steps, four conversions at tt (section 8)  | same codes, VREF energy within 0.13 % |
 | delay of the top delay cell         | its delays between LOOP_START and LOOP_END in a transient of the top at tt, against the sizer's stage bench | rising 3.82 against 3.84 ns, falling 2.21 against 4.41 ns, a listed miss (logic datasheet, section 5) |
@@ -110,9 +119,19 @@ The hand figure of a SKY130 unit is 2 fF/um^2 over the unit widened by 0.15 um o
 
 ## 7 Crossings
 
-The sweep ran outside CI at the crossings that the specification's ranges allow on SKY130, with `tclsh benches/sweep.tcl --kit sky130` and the crossing options on the tree of commit 650d6e6. Slow transistors at -40 C and the low supply is the locked ss_cold_low, and the kit's corner files carry the passives, so the passives are crossed by the options --res and --cap.
+The sweep ran outside CI at the crossings that the specification's ranges allow on SKY130, with `tclsh benches/sweep.tcl --kit sky130` and the crossing options on the tree of commit 650d6e6, whose SKY130 top equals that of this release. Slow transistors at -40 C and the low supply is the locked ss_cold_low, and the kit's corner files carry the passives, so the passives are crossed by the options --res and --cap.
 
-CROSSINGS_TABLE
+The three crossing runs gave the following. Each is a full sweep of 32 conversions with a CLK high time of 500 ns.
+
+| Crossing                                   | Options                                | busy (%) | dac_energy_ratio | energy (pJ) | VCM (pJ) | model_vref_ratio | Code errors | Least margin (LSB) |
+|--------------------------------------------|----------------------------------------|----------|------------------|-------------|----------|------------------|-------------|--------------------|
+| fast transistors at 125 C, low supply      | ff_cold_high --temp 125 --vdd 1.62     | 57.1     | 1.456            | 25.39       | -1.10    | 1.722            | 2           | 0.003              |
+| slow transistors, low resistors and capacitors | ss_cold_low --res low --cap low    | 61.6     | 0.781            | 12.16       | 0.14     | 0.923            | 15          | 0.003              |
+| fast transistors, high resistors and capacitors | ff_cold_high --res high --cap high | 54.5     | 0.843            | 22.52       | -0.04    | 0.997            | 0           | 0.028              |
+
+Busy stays below 80 % at every crossing. The fast crossing with high passives holds every figure. The slow crossing with low passives shows the code errors of ss_cold_low (section 5), 15 of them.
+
+At the fast transistors, 125 C and the low supply, the converter draws 1.46 times the Vcm-based reference from VREF, over the row's 0.9, and 1.72 times the model's asymmetric energy. VCM takes back 0.95 to 1.54 pJ every conversion where it takes back about 0.03 pJ at tt, so the excess looks like a current from VREF to VCM through the switches that are off, which leak most at that crossing. That was not traced further. The dac_energy row fails there, and the case is listed as shoal:miss:dac_energy_fast_hot. Its two code errors lie 0.010 and 0.023 LSB from a model transition, the margin case of section 5.
 
 SG13G2 has no crossing runs, since its sweep does not run (section 8).
 
@@ -122,16 +141,16 @@ SKY130 runs take the trapezoidal rule, a print and maximum step of 2 ns and trto
 
 SG13G2 runs take Gear's method with a shunt of 10 Gohm from every node to ground, because ngspice stops on the SG13G2 top with a time step too small under every setting tried (logic datasheet, section 9). That setting ran furthest, to the seventh conversion, at about 140 s of CPU a conversion, so SG13G2's configuration holds no sweep bench. A full sweep would take about 80 CPU minutes a corner if it ran through, over the 60 minutes of a whole CI run.
 
-The cost of a SKY130 sweep follows, from the signoff run at commit abd4f98 on 8 cores shared with other runs. A run is the array measurement, about 1.5 CPU minutes, and one transient of 33 periods.
+The cost of a SKY130 sweep follows, from the CI run at commit c1e7c68 on 6 cores shared with other runs. A run is the array measurement, about 1.5 CPU minutes, and one transient of 33 periods.
 
 | Corner       | CPU a conversion (s) | Time points a conversion | CPU of the run (min) |
 |--------------|----------------------|--------------------------|----------------------|
-| tt           | 29.8                 | 2,331                    | 17.9                 |
-| ss_hot_low   | 26.9                 | 2,199                    | 16.3                 |
-| ss_cold_low  | 31.7                 | 2,372                    | 19.0                 |
-| ff_cold_high | 31.9                 | 2,440                    | 19.1                 |
+| tt           | 28.8                 | 2,331                    | 17.3                 |
+| ss_hot_low   | 27.8                 | 2,199                    | 16.8                 |
+| ss_cold_low  | 28.5                 | 2,372                    | 17.2                 |
+| ff_cold_high | 29.3                 | 2,440                    | 17.6                 |
 
-The limit of the shoal-sizer architecture, section 10, is 6 s a conversion on SKY130. The SKY130 figures are about five times over it, and SG13G2's about twelve times over its 12 s. The first-compare fault adds a flow run of the logic and one more sweep at tt, 815 s of wall time in that signoff run.
+The limit of the shoal-sizer architecture, section 10, is 6 s a conversion on SKY130. The SKY130 figures are about five times over it, and SG13G2's about twelve times over its 12 s. The first-compare fault, once its target holds, will add a flow run of the logic and one more sweep at tt, 815 s of wall time in a trial signoff run at commit abd4f98.
 
 CI_BUDGET
 
