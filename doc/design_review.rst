@@ -209,9 +209,10 @@ pending list as a ``shoal:miss`` row until a test of that part holds it.
        part of the sizer, and the pin table comes with the top
      - ``shoal:miss:clock_high_time``. The sar8 datasheet, section 3,
        gives the window, 150 to 500 ns on SKY130 and 130 to 500 ns on
-       SG13G2. The sweep bench drives 500 ns at every locked corner, and a
-       run at ss_cold_low drives 150 ns (section 3 of the datasheet). SG13G2
-       has no sweep run
+       SG13G2. The sweep bench drives 500 ns at every locked corner. Runs
+       at 150 ns held every SKY130 code at ss_hot_low and left 18 off at
+       ss_cold_low, where the VCM switches are too weak (section 3 of the
+       datasheet). SG13G2 has no sweep run
    * - 4
      - the range rule for Cp leaves the end codes unreachable at full-scale
        input

@@ -97,7 +97,7 @@ At tt and ss_hot_low every code equals the model's, D holds from DONE to the nex
 
 At ff_cold_high the held full scale is 127.9 units, so the midpoints lie 0.004 to 0.11 LSB from the model's transitions, and 8 codes come out one code off, each away from mid-scale. That is a gain difference of about 0.1 % between the transistor level and the model, not a fault of the converter, but the check has no room for it. The test sweep_code_margin of tests/sweep.test holds the midpoints to 1/4 LSB from a transition at every corner and is listed as a miss.
 
-At ss_cold_low the codes near the major carries come out up to 5 LSB off (28 as 32, 60 as 64, 116 as 111, 131 as 136). A run that wrote the plates of the fourth conversion found the cause. The groups that rest at VCM are joined to the top plate by their units and held by their VCM switches, so each step of the top plate moves their bottom plates too. At ss_cold_low the VCM switches, sized to restore the array within 150 ns while CLK is high, pull those plates back with a time constant of 13 to 22 ns. Group C's plate still sat 0.16 V above VCM when the compare after A's move fired, about 10 ns later, and 0.20 V above it at the compare after B's. The switch step's settling bench holds the groups at VCM ideally, so it does not see this. Two longer loops were tried on the first eight conversions at ss_cold_low: a loop of two cells, 2.3 times the bench's settling, held those codes, and one cell slowed to 1.5 times still gave 28 as 32 and 60 as 64. A loop long enough for the plates to return would not fit the 300 ns that the loop has, so the VCM switches must hold the plates during the loop, which makes A, B and C's VCM switches several times wider, or another VCM switch is needed. This is listed as shoal:miss:vcm_hold_cold.
+At ss_cold_low the codes near the major carries come out up to 5 LSB off (28 as 32, 60 as 64, 116 as 111, 131 as 136). A run that wrote the plates of the fourth conversion, on a trial version with a slower delay cell, found the cause. The groups that rest at VCM are joined to the top plate by their units and held by their VCM switches, so each step of the top plate moves their bottom plates too. At ss_cold_low the VCM switches, sized to restore the array within 150 ns while CLK is high, pull those plates back with a time constant of 13 to 22 ns. Group C's plate still sat 0.16 V above VCM when the compare after A's move fired, about 10 ns later, and 0.20 V above it at the compare after B's. The switch step's rail bench holds the other groups at VCM by ideal sources, so it does not see this. Two longer loops were tried at ss_cold_low. A loop of two cells, 2.3 times the bench's settling, held the first four codes, where one cell gave 28 as 32, and one cell slowed to 1.5 times the bench's settling still gave 28 as 32 and 60 as 64 in the first eight. A loop long enough for the plates to return would not fit the 300 ns that the loop has, so the VCM switches must hold the plates during the loop, which makes A, B and C's VCM switches several times wider, or another VCM switch is needed. This is listed as shoal:miss:vcm_hold_cold.
 
 The latest DONE at tt comes 568 ns after the rising edge of CLK, 68 ns into the conversion, for the first delay and nine compares.
 
