@@ -152,7 +152,21 @@ The cost of a SKY130 sweep follows, from the CI run at commit c1e7c68 on 6 cores
 
 The limit of the shoal-sizer architecture, section 10, is 6 s a conversion on SKY130. The SKY130 figures are about five times over it, and SG13G2's about twelve times over its 12 s. The first-compare fault, once its target holds, will add a flow run of the logic and one more sweep at tt, 815 s of wall time in a trial signoff run at commit abd4f98.
 
-CI_BUDGET
+The whole CI run was measured on a fresh clone at commit c1e7c68 with an empty HOME, by `bash .ci/run` with CI=true. It took 2489 s, 41.5 minutes, on 2 cores (`taskset -c 6,7`) and 1402 s, 23.4 minutes, on 6 cores (`taskset -c 0-5`), both on a machine of 8 cores that other runs shared, so the bench set that runs now fits the 60 minutes of a CI run on 2 cores. The two signoff runs go side by side. SKY130's four sweeps run two at a time on 2 cores, and they set the wall time. The offset bench's 80 runs a kit are short transients, most of whose time is spent loading the models.
+
+The CPU minutes of the signoff benches in that run follow, beside the lines of the shoal-sizer architecture, section 10. A sweep's figure is its bench's CPU figure and the array measurement. The offset bench's is the span of its run logs times the cores, an upper bound, and the fault's its wall time.
+
+| Step                                                | Plan (CPU min) | This run (CPU min)       |
+|-----------------------------------------------------|----------------|--------------------------|
+| SKY130 sweep, 4 corners of 33 conversions            | 13             | 69                       |
+| SKY130 carry, 4 corners of about 10 conversions      | 4              | not built                |
+| first-compare fault, sweep at tt                     | 3              | not planted (about 19)   |
+| quartered-switch fault, carry at two corners         | 2              | not planted              |
+| SG13G2 sweep and carry on the schematic              | 35             | not run                  |
+| offset, 40 samples a kit                             | 3              | at most 23               |
+| guard-ring fault                                     | part of 22     | under 1                  |
+
+Projected over the complete bench set of that section, with the conversions at the figures measured here, 28.8 s on SKY130 and 140 s on SG13G2, the 397 conversions alone take about 510 CPU minutes, 400 of them on SG13G2, against the 120 minutes of a whole run. Even at SG13G2's limit of 12 s the conversions would take about 140 minutes. The projection stays over, and is listed as shoal:miss:ci_budget.
 
 ## 9 Not yet done
 
