@@ -101,7 +101,7 @@ At ss_cold_low the codes near the major carries come out up to 5 LSB off (28 as 
 
 The latest DONE at tt comes 568 ns after the rising edge of CLK, 68 ns into the conversion, for the first delay and nine compares.
 
-SG13G2 has no sweep figures. Its top stops ngspice with a time step too small (section 8), and the first six of eight conversions of `make conversion KIT=sg13g2` before it stopped gave the model's codes 6, 40, 77, 109, 146 and 178, with busy from 55.5 to 56.6 % and VREF charges of 1.476, 2.149, 1.913, 1.413, 1.414 and 1.910 pC.
+SG13G2 has no sweep figures. Its top stops ngspice with a time step too small (section 8), and a run of the deck of `make conversion KIT=sg13g2` with Gear's method and the shunt, on the netlist of commit 8ad607f, gave the model's codes in the first six of its eight conversions before it stopped: 6, 40, 77, 109, 146 and 178, with busy from 55.5 to 56.6 % and VREF charges of 1.476, 2.149, 1.913, 1.413, 1.414 and 1.910 pC.
 
 ## 6 Second simulations and hand checks
 
