@@ -156,6 +156,40 @@ proc ::shoal::conversion::levels {values} {
     return "pwl([join $points { }])"
 }
 
+# The top under the bench's sources, with the CLK high time in s, the
+# sources of both inputs and the top-plate wiring in F
+proc ::shoal::conversion::circuit {high positive negative route} {
+    variable timing
+    set edge   [dict get $timing clock_edge]
+    set period [dict get $timing period]
+    return [list \
+        "Xdut    vinp vinn clk d7 d6 d5 d4 d3 d2 d1 d0 done vref vcm vdd 0 sar8" \
+        "VDD     vdd  0 {vdd}" \
+        "VREF    vref 0 {vdd}" \
+        "VCM     vcm  0 {vdd/2}" \
+        "VCLK    clk  0 pulse(0 {vdd} 0 $edge $edge [format %.6g [expr {$high - $edge}]] $period)" \
+        "VINP    vinp 0 $positive" \
+        "VINN    vinn 0 $negative" \
+        "" \
+        "* Top-plate wiring, the unit step's routing estimate until the top is laid out" \
+        "Croute_p xdut.top_p 0 $route" \
+        "Croute_n xdut.top_n 0 $route"]
+}
+
+# Start of the control block and the transient from zero, steps in s
+proc ::shoal::conversion::transient {print stop most} {
+    return [list \
+        "" \
+        ".control" \
+        "set noaskquit" \
+        "set num_threads=1" \
+        "" \
+        "* The logic has no consistent operating point before its first reset," \
+        "* so the run starts from zero and the first period is a start-up" \
+        "tran [format %.4g $print] [format %.6g $stop] 0 [format %.4g $most] uic" \
+        "rusage all"]
+}
+
 # Whole deck of one run. scale multiplies both time steps, and solver is
 # klu or default.
 proc ::shoal::conversion::deck {kit netlist design inputs {scale 1} {solver klu}} {
@@ -197,26 +231,8 @@ proc ::shoal::conversion::deck {kit netlist design inputs {scale 1} {solver klu}
         ".include [library $kit]" \
         ".include [file normalize $netlist]" \
         "" \
-        "Xdut    vinp vinn clk d7 d6 d5 d4 d3 d2 d1 d0 done vref vcm vdd 0 sar8" \
-        "VDD     vdd  0 {vdd}" \
-        "VREF    vref 0 {vdd}" \
-        "VCM     vcm  0 {vdd/2}" \
-        "VCLK    clk  0 pulse(0 {vdd} 0 $clock_edge $clock_edge [format %.6g [expr {$high - $clock_edge}]] $period)" \
-        "VINP    vinp 0 [levels $positive]" \
-        "VINN    vinn 0 [levels $negative]" \
-        "" \
-        "* Top-plate wiring, the unit step's routing estimate until the top is extracted" \
-        "Croute_p xdut.top_p 0 $route" \
-        "Croute_n xdut.top_n 0 $route" \
-        "" \
-        ".control" \
-        "set noaskquit" \
-        "set num_threads=1" \
-        "" \
-        "* The logic has no consistent operating point before its first reset," \
-        "* so the run starts from zero and the first period is a start-up" \
-        "tran [format %.4g $print] [format %.6g $stop] 0 [format %.4g $most] uic" \
-        "rusage all"]
+        {*}[circuit $high [levels $positive] [levels $negative] $route] \
+        {*}[transient $print $stop $most]]
     set number 0
     foreach input $inputs {
         incr number

@@ -285,26 +285,10 @@ proc ::shoal::sweep::deck {kit corner header netlist vdd route inputs {scale 1}}
         ".include [file normalize $netlist]" \
         ".include [::shoal::conversion::library $kit]" \
         "" \
-        "Xdut    vinp vinn clk d7 d6 d5 d4 d3 d2 d1 d0 done vref vcm vdd 0 sar8" \
-        "VDD     vdd  0 {vdd}" \
-        "VREF    vref 0 {vdd}" \
-        "VCM     vcm  0 {vdd/2}" \
-        "VCLK    clk  0 pulse(0 {vdd} 0 $clock_edge $clock_edge [format %.6g [expr {$high - $clock_edge}]] $period)" \
-        "VINP    vinp 0 [levels [expr {$half + $startup * $vdd / 2}] $positive]" \
-        "VINN    vinn 0 [levels [expr {$half - $startup * $vdd / 2}] $negative]" \
-        "" \
-        "* Top-plate wiring, the unit step's routing estimate until the top is laid out" \
-        "Croute_p xdut.top_p 0 $route" \
-        "Croute_n xdut.top_n 0 $route" \
-        "" \
-        ".control" \
-        "set noaskquit" \
-        "set num_threads=1" \
-        "" \
-        "* The logic has no consistent operating point before its first reset," \
-        "* so the run starts from zero and the first period is a start-up" \
-        "tran [format %.4g $print] [format %.6g $stop] 0 [format %.4g $most] uic" \
-        "rusage all" \
+        {*}[::shoal::conversion::circuit $high \
+            [levels [expr {$half + $startup * $vdd / 2}] $positive] \
+            [levels [expr {$half - $startup * $vdd / 2}] $negative] $route] \
+        {*}[::shoal::conversion::transient $print $stop $most] \
         "" \
         "* Each measure prints its own 'name = value' line, which the bench reads," \
         "* so nothing is printed twice"]
