@@ -26,6 +26,13 @@ foreach kit $kits {
     set run_record($kit) [shoal::sizer::read_results [file join $root doc sizer $kit.results]]
     set result($kit) [dict get $run_record($kit) results]
     set stamp($kit)  "`[dict get $run_record($kit) command]` at commit [dict get $run_record($kit) commit]"
+
+    # Array steps run again alone carry their own command and commit
+    set array_stamp($kit) $stamp($kit)
+    if {[dict exists $result($kit) array_run]} {
+        set run [dict get $result($kit) array_run]
+        set array_stamp($kit) "`[dict get $run command]` at commit [dict get $run commit]"
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -276,7 +283,7 @@ foreach kit $kits {
     set unit [dict get $result($kit) unit]
     set measured [dict get $result($kit) measured]
     set padding [expr {[dict get $unit pad] > 0 ? "a padding capacitor of [dict get $unit pad] um square" : "no padding"}]
-    say "The [kit_name $kit] array takes k = [dict get $unit k] and $padding, with the least room of [format %.3f [dict get $unit least_margin]] Cu at [dict get $unit least_corner], $stamp($kit)." "" \
+    say "The [kit_name $kit] array takes k = [dict get $unit k] and $padding, with the least room of [format %.3f [dict get $unit least_margin]] Cu at [dict get $unit least_corner], $array_stamp($kit)." "" \
         [row Corner "comparator (fF)" "switch (fF)" "route (fF)" "padding (fF)" "Cp (fF)" "Cu (fF)" "Cp/Cu" "room (Cu)" range_ratio] [rule 10]
     dict for {corner row} [dict get $unit corners] {
         set route [expr {[dict get $row cp0] - [dict get $measured $corner c_comparator] - [dict get $measured $corner c_switch]}]
@@ -294,23 +301,27 @@ say "The room is the distance to the nearer end of the window, so the unit at th
 
 set budget [dict get $result(sky130) switches budget]
 say "" "## 6 Array switches" "" \
-    "Each group of each side has a PMOS switch to VREF, an NMOS switch to VSS and a transmission gate to VCM whose PMOS is twice its NMOS, all at the kit's least length. T has the VCM gate only. Every switch gate has its own inverter, whose NMOS is a twelfth of the switch width and whose PMOS is twice that, a fan-out of 4, never below the kit's least width. The benches run both sides of the array with every unit as its own kit capacitor, Cp of section 5 and the padding on each top plate, and a bottom-plate parasitic of [dict get $result(sky130) design bottom_share] of each group, the share the plan assumes until the array is extracted. VREF, VCM and the inputs of the drivers are ideal sources of the testbench. Each bench sweeps a geometric grid of widths, four steps an octave from the kit's least width, at ss_hot_low and ss_cold_low, and takes the least width that meets its limit at each corner. The picker then takes the larger of the two." "" \
+    "Each group of each side has a PMOS switch to VREF, an NMOS switch to VSS and an NMOS switch to VCM, all at the kit's least length. T has the VCM switch only. The VCM switches take the kit's VCM device, nfet_01v8_lvt on SKY130 and sg13_lv_nmos on SG13G2, which has no low-threshold core device. At ss_cold_low a PMOS at mid-rail is off, so a transmission gate's PMOS would add nothing where the switch is sized and would leak from VREF into VCM at the fast and hot corners. Every switch gate has its own inverter, whose NMOS is a twelfth of the switch width and whose PMOS is twice that, a fan-out of 4, never below the kit's least width. The benches run both sides of the array with every unit as its own kit capacitor, Cp of section 5 and the padding on each top plate, and a bottom-plate parasitic of [dict get $result(sky130) design bottom_share] of each group, the share the plan assumes until the array is extracted. VREF, VCM and the inputs of the drivers are ideal sources of the testbench. Each bench sweeps a geometric grid of widths, four steps an octave from the kit's least width, at ss_hot_low and ss_cold_low, and takes the least width that meets its limit at each corner. The picker then takes the larger of the two." "" \
     "The loop has [dict get $budget loop] ns for up to [dict get $budget compares] compares when CLK is high for [dict get $budget clk_high] ns. It is shared as follows." "" \
     [row Part "time (ns)" Reason] [rule 3] \
     [row "delay before the sign compare, t_first" [dict get $budget t_first] "the k bottom-sampled units settle from VIN to VCM"] \
     [row "comparator, each of [dict get $budget compares] compares" [dict get $budget comparator] "at most 1.3 ns at 0.01 LSB at ss_cold_low (comparator datasheet, section 3)"] \
     [row "logic, each of [dict get $budget compares] compares" [dict get $budget logic] "store, decode and driver input"] \
-    [row "DAC step, t_dac, each of [dict get $budget dac_steps] steps" [dict get $budget t_dac] "rail switches settle to 1/4 LSB"] \
+    [row "DAC step, t_dac, each of [dict get $budget dac_steps] steps" [dict get $budget t_dac] "t_rail of [dict get $budget t_rail] ns for the rail switch and t_hold of [dict get $budget t_hold] ns for the VCM switches of the groups at VCM"] \
     [row "reserve" [dict get $budget reserve] "timeout and margin"] \
     "" \
     "The benches and their limits are these." "" \
-    "- Rail settling. One group moves from VCM to VREF on one side and to VSS on the other, with the top plates floating and the other groups held at VCM. Each top plate must settle to 1/8 LSB of its final value within t_dac = [dict get $budget t_dac] ns from the driver's input edge, so that the two sides, which approach from opposite directions, leave at most 1/4 LSB of differential error. The LSB is the group's final differential step over its units. The switch to VREF and the switch to VSS are each judged on their own side." \
+    "- Rail settling. One group moves from VCM to VREF on one side and to VSS on the other, with the top plates floating and the other groups held at VCM by ideal sources. Each top plate must settle to 1/8 LSB of its final value within t_rail = [dict get $budget t_rail] ns from the driver's input edge, so that the two sides, which approach from opposite directions, leave at most 1/4 LSB of differential error. The LSB is the group's final differential step over its units. The switch to VREF and the switch to VSS are each judged on their own side." \
+    "- VCM hold. The same step, with the moving group driven by an ideal switch. The groups above it sit at their rails, held by ideal sources, and the groups below it rest on their VCM switches. Those plates ride up with the top plate at the step and are pulled back through their switches, so the moving group's rail switch and their VCM switches charge the same series capacitance and their settling times add. Each top plate must settle to 1/8 LSB within t_hold = [dict get $budget t_hold] ns for every moving group. The bench sweeps the VCM switch of 32 units over the grid, and each group's switch is that width scaled by its units, four grid steps an octave, so every resting plate returns with the same time constant. On side p the plates are pushed above VCM, where the NMOS source is VCM and its gate drive is fixed, so side p is the slower. The delays step takes the sum of the longest rail settling and the hold's settling as the DAC step of the loop (section 8)." \
     "- Bottom-sampled step. After the top plates open, the k units of T, C0 and C1 step from the input to VCM, from VREF on one side and from VSS on the other at full scale, with the top plates floating. The differential top-plate voltage must settle to 1/16 LSB within t_first = [dict get $budget t_first] ns, and the delay it needs at the chosen width is the delay that the logic must give before the sign compare (third review of the plan, finding 16)." \
-    "- VCM restore. With the top plates held at VCM, every group returns from VREF or VSS. The differential error that the array then samples is the sum over the groups of their units times the difference of the two sides' bottom-plate errors over VREF, in LSB. The 1/4 LSB allowed is shared in proportion to the units, so every bottom plate must come within VREF / (8 x 127) of VCM, within t_restore = [dict get $budget t_restore] ns. t_track is the longest restore at the chosen widths and must not exceed [dict get $budget t_track_max] ns. A VCM switch of T, C0 or C1 takes the larger of its restore width and its bottom-sampled width."
+    "- VCM restore. With the top plates held at VCM, every group returns from VREF or VSS. The differential error that the array then samples is the sum over the groups of their units times the difference of the two sides' bottom-plate errors over VREF, in LSB. The 1/4 LSB allowed is shared in proportion to the units, so every bottom plate must come within VREF / (8 x 127) of VCM, within t_restore = [dict get $budget t_restore] ns. t_track, the window in which the sampling switch of section 7 must settle, is the longest restore at the chosen widths or t_restore, whichever is longer, and must not exceed [dict get $budget t_track_max] ns. Every VCM switch takes the widest of its hold, restore and bottom-sampled widths."
 foreach kit $kits {
     set switches [dict get $result($kit) switches]
     set records  [dict get $switches records]
-    say "" "The [kit_name $kit] rail switches came out as follows, $stamp($kit). Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width." "" \
+    if {![dict exists $switches hold]} {
+        say "" "The [kit_name $kit] switches below predate the VCM hold bench and the single NMOS switch to VCM, $stamp($kit). Their VCM switches were transmission gates whose PMOS was twice the NMOS, sized for the restore and the bottom-sampled step alone."
+    }
+    say "" "The [kit_name $kit] rail switches came out as follows, $array_stamp($kit). Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width." "" \
         [row Group units "to VREF (um)" "settling (ns)" "set at" "to VSS (um)" "settling (ns)" "set at"] [rule 8]
     foreach group {a b c c4 c3 c2 c1 c0} {
         set cells [list [string toupper $group] [shoal::switches::units $group]]
@@ -322,17 +333,21 @@ foreach kit $kits {
         }
         say [row {*}$cells]
     }
-    say "" "Its VCM switches follow, with the bench that set each width." "" \
-        [row Group "NMOS (um)" "PMOS (um)" "set by" "restore or step (ns)"] [rule 5]
+    if {[dict exists $switches hold]} {
+        set hold [dict get $switches hold]
+        say "" "The VCM switch of 32 units must be [dict get $hold width] um to hold, set at [join [dict get $hold ties] { and }] ([dict get $hold widths ss_hot_low] um at ss_hot_low and [dict get $hold widths ss_cold_low] um at ss_cold_low). At that width the slowest moving group, [string toupper [dict get $hold groups ss_cold_low]] at ss_cold_low, settles in [format %.1f [dict get $hold settle ss_hot_low]] ns at ss_hot_low and [format %.1f [dict get $hold settle ss_cold_low]] ns at ss_cold_low. Its VCM switches follow, with the bench that set each width and that bench's time."
+    } else {
+        say "" "Its VCM switches follow, with the bench that set each width and that bench's time. Each gate's PMOS was twice the NMOS."
+    }
+    say "" [row Group "NMOS (um)" "set by" "hold, restore or step (ns)"] [rule 4]
     foreach group {a b c c4 c3 c2 c1 c0 t} {
         set entry [dict get $records "$group vcm"]
-        say [row [string toupper $group] [dict get $entry width] [expr {2 * [dict get $entry width]}] \
-            [dict get $entry comment] \
+        say [row [string toupper $group] [dict get $entry width] [dict get $entry comment] \
             "[format %.1f [dict get $entry settle ss_hot_low]] / [format %.1f [dict get $entry settle ss_cold_low]]"]
     }
     set first [dict get $switches t_first]
     set track [dict get $switches t_track]
-    say "" "With k = [dict get $first k], the bottom-sampled step needs a delay of [format %.1f [dict get $first delay]] ns before the sign compare, set at [dict get $first corner] ([format %.1f [dict get $first delays ss_hot_low]] ns at ss_hot_low and [format %.1f [dict get $first delays ss_cold_low]] ns at ss_cold_low), which the first delay of section 8 provides. The restore sets t_track to [format %.1f [dict get $track time]] ns at [dict get $track corner], within the [dict get $track limit] ns allowed. The converter's pin table will give the CLK high time from t_track to 500 ns once the top is built."
+    say "" "With k = [dict get $first k], the bottom-sampled step needs a delay of [format %.1f [dict get $first delay]] ns before the sign compare, set at [dict get $first corner] ([format %.1f [dict get $first delays ss_hot_low]] ns at ss_hot_low and [format %.1f [dict get $first delays ss_cold_low]] ns at ss_cold_low), which the first delay of section 8 provides. The longest restore at the chosen widths takes [format %.1f [expr {[dict exists $track restore] ? [dict get $track restore] : [dict get $track time]}]] ns at [dict get $track corner], so the sampling switch of section 7 has t_track = [format %.1f [dict get $track time]] ns to settle, within the [dict get $track limit] ns allowed. The converter's datasheet gives the CLK high time from t_track to 500 ns."
 }
 
 say "" "One settling time of each kit is compared with a hand figure, the switch's on-resistance from an operating point at the corner with 10 mV across it, times the capacitance its bottom plate sees, times the logarithm of the step over the tolerance. Each side carries half of the differential step and settles to 1/8 LSB of it, so the logarithm is ln(4 units). The switch starts the step at a large drain voltage, where its resistance is higher than at the end, so the transient runs 20 to 35 % longer than the estimate. The ratio must lie from 0.8 to 1.6, which fails a factor of 2 either way." "" \
@@ -343,6 +358,21 @@ foreach kit $kits {
         [dict get $hand corner] [dict get $hand width] [format %.3f [expr {[dict get $hand resistance] / 1e3}]] \
         [femto [dict get $hand load]] [format %.2f [dict get $hand predicted]] \
         [format %.2f [dict get $hand simulated]] [format %.3f [dict get $hand ratio]]]
+}
+
+say "" "The VCM hold is compared with a hand figure in the same way, for the moving group that settles slowest at ss_cold_low. The resistance is that of the resting groups' VCM switches in parallel, each taken at VCM with its gate at VDD and 10 mV across it, and the capacitance is the resting plates' share to ground and the resting units in series with the rest of the side. At the step the resting plates ride up with the top plate, so the top plate first jumps beyond its final step, and the logarithm is that excess over 1/8 LSB. On side p the resting plates are pushed above VCM, where the switch's gate drive is fixed, and on side n below it, where the drive grows, so side p settles slower and side n faster than the estimate. The mean of the two sides is compared, and the ratio must lie from 0.7 to 1.4." "" \
+    [row Kit "moving group" Corner "switch of 32 units (um)" "R (Ohm)" "C (fF)" "jump over final (mV)" "band (mV)" "R C ln (ns)" "side p, n (ns)" ratio] [rule 11]
+foreach kit $kits {
+    if {![dict exists $result($kit) switches hand_hold]} {
+        say [row [kit_name $kit] "not run, the results predate the hold bench" "" "" "" "" "" "" "" "" ""]
+        continue
+    }
+    set hand [dict get $result($kit) switches hand_hold]
+    say [row [kit_name $kit] [string toupper [dict get $hand group]] [dict get $hand corner] [dict get $hand width] \
+        [format %.1f [dict get $hand parallel]] [femto [dict get $hand load]] \
+        [format %.1f [expr {1e3 * ([dict get $hand first] - [dict get $hand final])}]] \
+        [format %.3f [expr {1e3 * [dict get $hand band]}]] [format %.2f [dict get $hand predicted]] \
+        "[format %.2f [dict get $hand side_p]], [format %.2f [dict get $hand side_n]]" [format %.3f [dict get $hand ratio]]]
 }
 
 # ---------------------------------------------------------------------------
@@ -356,7 +386,7 @@ foreach kit $kits {
     set sampling [dict get $result($kit) sampling]
     set boot [dict get $sampling boot]
     set corners $shoal::sampling::corners
-    say "" "The [kit_name $kit] switch came out at [dict get $sampling width] um, set at [join [dict get $sampling ties] { and }], with a boot capacitor of [dict get $boot side] um square, $stamp($kit). It settles as follows, against t_track of [format %.1f [dict get $sampling t_track]] ns." "" \
+    say "" "The [kit_name $kit] switch came out at [dict get $sampling width] um, set at [join [dict get $sampling ties] { and }], with a boot capacitor of [dict get $boot side] um square, $array_stamp($kit). It settles as follows, against t_track of [format %.1f [dict get $sampling t_track]] ns." "" \
         [row Corner "least width (um)" "settling at [dict get $sampling width] um (ns)" "boost p, n (V)"] [rule 4]
     foreach corner $corners {
         set run [dict get $sampling records settle $corner]
@@ -391,7 +421,7 @@ say "" "The held differential value against the input is fitted by a polynomial 
 foreach kit $kits {
     set linear [dict get $result($kit) sampling linearity]
     set corners [dict keys [dict get $linear corners]]
-    say "" "The [kit_name $kit] sampled input gave the following, $stamp($kit)." "" \
+    say "" "The [kit_name $kit] sampled input gave the following, $array_stamp($kit)." "" \
         [row Figure {*}$corners] [rule [expr {[llength $corners] + 1}]]
     foreach {label key form} {"SDR (dB)" sdr %.1f "cost (dB)" cost %.4f "fit residual (LSB)" residual %.4f} {
         say [row $label {*}[lmap corner $corners {format $form [dict get $linear corners $corner $key]}]]

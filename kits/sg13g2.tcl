@@ -11,12 +11,16 @@
 #
 # The least core device is W 0.15 um by L 0.13 um, wmin of sg13_lv_nmos
 # and sg13_lv_pmos (sg13g2_moslv_mod.lib) and the rules Act.a and Gat.a.
+#
+# The kit has no low-threshold core device, so the VCM switches take
+# sg13_lv_nmos.
 dict create \
     name          sg13g2 \
     pdk           ihp-sg13g2 \
     supply        1.2 \
     nmos          sg13_lv_nmos \
     pmos          sg13_lv_pmos \
+    vcm_nmos      sg13_lv_nmos \
     cap           cap_cmim \
     logic         sg13g2_stdcell \
     models        {.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_{process}} \

@@ -160,11 +160,14 @@ proc ::shoal::delays::reset_length {} {
 # ---------------------------------------------------------------------------
 
 # What the lengths must meet, from the sizer's results: the delay before
-# the sign compare and the longest rail settling at each slow corner, and
-# the noise step's decision times. Times in ns.
+# the sign compare, the DAC step at each slow corner, and the noise
+# step's decision times. Times in ns. The DAC step is the longest rail
+# settling and the VCM hold's settling added, since the moving group's
+# rail switch and the VCM switches of the groups at VCM charge the same
+# series capacitance.
 proc ::shoal::delays::design {results} {
     variable corners
-    foreach path {{switches t_first delays} {switches records} {comparator noise}} {
+    foreach path {{switches t_first delays} {switches records} {switches hold settle} {comparator noise}} {
         if {![dict exists $results {*}$path]} {
             error "delays design: the sizer results have no '[join $path]'"
         }
@@ -191,7 +194,13 @@ proc ::shoal::delays::design {results} {
         if {$longest eq ""} {
             error "delays design: the switch records hold no rail settling"
         }
-        dict set design t_dac $corner $longest
+        if {![dict exists $results switches hold settle $corner]} {
+            error "delays design: the VCM hold has no settling time at '$corner'"
+        }
+        set hold [dict get $results switches hold settle $corner]
+        dict set design t_dac $corner [expr {$longest + $hold}]
+        dict set design t_rail $corner $longest
+        dict set design t_hold $corner $hold
         dict set design t_dac_switch $corner $group
 
         foreach key {decision_half decision_hundredth} {

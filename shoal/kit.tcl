@@ -22,7 +22,7 @@ proc ::shoal::kit::load {kit} {
         error "unknown kit '$kit': known kits are [join [names] {, }]"
     }
     set description [namespace eval ::shoal::kit::reader [list source $file]]
-    foreach key {name supply nmos pmos cap length_unit} {
+    foreach key {name supply nmos pmos vcm_nmos cap length_unit} {
         if {![dict exists $description $key]} {
             error "kit '$kit': description has no '$key'"
         }

@@ -319,8 +319,8 @@ proc ::shoal::netlist::bit_name {name} {
 # project cells with their pins and, for one from its own netlist, its
 # ports in that netlist's order.
 proc ::shoal::netlist::resolve {raw cell description values parameters instances {cells {}}} {
-    set devices [list [dict get $description nmos] [dict get $description pmos] \
-        [dict get $description cap]]
+    set devices [lsort -unique [list [dict get $description nmos] [dict get $description pmos] \
+        [dict get $description vcm_nmos] [dict get $description cap]]]
     set kit [dict get $description name]
 
     set parts   {}

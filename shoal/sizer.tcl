@@ -26,8 +26,6 @@ namespace eval ::shoal::sizer {
 # from a provisional switch until the switch they are given is the one
 # that comes out.
 proc ::shoal::sizer::run {kit {folder ""}} {
-    variable bottom_share
-    variable passes
     ::shoal::kit::load $kit
     if {$folder eq ""} {
         set folder [file join $::shoal::home build size $kit]
@@ -47,6 +45,21 @@ proc ::shoal::sizer::run {kit {folder ""}} {
     puts "sizer: $kit mismatch"
     set mismatch [::shoal::mismatch::run $kit [file join $folder mismatch]]
 
+    set results [dict create kit $kit comparator $comparator \
+        noise [dict create source $source check $check decision $decision] mismatch $mismatch]
+    set results [dict merge $results [Array $kit $folder $netlist $mismatch]]
+    dict set results delays [Delays $kit [file join $folder delays] $results $netlist]
+    dict set results seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    return $results
+}
+
+# The array steps, top plate, unit, switches and sampling switch, in
+# passes until the sampling switch they are given is the one that comes
+# out. Returns the results' keys measured, unit, design, switches,
+# sampling and passes.
+proc ::shoal::sizer::Array {kit folder netlist mismatch} {
+    variable bottom_share
+    variable passes
     set switch ""
     set history {}
     for {set pass 1} {$pass <= $passes} {incr pass} {
@@ -86,29 +99,24 @@ proc ::shoal::sizer::run {kit {folder ""}} {
             error "sizer: the sampling switch did not settle in $passes passes ([join [lmap row $history {dict get $row sized}] {, }])"
         }
     }
-    set results [dict create kit $kit comparator $comparator \
-        noise [dict create source $source check $check decision $decision] \
-        mismatch $mismatch measured $measured unit $unit design $design \
+    return [dict create measured $measured unit $unit design $design \
         switches $switches sampling $sampling passes $history]
-
-    dict set results delays [Delays $kit [file join $folder delays] $results $netlist]
-    dict set results seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    return $results
 }
 
-# Runs one step again on a kit's committed results and writes the
-# parameter file and the results with that step's figures replaced. The
-# other figures keep the commit and command that made them, and the step
-# carries its own. Only the delays step, the last, runs alone. It takes
-# the comparator netlist that make netlist builds from the committed
-# parameter file, whose comparator lines the same results give.
+# Runs steps again on a kit's committed results and writes the parameter
+# file and the results with those steps' figures replaced. The other
+# figures keep the commit and command that made them, and the steps carry
+# their own. 'delays' runs the delays step alone, and 'array' the array
+# steps and then the delays step, which depends on them. Both take the
+# comparator netlist that make netlist builds from the committed parameter
+# file, whose comparator lines the same results give.
 proc ::shoal::sizer::rerun {kit step results_path params_path {folder ""}} {
-    if {$step ne "delays"} {
-        error "sizer: only the delays step runs alone, not '$step'"
+    if {$step ni {array delays}} {
+        error "sizer: only the array steps and the delays step run alone, not '$step'"
     }
     ::shoal::kit::load $kit
     if {$folder eq ""} {
-        set folder [file join $::shoal::home build size $kit delays]
+        set folder [file join $::shoal::home build size $kit $step]
     }
     set record  [read_results $results_path]
     set results [dict get $record results]
@@ -116,10 +124,16 @@ proc ::shoal::sizer::rerun {kit step results_path params_path {folder ""}} {
         error "results file '$results_path' does not hold kit '$kit'"
     }
     set netlist [file join $::shoal::home build netlist $kit sar8_comparator.spice]
+    set command "tclsh bin/shoal size --kit $kit --step $step"
 
-    set delays [Delays $kit $folder $results $netlist]
+    if {$step eq "array"} {
+        set results [dict merge $results [Array $kit $folder $netlist [dict get $results mismatch]]]
+        dict set results array_run [dict create commit [Commit] command $command]
+    }
+
+    set delays [Delays $kit [file join $folder delays] $results $netlist]
     dict set delays commit  [Commit]
-    dict set delays command "tclsh bin/shoal size --kit $kit --step delays"
+    dict set delays command $command
     dict set results delays $delays
 
     write_params $kit $results $params_path

@@ -18,6 +18,9 @@ namespace eval ::shoal::switches {
     # Hand check of one rail switch against its transient
     variable hand {group a switch vss corner ss_cold_low low 0.8 high 1.6}
 
+    # Hand check of the VCM hold at the slowest moving group
+    variable hand_hold {corner ss_cold_low low 0.7 high 1.4}
+
     # Figures of a bench whose step is more than this far from the ideal
     # charge-sharing step void the run
     variable step_tolerance 0.01
@@ -33,6 +36,11 @@ namespace eval ::shoal::switches {
 # t_first are far shorter than the loop allows, since wider switches
 # cost no simulation time but every delay cell of the chains they set
 # does.
+#
+# A DAC step settles through the moving group's rail switch and the VCM
+# switches of the groups still at VCM in series, so t_dac is shared
+# between the two. The VCM switches conduct far less per width at
+# mid-rail, and take the larger share.
 proc ::shoal::switches::budget {} {
     set budget [dict create \
         clk_high     500 \
@@ -42,10 +50,15 @@ proc ::shoal::switches::budget {} {
         logic        3 \
         dac_steps    8 \
         t_dac        8 \
+        t_rail       4 \
+        t_hold       4 \
         t_first      10 \
         t_restore    150 \
         t_track_max  250]
     dict with budget {
+        if {$t_rail + $t_hold != $t_dac} {
+            error "switch budget: t_rail $t_rail and t_hold $t_hold ns do not share t_dac $t_dac ns"
+        }
         set reserve [expr {$loop - ($t_first + $compares * ($comparator + $logic)
             + $dac_steps * $t_dac)}]
     }
@@ -113,6 +126,30 @@ proc ::shoal::switches::moving {} {
     return [lrange [dict keys $groups] 0 end-1]
 }
 
+# Rank of a group in the search, 1 for A and 9 for T
+proc ::shoal::switches::rank {group} {
+    variable groups
+    set index [lsearch -exact [dict keys $groups] $group]
+    if {$index < 0} {
+        error "unknown group '$group'"
+    }
+    return [expr {$index + 1}]
+}
+
+# Grid steps from a group's VCM switch down to that of one of 32 units,
+# four an octave, so that every group's plate returns with the same time
+# constant
+proc ::shoal::switches::shift {group} {
+    set units [units $group]
+    return [expr {4 * round(log(32.0 / $units) / log(2))}]
+}
+
+# Grid width of a group's VCM hold switch, from the grid index of a
+# switch for 32 units
+proc ::shoal::switches::hold_width {widths index group} {
+    return [lindex $widths [expr {max(0, $index - [shift $group])}]]
+}
+
 # ---------------------------------------------------------------------------
 # Design
 # ---------------------------------------------------------------------------
@@ -154,6 +191,7 @@ proc ::shoal::switches::check_design {design} {
 #
 #   rail      1/4 LSB, split into 1/8 LSB a side, since the two sides
 #             approach from opposite directions and their errors add
+#   hold      the same as rail, for the top plates of the same step
 #   first     1/16 LSB of the differential top plates
 #   restore   1/4 LSB over the 127 units that restore, in proportion to
 #             units, in volts from VCM
@@ -169,6 +207,7 @@ proc ::shoal::switches::bands {vdd} {
     }
     return [dict create \
         rail    [expr {1 / 8.0}] \
+        hold    [expr {1 / 8.0}] \
         first   [expr {1 / 16.0}] \
         restore [expr {$vdd / (8.0 * $restoring)}]]
 }
@@ -192,8 +231,9 @@ proc ::shoal::switches::capacitor {description name top bottom width} {
     return "X$name $top $bottom [dict get $description cap] w=$width$unit l=$width$unit"
 }
 
+# type is nmos, pmos or vcm_nmos, the kit's device of the VCM switches
 proc ::shoal::switches::transistor {description name drain gate source type width} {
-    set bulk [expr {$type eq "nmos" ? 0 : "vdd"}]
+    set bulk [expr {$type eq "pmos" ? "vdd" : 0}]
     return "X$name $drain $gate $source $bulk [dict get $description $type]\
         w={$width * length_scale} l={switch_min_l * length_scale}"
 }
@@ -209,19 +249,18 @@ proc ::shoal::switches::switch_lines {description name drain source type width i
         [transistor $description driver_${name}_p $gate $input vdd pmos "2 * $wn"]]
 }
 
-# Transmission gate to VCM, the PMOS twice the NMOS
+# NMOS switch to VCM. A PMOS beside it would be off at the slow corners,
+# where the switch is sized, and would only leak from VREF into VCM at the
+# fast and hot ones.
 proc ::shoal::switches::vcm_lines {description side group width} {
-    set plate [plate $side $group]
-    return [concat \
-        [switch_lines $description vcm_${side}_$group $plate vcm nmos $width fall] \
-        [switch_lines $description vcmp_${side}_$group $plate vcm pmos "2 * $width" rise]]
+    return [switch_lines $description vcm_${side}_$group [plate $side $group] vcm vcm_nmos $width fall]
 }
 
 # Generated lines of one settling run: the array, its holds and the
-# switches under test. bench is rail, first or restore.
+# switches under test. bench is rail, hold, first or restore.
 proc ::shoal::switches::netlist {kit design corner bench} {
     variable groups
-    if {$bench ni {rail first restore}} {
+    if {$bench ni {rail hold first restore}} {
         error "unknown switch bench '$bench'"
     }
     set description [::shoal::kit::load $kit]
@@ -242,7 +281,7 @@ proc ::shoal::switches::netlist {kit design corner bench} {
         ".param switch_min_w = [dict get $minimum width] switch_min_l = [dict get $minimum length]" \
         ".param w_ref = switch_min_w w_vss = switch_min_w w_vcm = switch_min_w w_pair = switch_min_w" \
         ".param unit_cap = 40f bottom_share = [dict get $design bottom_share]" \
-        ".param ron = 0.1 roff = 1e12" \
+        ".param ron = 0.1 roff = 1e12 moving = 0" \
         ".param top_held = [expr {$bench eq "restore" ? 1 : 0}]"]
     set selections {}
     foreach case [concat [moving] sampled all] {
@@ -252,10 +291,10 @@ proc ::shoal::switches::netlist {kit design corner bench} {
 
     # Run constants for the control section
     set budget [budget]
-    set limit  [dict get $budget [dict get {rail t_dac first t_first restore t_restore} $bench]]
+    set limit  [dict get $budget [dict get {rail t_rail hold t_hold first t_first restore t_restore} $bench]]
     set sweep  [expr {$bench eq "first" ? $count - 4 : $count}]
     lappend lines \
-        ".csparam bench = [lsearch {- rail first restore} $bench]" \
+        ".csparam bench = [lsearch {- rail first restore hold} $bench]" \
         ".csparam sweep_count = $sweep" \
         ".csparam t_step = [format %.4g [expr {$limit * 1e-11}]]" \
         ".csparam t_stop = [format %.4g [expr {($bench eq "restore" ? 2 : 5) * $limit * 1e-9 + 2e-9}]]" \
@@ -267,7 +306,10 @@ proc ::shoal::switches::netlist {kit design corner bench} {
         lappend lines ".csparam band_lsb = [dict get $bands $bench]"
     }
     foreach {group units} $groups {
-        lappend lines ".csparam units_$group = $units"
+        lappend lines ".csparam units_$group = $units" \
+            ".csparam rank_$group = [rank $group]" \
+            ".csparam shift_$group = [shift $group]" \
+            ".param w_hold_$group = switch_min_w"
     }
     set index 0
     foreach width $widths {
@@ -350,6 +392,30 @@ proc ::shoal::switches::netlist {kit design corner bench} {
                 }
             }
         }
+        hold {
+            # The group of rank 'moving' steps from VCM to VREF on side p
+            # and to VSS on side n through an ideal switch. The groups
+            # above it sit at their rails, held here by ideal sources, and
+            # those below it rest on their VCM switches, whose gates are
+            # at VDD throughout.
+            foreach side {p n} level {vref 0} {
+                foreach group [dict keys $groups] {
+                    set bottom [plate $side $group]
+                    set rank   [rank $group]
+                    set held   held_${side}_$group
+                    if {$group ne "t"} {
+                        lappend lines \
+                            "Rrail_${side}_$group $bottom vcm {moving > $rank ? ron : roff}" \
+                            "Rmove_${side}_$group moving_$side $bottom {moving == $rank ? ron : roff}" \
+                            "Srelease_${side}_$group $bottom vcm release 0 hold"
+                    }
+                    lappend lines \
+                        "Rrest_${side}_$group $bottom $held {moving < $rank ? ron : roff}" \
+                        [transistor $description switch_vcm_${side}_$group $held vdd vcm vcm_nmos w_hold_$group]
+                }
+                lappend lines "Sstep_$side moving_$side $level rise 0 hold"
+            }
+        }
     }
     return $lines
 }
@@ -360,17 +426,18 @@ proc ::shoal::switches::hand_netlist {kit} {
     set minimum     [minimum $kit]
     set widths      [grid $kit]
     set lines [list \
-        "* generated by shoal::switches, on-resistance of the rail switch to VSS" \
+        "* generated by shoal::switches, on-resistance of the rail switch to VSS and the VCM switch" \
         ".param length_scale = [length_scale $description]" \
         ".param switch_min_w = [dict get $minimum width] switch_min_l = [dict get $minimum length]" \
-        ".param w_vss = switch_min_w" \
+        ".param w_vss = switch_min_w w_vcm = switch_min_w" \
         ".csparam sweep_count = [llength $widths]"]
     set index 0
     foreach width $widths {
         lappend lines ".csparam grid_$index = $width"
         incr index
     }
-    lappend lines [transistor $description hand hand_drain hand_gate 0 nmos w_vss]
+    lappend lines [transistor $description hand hand_drain hand_gate 0 nmos w_vss] \
+        [transistor $description hand_vcm hand_vcm_drain hand_gate vcm vcm_nmos w_vcm]
     return $lines
 }
 
@@ -398,7 +465,7 @@ proc ::shoal::switches::run_names {} {
     variable corners
     variable hand
     set names {}
-    foreach bench {rail restore first} {
+    foreach bench {rail hold restore first} {
         foreach corner $corners {
             lappend names ${bench}_$corner
         }
@@ -501,6 +568,54 @@ proc ::shoal::switches::read_rail {kit design logs corner} {
             dict set result groups $group $probe \
                 [dict create times $series($group,$probe,times) flags $series($group,$probe,flags)]
         }
+    }
+    return $result
+}
+
+# Hold run of one corner: for every moving group the slower top plate's
+# settling time (ns) and a flag that both settled, over the grid of the
+# VCM switch of 32 units
+proc ::shoal::switches::read_hold {kit logs corner cap} {
+    set widths [grid $kit]
+    set count  [llength $widths]
+
+    set names {}
+    foreach group [moving] {
+        for {set index 0} {$index < $count} {incr index} {
+            set prefix hold_${group}_$index
+            lappend names ${prefix}_w ${prefix}_step
+            foreach side {p n} {
+                lappend names ${prefix}_top_${side}_ts ${prefix}_top_${side}_ok
+            }
+        }
+    }
+    set name    hold_$corner
+    set figures [run_figures $logs $name $names]
+
+    set result [dict create]
+    foreach group [moving] {
+        check_widths $name $figures hold_$group $widths
+        set ideal [expr {[dict get $cap vdd] * [units $group] * [dict get $cap unit] / [dict get $cap top]}]
+        set times {}
+        set flags {}
+        for {set index 0} {$index < $count} {incr index} {
+            set prefix hold_${group}_$index
+            set time 0
+            set flag 1
+            foreach side {p n} {
+                set time [expr {max($time, 1e9 * [dict get $figures ${prefix}_top_${side}_ts])}]
+                set flag [expr {$flag && [dict get $figures ${prefix}_top_${side}_ok] == 1}]
+            }
+            # Plates that barely return leave the top plates flat at
+            # their first jump, which reads as settled to a wrong final
+            # value, so a width counts only where the step is the array's
+            if {$flag && [catch {check_step $name ${prefix}_step [dict get $figures ${prefix}_step] $ideal}]} {
+                set flag 0
+            }
+            lappend times $time
+            lappend flags $flag
+        }
+        dict set result $group [dict create times $times flags $flags]
     }
     return $result
 }
@@ -679,11 +794,34 @@ proc ::shoal::switches::analyse {kit design logs} {
             dict set restoring $group $corner $data
         }
         dict set first $corner [read_first $kit $design $logs $corner [dict get $cap $corner]]
+
+        # The slowest moving group at each width of the hold grid
+        set hold [read_hold $kit $logs $corner [dict get $cap $corner]]
+        set times {}
+        set flags {}
+        set slowest {}
+        for {set index 0} {$index < [llength $widths]} {incr index} {
+            set time 0
+            set flag 1
+            set group_at ""
+            dict for {group data} $hold {
+                set group_time [lindex [dict get $data times] $index]
+                if {$group_at eq "" || $group_time > $time} {
+                    set time $group_time
+                    set group_at $group
+                }
+                set flag [expr {$flag && [lindex [dict get $data flags] $index] == 1}]
+            }
+            lappend times $time
+            lappend flags $flag
+            lappend slowest $group_at
+        }
+        dict set holding $corner [dict create times $times flags $flags groups $slowest]
     }
 
     # Rail switches
     set records [dict create]
-    set limit [dict get $budget t_dac]
+    set limit [dict get $budget t_rail]
     dict for {key data} $railing {
         lassign $key group switch
         set what  "rail switch to [string toupper $switch] of group [string toupper $group]"
@@ -704,21 +842,31 @@ proc ::shoal::switches::analyse {kit design logs} {
     set t_first [dict create delay [dict get $pick value] corner [dict get $pick corner] \
         delays $delays limit $limit k $k groups $sampled]
 
-    # VCM switches, the wider of the restore and the bottom-sampled width
+    # VCM hold of the groups below a moving one, by the switch of 32 units
+    set limit [dict get $budget t_hold]
+    set found [passing "VCM switch of 32 units holding during the loop" $holding $limit $widths]
+    set hold  [hold_record $holding $found $widths $limit]
+
+    # VCM switches, the widest of the hold, the restore and the
+    # bottom-sampled width
     set limit [dict get $budget t_restore]
     foreach group [dict keys $groups] {
-        set record ""
+        set record [hold_group $hold $widths $group]
+        set candidates {}
         if {$group in [moving]} {
-            set what   "VCM switch of group [string toupper $group]"
-            set data   [dict get $restoring $group]
-            set record [record $what restore $data [passing $what $data $limit $widths] $widths $limit]
+            set what [string toupper $group]
+            set what "VCM switch of group $what"
+            set data [dict get $restoring $group]
+            lappend candidates [record $what restore $data [passing $what $data $limit $widths] $widths $limit]
         }
         if {$group in $sampled} {
-            set step [dict get $stepping $group]
-            if {$record eq "" || [dict get $step width] > [dict get $record width]} {
-                set record $step
-            } elseif {[dict get $step width] == [dict get $record width]} {
-                dict append record comment ", and [dict get $step comment]"
+            lappend candidates [dict get $stepping $group]
+        }
+        foreach candidate $candidates {
+            if {[dict get $candidate width] > [dict get $record width]} {
+                set record $candidate
+            } elseif {[dict get $candidate width] == [dict get $record width]} {
+                dict append record comment ", and [dict get $candidate comment]"
             }
         }
 
@@ -741,15 +889,56 @@ proc ::shoal::switches::analyse {kit design logs} {
     return [dict create \
         params  [params $kit $records] \
         records $records \
+        hold    $hold \
         t_first $t_first \
         t_track [track $records $budget] \
         hand    [hand_check $kit $design $logs $records $cap] \
+        hand_hold [hand_hold $kit $design $logs $hold $cap] \
         budget  $budget \
         grid    $widths]
 }
 
-# Track time, the worst restore at the chosen widths. It cannot exceed
-# t_restore while every width meets it, so this check guards the budget.
+# Hold record of the VCM switch of 32 units: its width at each corner, the
+# picked width and corner, and at that width the settling time of the
+# slowest moving group at each corner with the group's name
+proc ::shoal::switches::hold_record {holding found widths limit} {
+    variable corners
+    set chosen [dict create]
+    foreach corner $corners {
+        dict set chosen $corner [lindex $widths [dict get $found $corner]]
+    }
+    set pick  [worst "VCM switch of 32 units holding during the loop" $chosen]
+    set index [lsearch -exact -real $widths [dict get $pick value]]
+    set times [dict create]
+    set slowest [dict create]
+    foreach corner $corners {
+        dict set times   $corner [lindex [dict get $holding $corner times] $index]
+        dict set slowest $corner [lindex [dict get $holding $corner groups] $index]
+    }
+    return [dict create bench hold index $index widths $chosen width [dict get $pick value] \
+        corner [dict get $pick corner] ties [dict get $pick ties] settle $times groups $slowest \
+        limit $limit comment "VCM hold, [corner_text $pick]"]
+}
+
+# Record of one group's VCM switch from the hold record, its width scaled
+# from that of 32 units by its units
+proc ::shoal::switches::hold_group {hold widths group} {
+    variable corners
+    set record [dict remove $hold index groups]
+    set index  [dict get $hold index]
+    dict set record width [hold_width $widths $index $group]
+    foreach corner $corners {
+        set corner_index [lsearch -exact -real $widths [dict get $hold widths $corner]]
+        dict set record widths $corner [hold_width $widths $corner_index $group]
+    }
+    return $record
+}
+
+# Track time, the window that the sampling switch must settle in: the
+# worst restore at the chosen widths, or t_restore where the restore is
+# faster, since VCM switches sized to hold during the loop restore far
+# within it. The restore cannot exceed t_restore while every width meets
+# it, so the check against t_track_max guards the budget.
 proc ::shoal::switches::track {records budget} {
     variable corners
     set times [dict create]
@@ -765,7 +954,9 @@ proc ::shoal::switches::track {records budget} {
     if {[dict get $pick value] > $limit} {
         error "t_track of [format %.1f [dict get $pick value]] ns at [dict get $pick corner] exceeds $limit ns"
     }
-    return [dict create time [dict get $pick value] corner [dict get $pick corner] times $times limit $limit]
+    set window [expr {max([dict get $pick value], [dict get $budget t_restore])}]
+    return [dict create time $window restore [dict get $pick value] corner [dict get $pick corner] \
+        times $times limit $limit]
 }
 
 # Parameter lines of the chosen widths, and the length of every switch
@@ -780,21 +971,15 @@ proc ::shoal::switches::params {kit records} {
             set width  [dict get $record width]
             set origin [dict get $record comment]
             lappend params [list sw_${group}_${switch}_w $width $origin]
-            if {$switch eq "vcm"} {
-                lappend params [list sw_${group}_vcmp_w [expr {2 * $width}] "$origin, twice sw_${group}_vcm_w"]
-            }
         }
         foreach switch $switches {
             set record [dict get $records "$group $switch"]
             set width  [dict get $record width]
             set origin [dict get $record comment]
-            set gates  [expr {$switch eq "vcm" ? [list vcm $width vcmp [expr {2 * $width}]] : [list $switch $width]}]
-            foreach {gate gate_width} $gates {
-                lassign [driver $kit $gate_width] nmos pmos
-                lappend params \
-                    [list drv_${group}_${gate}_wn $nmos "$origin, fan-out 4 from sw_${group}_${gate}_w"] \
-                    [list drv_${group}_${gate}_wp $pmos "$origin, twice drv_${group}_${gate}_wn"]
-            }
+            lassign [driver $kit $width] nmos pmos
+            lappend params \
+                [list drv_${group}_${switch}_wn $nmos "$origin, fan-out 4 from sw_${group}_${switch}_w"] \
+                [list drv_${group}_${switch}_wp $pmos "$origin, twice drv_${group}_${switch}_wn"]
         }
     }
     return $params
@@ -862,6 +1047,91 @@ proc ::shoal::switches::hand_check {kit design logs records cap} {
     if {$ratio > $high || $ratio < $low} {
         error "hand check of the rail switch to VSS of group [string toupper $group] at $corner:\
             simulated [format %.3g $simulated] ns against R C ln(step/tolerance) of\
+            [format %.3g $predicted] ns, a ratio of [format %.3f $ratio] outside $low to $high"
+    }
+    return $result
+}
+
+# The VCM hold at its chosen width, for the group that settles slowest at
+# the corner. The resting groups' VCM switches, in parallel, charge the
+# resting units in series with the rest of the side. At the step the
+# resting plates ride up with the top plate, held only by their share to
+# ground, and then return, so
+#
+#   t = R C ln(E0 / band)
+#
+# with R the resting switches' on-resistance in parallel (gate at VDD,
+# 10 mV across at VCM, scaled from the switch of 32 units by width), C
+# the resting plates' share to ground and the resting units in series
+# with the other units and Cp, E0 the top plate's first jump less its
+# final step, and the band 1/8 LSB of the differential step. On side p
+# the plates are pushed above VCM, where the switch's gate drive is
+# fixed, and on side n below it, where the drive grows, so side p runs
+# slower and side n faster than this estimate. Their mean is compared,
+# and must lie from 0.7 to 1.4 times it, which fails a factor of 2
+# either way.
+proc ::shoal::switches::hand_hold {kit design logs hold cap} {
+    variable hand_hold
+    variable groups
+    set widths [grid $kit]
+    set corner [dict get $hand_hold corner]
+    set low    [dict get $hand_hold low]
+    set high   [dict get $hand_hold high]
+    set index  [dict get $hold index]
+    set width  [lindex $widths $index]
+    set moving [dict get $hold groups $corner]
+
+    set name hand_$corner
+    set figures [run_figures $logs $name [list hand_${index}_w hand_${index}_vcm_ron]]
+    if {abs([dict get $figures hand_${index}_w] - $width) > 1e-6} {
+        error "$name: step $index ran at [dict get $figures hand_${index}_w] um, the grid has $width um"
+    }
+    set resistance [dict get $figures hand_${index}_vcm_ron]
+
+    # Units above, moving and resting, and the resting switches' widths
+    set rank    [rank $moving]
+    set above   0
+    set resting 0
+    set total_width 0.0
+    foreach group [dict keys $groups] {
+        if {[rank $group] < $rank} {
+            incr above [units $group]
+        } elseif {[rank $group] > $rank} {
+            incr resting [units $group]
+            set total_width [expr {$total_width + [hold_width $widths $index $group]}]
+        }
+    }
+    set parallel [expr {$resistance * $width / $total_width}]
+
+    set unit  [dict get $cap $corner unit]
+    set top   [dict get $cap $corner top]
+    set step  [expr {[dict get $cap $corner vdd] / 2.0}]
+    set count [units $moving]
+    set fixed [expr {$top - ($count + $resting) * $unit}]
+    set ground  [expr {[dict get $design bottom_share] * $resting * $unit}]
+    set series  [expr {$resting * $unit * $ground / ($resting * $unit + $ground)}]
+    set first   [expr {$step * $count * $unit / ($count * $unit + $fixed + $series)}]
+    set final   [expr {$step * $count * $unit / $top}]
+    set band    [expr {2 * $final * [dict get [bands [dict get $cap $corner vdd]] hold] / $count}]
+    set load    [expr {$ground + $resting * $unit * ($top - $resting * $unit) / $top}]
+    set logarithm [expr {log(($first - $final) / $band)}]
+    set predicted [expr {1e9 * $parallel * $load * $logarithm}]
+
+    set name hold_$corner
+    set prefix hold_${moving}_$index
+    set figures [run_figures $logs $name [list ${prefix}_top_p_ts ${prefix}_top_n_ts]]
+    set slow [expr {1e9 * [dict get $figures ${prefix}_top_p_ts]}]
+    set fast [expr {1e9 * [dict get $figures ${prefix}_top_n_ts]}]
+    set simulated [expr {($slow + $fast) / 2}]
+    set ratio [expr {$simulated / $predicted}]
+
+    set result [dict create group $moving corner $corner width $width resistance $resistance \
+        parallel $parallel load $load first $first final $final band $band logarithm $logarithm \
+        predicted $predicted side_p $slow side_n $fast simulated $simulated ratio $ratio \
+        low $low high $high]
+    if {$ratio > $high || $ratio < $low} {
+        error "hand check of the VCM hold with group [string toupper $moving] moving at $corner:\
+            simulated [format %.3g $simulated] ns against R C ln(jump/tolerance) of\
             [format %.3g $predicted] ns, a ratio of [format %.3f $ratio] outside $low to $high"
     }
     return $result

@@ -235,7 +235,7 @@ proc ::generate_sar8::place {state symbol x y attributes nets} {
 
 proc ::generate_sar8::transistor {state type x y name width drain gate source} {
     upvar $state drawing
-    set body [expr {$type eq "nmos" ? "VSS" : "VDD"}]
+    set body [expr {$type eq "pmos" ? "VDD" : "VSS"}]
     place drawing symbols/$type.sym $x $y "name=$name W=$width L=sw_l" \
         [dict create d $drain g $gate s $source b $body]
 }
@@ -266,7 +266,7 @@ proc ::generate_sar8::schematic {delays} {
 
     array set drawing {label 0 lines {}}
     set drawing(offsets) [dict create]
-    foreach symbol {symbols/nmos.sym symbols/pmos.sym symbols/cap.sym sar8_sample.sym
+    foreach symbol {symbols/nmos.sym symbols/nmos_vcm.sym symbols/pmos.sym symbols/cap.sym sar8_sample.sym
             sar8_comparator.sym sar8_delay.sym} {
         dict set drawing(offsets) $symbol [pin_offsets $symbol]
     }
@@ -281,7 +281,7 @@ proc ::generate_sar8::schematic {delays} {
         "* sar8.sch   top of the 8-bit SAR converter" \
         "* ---------------------------------------------------------------------------" \
         "}" "G {}" "K {}" "V {}" "S {}" "E {}" \
-        "T {Side p above, side n below. Each bottom plate has a rail switch to VREF and to VSS and a transmission gate to VCM, and T has the gate alone. Every switch has its own driver.} -3600 -1400 0 0 0.4 0.4 {}" \
+        "T {Side p above, side n below. Each bottom plate has a rail switch to VREF and to VSS and an NMOS switch to VCM of the kit's VCM device, and T has the VCM switch alone. Every switch has its own driver. The logic's VCM outputs are left open.} -3600 -1400 0 0 0.4 0.4 {}" \
         "T {T, C0 and C1 sample the input on their bottom plates through the input switches.} -3600 -1360 0 0 0.4 0.4 {}" \
         "T {The first and loop delays of the logic are chains of current-starved delay cells.} -3600 -1320 0 0 0.4 0.4 {}"]
 
@@ -348,7 +348,7 @@ proc ::generate_sar8::schematic {delays} {
             } else {
                 set switches [list ref pmos VREF ${upper}_DN vss nmos VSS ${upper}_UPB]
             }
-            lappend switches vcm nmos VCM ${upper}_VCMB vcmp pmos VCM ${upper}_VCM
+            lappend switches vcm nmos_vcm VCM ${upper}_VCMB
             set column $x
             foreach {switch type rail input} $switches {
                 bottom_switch drawing $column $switch_y ${side}_${group}_$switch $type \

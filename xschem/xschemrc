@@ -29,6 +29,7 @@ proc shoal_use_kit {kit} {
     set description [shoal::kit::load $kit]
     set ::shoal_nmos [dict get $description nmos]
     set ::shoal_pmos [dict get $description pmos]
+    set ::shoal_vcm_nmos [dict get $description vcm_nmos]
     set ::shoal_cap  [dict get $description cap]
     set ::shoal_unit [dict get $description length_unit]
 }

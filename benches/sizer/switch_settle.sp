@@ -14,6 +14,11 @@
 *               scale (VREF on p, VSS on n) to VCM, top plates floating
 *   3 restore   every group but T returns from VREF (p) or VSS (n) to
 *               VCM, top plates held at VCM by an ideal source
+*   4 hold      one group at a time moves from VCM to VREF on side p and
+*               to VSS on side n through an ideal switch, top plates
+*               floating, the groups above it held by ideal sources and
+*               those below it resting on their VCM switches, whose widths
+*               scale with their units from the swept width of 32 units
 *
 * The top plates open at t_open. At t_edge the holds of the moving plates
 * release and the driver inputs switch. Every width of the grid is run.
@@ -83,9 +88,19 @@ if bench = 3
   set cases = ( all )
   set probes = ( a_p a_n b_p b_n c_p c_n c4_p c4_n c3_p c3_n c2_p c2_n c1_p c1_n c0_p c0_n )
 end
+if bench = 4
+  set name = hold
+  set cases = ( a b c c4 c3 c2 c1 c0 )
+  set probes = ( top_p top_n )
+end
 
 foreach case $cases
   alterparam sel_{$case} = 1
+  if bench = 4
+    let rank = rank_{$case}
+    set rank = "$&rank"
+    alterparam moving = $rank
+  end
   setplot const
   let index = 0
   while index < sweep_count
@@ -95,6 +110,18 @@ foreach case $cases
     alterparam w_ref = $width
     alterparam w_vss = $width
     alterparam w_vcm = $width
+    if bench = 4
+      foreach group a b c c4 c3 c2 c1 c0 t
+        let step_index = index - shift_{$group}
+        if step_index < 0
+          let step_index = 0
+        end
+        set step_index = "$&step_index"
+        let hold_width = grid_$step_index
+        set hold_width = "$&hold_width"
+        alterparam w_hold_{$group} = $hold_width
+      end
+    end
     if bench = 2
       let pair = index + 4
       set pair = "$&pair"
@@ -136,6 +163,20 @@ foreach case $cases
       let wave_diff = vdiff
       let final_diff = vdiff[$last]
       let band_diff = abs(step) * band_lsb / sampled_units
+    end
+
+*   hold: each top plate to band_lsb of an LSB from its final value
+    if bench = 4
+      let vdiff = v(tp) - v(tn)
+      let step = vdiff[$last] - vdiff[0]
+      echo "{$name}_{$case}_{$i}_step = $&step"
+      let units = units_{$case}
+      let wave_top_p = v(tp)
+      let final_top_p = v(tp)[$last]
+      let band_top_p = abs(step) * band_lsb / units
+      let wave_top_n = v(tn)
+      let final_top_n = v(tn)[$last]
+      let band_top_n = band_top_p
     end
 
 *   restore: every bottom plate to restore_band from VCM

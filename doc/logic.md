@@ -23,8 +23,8 @@ The macro has the following ports.
 | LOOP_END            | input     | the loop delay's output, which resets the comparator and fires the next compare |
 | g_UP, g_UPB         | output    | group g to VREF on side p and to VSS on side n, and its complement |
 | g_DN, g_DNB         | output    | group g to VSS on side p and to VREF on side n, and its complement |
-| g_VCM, g_VCMB       | output    | group g at VCM on both sides, and its complement                   |
-| T_VCM, T_VCMB       | output    | termination unit at VCM, and its complement                        |
+| g_VCM, g_VCMB       | output    | group g at VCM on both sides, and its complement, which drives the VCM switch; g_VCM is open in the top |
+| T_VCM, T_VCMB       | output    | termination unit at VCM, and its complement, as for the groups     |
 | D[7:0]              | output    | code, offset binary                                                |
 | DONE                | output    | conversion done                                                    |
 | VDD, VSS            | supply    | 1.8 V on SKY130, 1.2 V on SG13G2                                   |
@@ -71,7 +71,7 @@ DONE rises after the last decision, once the comparator has reset and the fallin
 
 ## 4 Plate drivers
 
-Each group has one driver block of kit cells for both sides. UP, DN and VCM form a loop of three NOR gates, so a rail output rises only after VCM has fallen, and VCM rises only after both rail outputs have fallen. No two switches of a plate are therefore on together, whichever way the group moves. The block's inverters give the complements that the switch drivers of the other polarity need. A bottom-sampled group's VCM output is also held low while CLK is high and during the reset pulse, while its plate follows the input.
+Each group has one driver block of kit cells for both sides. UP, DN and VCM form a loop of three NOR gates, so a rail output rises only after VCM has fallen, and VCM rises only after both rail outputs have fallen. No two switches of a plate are therefore on together, whichever way the group moves. The block's inverters give the complements that the switch drivers of the other polarity need. The top's VCM switch is a single NMOS whose driver takes VCM_B, so the VCM output itself drives nothing outside the block. A bottom-sampled group's VCM output is also held low while CLK is high and during the reset pulse, while its plate follows the input.
 
 ## 5 Delays and loop budget
 
