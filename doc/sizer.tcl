@@ -39,6 +39,16 @@ foreach kit $kits {
 # Formatting
 # ---------------------------------------------------------------------------
 
+# DAC step of the delays step, with its rail and hold parts where the
+# results have them
+proc dac_step {need} {
+    set switch "[string toupper [lindex [dict get $need t_dac_switch] 0]] to [dict get {ref VREF vss VSS} [lindex [dict get $need t_dac_switch] 1]]"
+    if {[dict exists $need t_hold]} {
+        return [format "%.2f + %.2f hold, %s" [dict get $need t_rail] [dict get $need t_hold] $switch]
+    }
+    return [format "%.2f, %s" [dict get $need t_dac] $switch]
+}
+
 proc femto {value} {
     return [format %.2f [expr {$value * 1e15}]]
 }
@@ -441,7 +451,7 @@ say "" "## 8 Delays of the SAR loop" "" \
     "The step sets the first and loop lengths in top delay cells and the timeout length in kit cells from the following requirements, each a lower bound, so t_stage is the shorter of the top cell's rise and fall delay at the corner and t_cell the same of the kit cell. The DAC starts to move t_logic after VALID rises, the latency from VALID to a switch driver's input given below, and the next compare fires after both edges have passed the loop delay with the comparator's reset t_reset at 1/2 LSB between them. Each is met at ss_hot_low and at ss_cold_low, and the picker takes the larger length." "" \
     [row Delay Requirement "Set from"] [rule 3] \
     [row first "first x t_stage >= t_first" "the bottom-sampled step to 1/16 LSB, section 6"] \
-    [row loop "2 x loop x t_stage + t_reset - t_logic >= t_dac" "the longest rail settling to 1/4 LSB of any group at the corner, section 6"] \
+    [row loop "2 x loop x t_stage + t_reset - t_logic >= t_dac" "the longest rail settling to 1/4 LSB of any group at the corner and the VCM hold's settling added, section 6"] \
     [row timeout "TIMEOUT_LENGTH x t_cell > t_dec" "the comparator's decision at 1/4 LSB, so every input of 1/4 LSB or more resolves by itself"] \
     "" \
     "The timeout chain must also have cleared before the next compare. Its falling edge enters when the comparator resets, and the next compare fires once the falling edge has passed the loop delay, so a timeout chain longer than the loop delay would still be high at the next compare and time it out at once. The step fails unless TIMEOUT_LENGTH x t_cell is at most loop x t_stage at both corners." "" \
@@ -473,7 +483,7 @@ foreach kit $kits {
         say [row $corner [format %.4f [dict get $cell rise]] [format %.4f [dict get $cell fall]] \
             [format %.3f [dict get $stage rise]] [format %.3f [dict get $stage fall]] \
             [format %.2f [dict get $need t_first]] \
-            "[format %.2f [dict get $need t_dac]], [string toupper [lindex [dict get $need t_dac_switch] 0]] to [dict get {ref VREF vss VSS} [lindex [dict get $need t_dac_switch] 1]]" \
+            [dac_step $need] \
             [format %.1f [expr {1e3 * [dict get $timing quarter decision]}]] \
             [format %.1f [expr {1e3 * [dict get $timing half reset]}]] \
             [dict get $delays lengths first lengths $corner] [dict get $delays lengths loop lengths $corner] \

@@ -218,7 +218,7 @@ proc ::shoal::delays::check_design {design} {
     if {[catch {dict size $design}]} {
         error "delays design is not a dict"
     }
-    foreach key {t_first t_dac noise} {
+    foreach key {t_first t_dac t_rail t_hold noise} {
         foreach corner $corners {
             if {![dict exists $design $key $corner]} {
                 error "delays design has no '$key' at '$corner'"
@@ -226,7 +226,7 @@ proc ::shoal::delays::check_design {design} {
         }
     }
     foreach corner $corners {
-        foreach key {t_first t_dac} {
+        foreach key {t_first t_dac t_rail t_hold} {
             set value [dict get $design $key $corner]
             if {![string is double -strict $value] || $value <= 0} {
                 error "delays design: $key at '$corner' is not a positive time in ns: '$value'"
@@ -971,7 +971,8 @@ proc ::shoal::delays::analyse {kit design logs} {
     set required [dict create]
     foreach corner $corners {
         dict set required $corner [dict merge [dict get $figures $corner] \
-            [dict create t_dac_switch [dict get $design t_dac_switch $corner]]]
+            [dict create t_dac_switch [dict get $design t_dac_switch $corner] \
+                t_rail [dict get $design t_rail $corner] t_hold [dict get $design t_hold $corner]]]
     }
     set result [dict create \
         kit        $kit \
