@@ -215,7 +215,7 @@ The bounds came out as follows, from the runs named in section 4.
 
 The unit is 5.10 um on SKY130, where the window bound wins, and 5.20 um on SG13G2, where the window bound wins. One grid step below, on SKY130 a unit of 5.05 um spreads Cp/Cu over the corners more widely than the window of 0.8 Cu, and on SG13G2 a unit of 5.15 um puts Cp/Cu above the window of k = 4 at ff_cold_high. The kit's capacitance corners move Cu by 10 to 15 % while the routing estimate stays fixed, which widens the spread.
 
-The SKY130 array takes k = 4 and a padding capacitor of 4.65 um square, with the least room of 0.009 Cu at ss_hot_low, `make size KIT=sky130` at commit 8d7cdca.
+The SKY130 array takes k = 4 and a padding capacitor of 4.65 um square, with the least room of 0.009 Cu at ss_hot_low, `tclsh bin/shoal size --kit sky130 --step array` at commit d38312b.
 
 | Corner | comparator (fF) | switch (fF) | route (fF) | padding (fF) | Cp (fF) | Cu (fF) | Cp/Cu | room (Cu) | range_ratio |
 |---|---|---|---|---|---|---|---|---|---|
@@ -237,7 +237,7 @@ The room is the distance to the nearer end of the window, so the unit at the win
 
 ## 6 Array switches
 
-Each group of each side has a PMOS switch to VREF, an NMOS switch to VSS and a transmission gate to VCM whose PMOS is twice its NMOS, all at the kit's least length. T has the VCM gate only. Every switch gate has its own inverter, whose NMOS is a twelfth of the switch width and whose PMOS is twice that, a fan-out of 4, never below the kit's least width. The benches run both sides of the array with every unit as its own kit capacitor, Cp of section 5 and the padding on each top plate, and a bottom-plate parasitic of 0.05 of each group, the share the plan assumes until the array is extracted. VREF, VCM and the inputs of the drivers are ideal sources of the testbench. Each bench sweeps a geometric grid of widths, four steps an octave from the kit's least width, at ss_hot_low and ss_cold_low, and takes the least width that meets its limit at each corner. The picker then takes the larger of the two.
+Each group of each side has a PMOS switch to VREF, an NMOS switch to VSS and an NMOS switch to VCM, all at the kit's least length. T has the VCM switch only. The VCM switches take the kit's VCM device, nfet_01v8_lvt on SKY130 and sg13_lv_nmos on SG13G2, which has no low-threshold core device. At ss_cold_low a PMOS at mid-rail is off, so a transmission gate's PMOS would add nothing where the switch is sized and would leak from VREF into VCM at the fast and hot corners. Every switch gate has its own inverter, whose NMOS is a twelfth of the switch width and whose PMOS is twice that, a fan-out of 4, never below the kit's least width. The benches run both sides of the array with every unit as its own kit capacitor, Cp of section 5 and the padding on each top plate, and a bottom-plate parasitic of 0.05 of each group, the share the plan assumes until the array is extracted. VREF, VCM and the inputs of the drivers are ideal sources of the testbench. Each bench sweeps a geometric grid of widths, four steps an octave from the kit's least width, at ss_hot_low and ss_cold_low, and takes the least width that meets its limit at each corner. The picker then takes the larger of the two.
 
 The loop has 300 ns for up to 9 compares when CLK is high for 500 ns. It is shared as follows.
 
@@ -246,43 +246,46 @@ The loop has 300 ns for up to 9 compares when CLK is high for 500 ns. It is shar
 | delay before the sign compare, t_first | 10 | the k bottom-sampled units settle from VIN to VCM |
 | comparator, each of 9 compares | 2 | at most 1.3 ns at 0.01 LSB at ss_cold_low (comparator datasheet, section 3) |
 | logic, each of 9 compares | 3 | store, decode and driver input |
-| DAC step, t_dac, each of 8 steps | 8 | rail switches settle to 1/4 LSB |
+| DAC step, t_dac, each of 8 steps | 8 | t_rail of 4 ns for the rail switch and t_hold of 4 ns for the VCM switches of the groups at VCM |
 | reserve | 181 | timeout and margin |
 
 The benches and their limits are these.
 
-- Rail settling. One group moves from VCM to VREF on one side and to VSS on the other, with the top plates floating and the other groups held at VCM. Each top plate must settle to 1/8 LSB of its final value within t_dac = 8 ns from the driver's input edge, so that the two sides, which approach from opposite directions, leave at most 1/4 LSB of differential error. The LSB is the group's final differential step over its units. The switch to VREF and the switch to VSS are each judged on their own side.
+- Rail settling. One group moves from VCM to VREF on one side and to VSS on the other, with the top plates floating and the other groups held at VCM by ideal sources. Each top plate must settle to 1/8 LSB of its final value within t_rail = 4 ns from the driver's input edge, so that the two sides, which approach from opposite directions, leave at most 1/4 LSB of differential error. The LSB is the group's final differential step over its units. The switch to VREF and the switch to VSS are each judged on their own side.
+- VCM hold. The same step, with the moving group driven by an ideal switch. The groups above it sit at their rails, held by ideal sources, and the groups below it rest on their VCM switches. Those plates ride up with the top plate at the step and are pulled back through their switches, so the moving group's rail switch and their VCM switches charge the same series capacitance and their settling times add. Each top plate must settle to 1/8 LSB within t_hold = 4 ns for every moving group. The bench sweeps the VCM switch of 32 units over the grid, and each group's switch is that width scaled by its units, four grid steps an octave, so every resting plate returns with the same time constant. On side p the plates are pushed above VCM, where the NMOS source is VCM and its gate drive is fixed, so side p is the slower. The delays step takes the sum of the longest rail settling and the hold's settling as the DAC step of the loop (section 8).
 - Bottom-sampled step. After the top plates open, the k units of T, C0 and C1 step from the input to VCM, from VREF on one side and from VSS on the other at full scale, with the top plates floating. The differential top-plate voltage must settle to 1/16 LSB within t_first = 10 ns, and the delay it needs at the chosen width is the delay that the logic must give before the sign compare (third review of the plan, finding 16).
-- VCM restore. With the top plates held at VCM, every group returns from VREF or VSS. The differential error that the array then samples is the sum over the groups of their units times the difference of the two sides' bottom-plate errors over VREF, in LSB. The 1/4 LSB allowed is shared in proportion to the units, so every bottom plate must come within VREF / (8 x 127) of VCM, within t_restore = 150 ns. t_track is the longest restore at the chosen widths and must not exceed 250 ns. A VCM switch of T, C0 or C1 takes the larger of its restore width and its bottom-sampled width.
+- VCM restore. With the top plates held at VCM, every group returns from VREF or VSS. The differential error that the array then samples is the sum over the groups of their units times the difference of the two sides' bottom-plate errors over VREF, in LSB. The 1/4 LSB allowed is shared in proportion to the units, so every bottom plate must come within VREF / (8 x 127) of VCM, within t_restore = 150 ns. t_track, the window in which the sampling switch of section 7 must settle, is the longest restore at the chosen widths or t_restore, whichever is longer, and must not exceed 250 ns. Every VCM switch takes the widest of its hold, restore and bottom-sampled widths.
 
-The SKY130 rail switches came out as follows, `make size KIT=sky130` at commit 8d7cdca. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
+The SKY130 rail switches came out as follows, `tclsh bin/shoal size --kit sky130 --step array` at commit d38312b. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
 
 | Group | units | to VREF (um) | settling (ns) | set at | to VSS (um) | settling (ns) | set at |
 |---|---|---|---|---|---|---|---|
-| A | 32 | 5.65 | 6.7 / 7.1 | ss_hot_low and ss_cold_low | 1.68 | 7.4 / 4.9 | ss_hot_low |
-| B | 32 | 5.65 | 6.7 / 7.1 | ss_hot_low and ss_cold_low | 1.68 | 7.4 / 4.9 | ss_hot_low |
-| C | 32 | 5.65 | 6.7 / 7.1 | ss_hot_low and ss_cold_low | 1.68 | 7.4 / 4.9 | ss_hot_low |
-| C4 | 16 | 2.83 | 6.9 / 7.5 | ss_hot_low and ss_cold_low | 1.0 | 6.7 / 4.5 | ss_hot_low |
-| C3 | 8 | 1.41 | 6.4 / 7.1 | ss_cold_low | 0.5 | 7.2 / 5.0 | ss_hot_low |
-| C2 | 4 | 0.71 | 5.6 / 6.6 | ss_cold_low | 0.42 | 3.9 / 2.8 | ss_hot_low and ss_cold_low |
-| C1 | 2 | 0.42 | 4.0 / 4.5 | ss_hot_low and ss_cold_low | 0.42 | 1.6 / 1.2 | ss_hot_low and ss_cold_low |
+| A | 32 | 11.3 | 3.4 / 3.6 | ss_cold_low | 3.36 | 3.6 / 2.5 | ss_hot_low |
+| B | 32 | 11.3 | 3.4 / 3.6 | ss_cold_low | 3.36 | 3.6 / 2.5 | ss_hot_low |
+| C | 32 | 11.3 | 3.4 / 3.6 | ss_cold_low | 3.36 | 3.6 / 2.5 | ss_hot_low |
+| C4 | 16 | 5.65 | 3.4 / 3.7 | ss_hot_low and ss_cold_low | 1.68 | 3.8 / 2.6 | ss_hot_low |
+| C3 | 8 | 2.83 | 3.2 / 3.5 | ss_cold_low | 0.84 | 3.8 / 2.6 | ss_hot_low |
+| C2 | 4 | 1.19 | 3.3 / 3.7 | ss_cold_low | 0.42 | 3.9 / 2.8 | ss_hot_low and ss_cold_low |
+| C1 | 2 | 0.5 | 3.3 / 3.9 | ss_hot_low and ss_cold_low | 0.42 | 1.6 / 1.2 | ss_hot_low and ss_cold_low |
 | C0 | 1 | 0.42 | 1.5 / 1.7 | ss_hot_low and ss_cold_low | 0.42 | 0.6 / 0.5 | ss_hot_low and ss_cold_low |
 
-Its VCM switches follow, with the bench that set each width.
+The VCM switch of 32 units must be 38.01 um to hold, set at ss_cold_low (15.98 um at ss_hot_low and 38.01 um at ss_cold_low). At that width the slowest moving group, C at ss_cold_low, settles in 1.4 ns at ss_hot_low and 3.5 ns at ss_cold_low. Its VCM switches follow, with the bench that set each width and that bench's time.
 
-| Group | NMOS (um) | PMOS (um) | set by | restore or step (ns) |
-|---|---|---|---|---|
-| A | 13.44 | 26.88 | VCM restore, ss_cold_low | 10.2 / 146.7 |
-| B | 13.44 | 26.88 | VCM restore, ss_cold_low | 10.2 / 146.7 |
-| C | 13.44 | 26.88 | VCM restore, ss_cold_low | 10.2 / 146.7 |
-| C4 | 7.99 | 15.98 | VCM restore, ss_cold_low | 8.5 / 126.2 |
-| C3 | 5.65 | 11.3 | VCM restore, ss_cold_low | 6.5 / 107.0 |
-| C2 | 2.83 | 5.66 | VCM restore, ss_cold_low | 6.9 / 148.3 |
-| C1 | 11.3 | 22.6 | bottom-sampled step, ss_cold_low | 0.6 / 8.5 |
-| C0 | 5.65 | 11.3 | bottom-sampled step, ss_cold_low | 0.6 / 8.5 |
-| T | 5.65 | 11.3 | bottom-sampled step, ss_cold_low | 0.6 / 8.5 |
+| Group | NMOS (um) | set by | hold, restore or step (ns) |
+|---|---|---|---|
+| A | 38.01 | VCM hold, ss_cold_low | 1.4 / 3.5 |
+| B | 38.01 | VCM hold, ss_cold_low | 1.4 / 3.5 |
+| C | 38.01 | VCM hold, ss_cold_low | 1.4 / 3.5 |
+| C4 | 19.01 | VCM hold, ss_cold_low | 1.4 / 3.5 |
+| C3 | 9.5 | VCM hold, ss_cold_low | 1.4 / 3.5 |
+| C2 | 4.75 | VCM hold, ss_cold_low | 1.4 / 3.5 |
+| C1 | 4.0 | bottom-sampled step, ss_cold_low | 2.3 / 9.3 |
+| C0 | 2.0 | bottom-sampled step, ss_cold_low | 2.3 / 9.3 |
+| T | 2.0 | bottom-sampled step, ss_cold_low | 2.3 / 9.3 |
 
-With k = 4, the bottom-sampled step needs a delay of 8.5 ns before the sign compare, set at ss_cold_low (0.6 ns at ss_hot_low and 8.5 ns at ss_cold_low), which the first delay of section 8 provides. The restore sets t_track to 148.3 ns at ss_cold_low, within the 250 ns allowed. The converter's pin table will give the CLK high time from t_track to 500 ns once the top is built.
+With k = 4, the bottom-sampled step needs a delay of 9.3 ns before the sign compare, set at ss_cold_low (2.3 ns at ss_hot_low and 9.3 ns at ss_cold_low), which the first delay of section 8 provides. The longest restore at the chosen widths takes 12.9 ns at ss_cold_low, so the sampling switch of section 7 has t_track = 150.0 ns to settle, within the 250 ns allowed. The converter's datasheet gives the CLK high time from t_track to 500 ns.
+
+The SG13G2 switches below predate the VCM hold bench and the single NMOS switch to VCM, `make size KIT=sg13g2` at commit 8d7cdca. Their VCM switches were transmission gates whose PMOS was twice the NMOS, sized for the restore and the bottom-sampled step alone.
 
 The SG13G2 rail switches came out as follows, `make size KIT=sg13g2` at commit 8d7cdca. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
 
@@ -297,28 +300,35 @@ The SG13G2 rail switches came out as follows, `make size KIT=sg13g2` at commit 8
 | C1 | 2 | 0.15 | 3.4 / 2.7 | ss_hot_low and ss_cold_low | 0.15 | 1.6 / 1.4 | ss_hot_low and ss_cold_low |
 | C0 | 1 | 0.15 | 1.3 / 1.1 | ss_hot_low and ss_cold_low | 0.15 | 0.7 / 0.6 | ss_hot_low and ss_cold_low |
 
-Its VCM switches follow, with the bench that set each width.
+Its VCM switches follow, with the bench that set each width and that bench's time. Each gate's PMOS was twice the NMOS.
 
-| Group | NMOS (um) | PMOS (um) | set by | restore or step (ns) |
-|---|---|---|---|---|
-| A | 4.04 | 8.08 | VCM restore, ss_cold_low | 19.0 / 127.4 |
-| B | 4.04 | 8.08 | VCM restore, ss_cold_low | 19.0 / 127.4 |
-| C | 4.04 | 8.08 | VCM restore, ss_cold_low | 19.0 / 127.4 |
-| C4 | 2.4 | 4.8 | VCM restore, ss_cold_low | 17.1 / 128.3 |
-| C3 | 1.43 | 2.86 | VCM restore, ss_cold_low | 15.2 / 124.3 |
-| C2 | 0.85 | 1.7 | VCM restore, ss_cold_low | 13.8 / 121.6 |
-| C1 | 2.4 | 4.8 | bottom-sampled step, ss_cold_low | 1.5 / 9.1 |
-| C0 | 1.2 | 2.4 | bottom-sampled step, ss_cold_low | 1.5 / 9.1 |
-| T | 1.2 | 2.4 | bottom-sampled step, ss_cold_low | 1.5 / 9.1 |
+| Group | NMOS (um) | set by | hold, restore or step (ns) |
+|---|---|---|---|
+| A | 4.04 | VCM restore, ss_cold_low | 19.0 / 127.4 |
+| B | 4.04 | VCM restore, ss_cold_low | 19.0 / 127.4 |
+| C | 4.04 | VCM restore, ss_cold_low | 19.0 / 127.4 |
+| C4 | 2.4 | VCM restore, ss_cold_low | 17.1 / 128.3 |
+| C3 | 1.43 | VCM restore, ss_cold_low | 15.2 / 124.3 |
+| C2 | 0.85 | VCM restore, ss_cold_low | 13.8 / 121.6 |
+| C1 | 2.4 | bottom-sampled step, ss_cold_low | 1.5 / 9.1 |
+| C0 | 1.2 | bottom-sampled step, ss_cold_low | 1.5 / 9.1 |
+| T | 1.2 | bottom-sampled step, ss_cold_low | 1.5 / 9.1 |
 
-With k = 4, the bottom-sampled step needs a delay of 9.1 ns before the sign compare, set at ss_cold_low (1.5 ns at ss_hot_low and 9.1 ns at ss_cold_low), which the first delay of section 8 provides. The restore sets t_track to 128.3 ns at ss_cold_low, within the 250 ns allowed. The converter's pin table will give the CLK high time from t_track to 500 ns once the top is built.
+With k = 4, the bottom-sampled step needs a delay of 9.1 ns before the sign compare, set at ss_cold_low (1.5 ns at ss_hot_low and 9.1 ns at ss_cold_low), which the first delay of section 8 provides. The longest restore at the chosen widths takes 128.3 ns at ss_cold_low, so the sampling switch of section 7 has t_track = 128.3 ns to settle, within the 250 ns allowed. The converter's datasheet gives the CLK high time from t_track to 500 ns.
 
 One settling time of each kit is compared with a hand figure, the switch's on-resistance from an operating point at the corner with 10 mV across it, times the capacitance its bottom plate sees, times the logarithm of the step over the tolerance. Each side carries half of the differential step and settles to 1/8 LSB of it, so the logarithm is ln(4 units). The switch starts the step at a large drain voltage, where its resistance is higher than at the end, so the transient runs 20 to 35 % longer than the estimate. The ratio must lie from 0.8 to 1.6, which fails a factor of 2 either way.
 
 | Kit | Switch | Corner | width (um) | R_on (kOhm) | load (fF) | R C ln (ns) | transient (ns) | ratio |
 |---|---|---|---|---|---|---|---|---|
-| SKY130 | A to VSS | ss_cold_low | 1.68 | 0.472 | 1643.04 | 3.76 | 4.84 | 1.286 |
+| SKY130 | A to VSS | ss_cold_low | 3.36 | 0.228 | 1643.04 | 1.82 | 2.38 | 1.307 |
 | SG13G2 | A to VSS | ss_cold_low | 1.01 | 0.853 | 1172.01 | 4.85 | 6.39 | 1.317 |
+
+The VCM hold is compared with a hand figure in the same way, for the moving group that settles slowest at ss_cold_low. The resistance is that of the resting groups' VCM switches in parallel, each taken at VCM with its gate at VDD and 10 mV across it, and the capacitance is the resting plates' share to ground and the resting units in series with the rest of the side. At the step the resting plates ride up with the top plate, so the top plate first jumps beyond its final step, and the logarithm is that excess over 1/8 LSB. On side p the resting plates are pushed above VCM, where the switch's gate drive is fixed, and on side n below it, where the drive grows, so side p settles slower and side n faster than the estimate. The mean of the two sides is compared, and the ratio must lie from 0.7 to 1.4.
+
+| Kit | moving group | Corner | switch of 32 units (um) | R (Ohm) | C (fF) | jump over final (mV) | band (mV) | R C ln (ns) | side p, n (ns) | ratio |
+|---|---|---|---|---|---|---|---|---|---|---|
+| SKY130 | C | ss_cold_low | 38.01 | 361.0 | 1643.04 | 59.9 | 1.545 | 2.17 | 3.50, 1.36 | 1.120 |
+| SG13G2 | not run, the results predate the hold bench |  |  |  |  |  |  |  |  |  |
 
 ## 7 Bootstrapped input switch
 
@@ -326,12 +336,12 @@ Each input reaches its top plate through a bootstrapped NMOS switch, drawn once 
 
 sample_settle.sp runs both sides with every unit of the array as its own kit capacitor, Cp and the padding of section 5, and the k bottom-sampled units on BOT. The inputs step by VREF differentially from VCM at the CLK edge, and the differential top-plate voltage must enter and stay within 1/4 LSB of its final value within t_track of section 6. The width is bisected on the switch grid at ss_hot_low and ss_cold_low, and the picker takes the larger least width. sample_resistance.sp gives the on-resistance at the end of the track phase, with 10 mV across the switch, at 9 input levels from VSS to VDD, and sample_linearity.sp holds 11 differential inputs across 2 VREF p-p at every locked corner.
 
-The SKY130 switch came out at 0.84 um, set at ss_hot_low, with a boot capacitor of 4.10 um square, `make size KIT=sky130` at commit 8d7cdca. It settles as follows, against t_track of 148.3 ns.
+The SKY130 switch came out at 0.84 um, set at ss_hot_low, with a boot capacitor of 4.10 um square, `tclsh bin/shoal size --kit sky130 --step array` at commit d38312b. It settles as follows, against t_track of 150.0 ns.
 
 | Corner | least width (um) | settling at 0.84 um (ns) | boost p, n (V) |
 |---|---|---|---|
 | ss_hot_low | 0.84 | 127.05 | 1.410, 1.482 |
-| ss_cold_low | 0.59 | 85.23 | 1.412, 1.457 |
+| ss_cold_low | 0.59 | 85.22 | 1.412, 1.457 |
 
 Its on-resistance across the input range follows.
 
@@ -341,9 +351,9 @@ Its on-resistance across the input range follows.
 | 0.203 | 2055 | 1284 |
 | 0.405 | 2165 | 1360 |
 | 0.608 | 2269 | 1435 |
-| 0.810 | 2336 | 1485 |
+| 0.810 | 2337 | 1485 |
 | 1.012 | 2432 | 1557 |
-| 1.215 | 2524 | 1630 |
+| 1.215 | 2525 | 1630 |
 | 1.417 | 2616 | 1704 |
 | 1.620 | 2705 | 1777 |
 
@@ -372,16 +382,16 @@ One settling time of each kit is compared with R C by hand at ss_cold_low. Each 
 
 | Kit | width (um) | R p, n (Ohm) | C (fF) | tau p, n (ns) | R C (ns) | simulated (ns) | ratio |
 |---|---|---|---|---|---|---|---|
-| SKY130 | 0.84 | 1777, 1206 | 8097.64 | 14.39, 9.77 | 80.77 | 85.23 | 1.055 |
+| SKY130 | 0.84 | 1777, 1206 | 8097.64 | 14.39, 9.77 | 80.77 | 85.22 | 1.055 |
 | SG13G2 | 0.71 | 3722, 1705 | 5778.11 | 21.51, 9.85 | 119.29 | 106.75 | 0.895 |
 
 The held differential value against the input is fitted by a polynomial of degree 5 in the input over VREF. Its harmonics for a full-scale sine give the signal-to-distortion ratio, and the cost is what that distortion takes from the 46.0 dB SNDR row if the row's own figure were noise alone. A cost above 1.0 dB at the worst corner is a miss.
 
-The SKY130 sampled input gave the following, `make size KIT=sky130` at commit 8d7cdca.
+The SKY130 sampled input gave the following, `tclsh bin/shoal size --kit sky130 --step array` at commit d38312b.
 
 | Figure | tt | ss_hot_low | ss_cold_low | ff_cold_high |
 |---|---|---|---|---|
-| SDR (dB) | 136.2 | 91.1 | 109.9 | 131.9 |
+| SDR (dB) | 135.7 | 91.6 | 110.8 | 131.9 |
 | cost (dB) | 0.0000 | 0.0001 | 0.0000 | 0.0000 |
 | fit residual (LSB) | 0.0000 | 0.0001 | 0.0000 | 0.0000 |
 
@@ -408,7 +418,7 @@ The step sets the first and loop lengths in top delay cells and the timeout leng
 | Delay | Requirement | Set from |
 |---|---|---|
 | first | first x t_stage >= t_first | the bottom-sampled step to 1/16 LSB, section 6 |
-| loop | 2 x loop x t_stage + t_reset - t_logic >= t_dac | the longest rail settling to 1/4 LSB of any group at the corner, section 6 |
+| loop | 2 x loop x t_stage + t_reset - t_logic >= t_dac | the longest rail settling to 1/4 LSB of any group at the corner and the VCM hold's settling added, section 6 |
 | timeout | TIMEOUT_LENGTH x t_cell > t_dec | the comparator's decision at 1/4 LSB, so every input of 1/4 LSB or more resolves by itself |
 
 The timeout chain must also have cleared before the next compare. Its falling edge enters when the comparator resets, and the next compare fires once the falling edge has passed the loop delay, so a timeout chain longer than the loop delay would still be high at the next compare and time it out at once. The step fails unless TIMEOUT_LENGTH x t_cell is at most loop x t_stage at both corners.
@@ -421,12 +431,12 @@ The Liberty of each slow corner is the kit's slow one nearest its supply and tem
 
 The SKY130 top delay cell has the sizes dly_wn 0.42, dly_wp 0.84, dly_l 0.15, dly_limit_w 0.42, dly_limit_lp 1.5, dly_limit_ln 5, dly_load_w 1.5, dly_load_l 1.5, dly_restore_l 1 (um).
 
-The SKY130 kit delay cell, sky130_fd_sc_hd__clkdlybuf4s50_1, the top delay cell and the comparator gave the following, `tclsh bin/shoal size --kit sky130 --step delays` at commit 8ad607f.
+The SKY130 kit delay cell, sky130_fd_sc_hd__clkdlybuf4s50_1, the top delay cell and the comparator gave the following, `tclsh bin/shoal size --kit sky130 --step array` at commit d38312b.
 
 | Corner | kit cell rise (ns) | kit cell fall (ns) | top cell rise (ns) | top cell fall (ns) | t_first (ns) | t_dac (ns) | t_dec 1/4 LSB (ps) | reset (ps) | first | loop | timeout |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot_low | 0.5583 | 0.4727 | 5.980 | 7.766 | 0.58 | 7.39, A to VSS | 542.2 | 389.4 | 1 | 1 | 2 |
-| ss_cold_low | 0.6357 | 0.5071 | 6.063 | 5.746 | 8.53 | 7.51, C4 to VREF | 647.8 | 414.8 | 2 | 1 | 2 |
+| ss_hot_low | 0.5583 | 0.4727 | 5.980 | 7.766 | 2.34 | 3.89 + 1.41 hold, C2 to VSS | 542.2 | 389.4 | 1 | 1 | 2 |
+| ss_cold_low | 0.6357 | 0.5071 | 6.063 | 5.746 | 9.31 | 3.88 + 3.50 hold, C1 to VREF | 647.8 | 414.8 | 2 | 1 | 2 |
 
 The first delay takes 2 top delay cells, set at ss_cold_low. The loop delay takes 1 top delay cell, set at ss_hot_low and ss_cold_low. The timeout chain takes 2 kit cells, set at ss_hot_low and ss_cold_low.
 
