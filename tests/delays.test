@@ -9,9 +9,12 @@
 # on the design that shoal::delays::design takes from the committed
 # results (KIT_design.txt) and the comparator netlist of make netlist,
 # kept to their lines of figures. Both kits meet the loop budget, so
-# sky130_over_budget_design.txt keeps the longer t_first and t_dac that
-# SKY130 had under the earlier switch budget, whose loop does not fit.
-# small.lib holds hand-written Liberty cells. No test runs ngspice.
+# sky130_over_budget_design.txt keeps the longer t_first and rail settling
+# that SKY130 had under the earlier switch budget, whose loop does not
+# fit. The design must give a VCM hold, which SG13G2's results and the
+# earlier budget lack, so those two designs carry a stand-in hold of
+# 0.01 ns that leaves their lengths and budgets as they were. small.lib
+# holds hand-written Liberty cells. No test runs ngspice.
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -260,26 +263,44 @@ test delays-3.9 {the kit's typical Liberty gives the delay cell's first table po
 test delays-4.1 {the design is read from the committed results} -body {
     lmap kit {sky130 sg13g2} {
         set record [shoal::sizer::read_results [file join $::root doc sizer $kit.results]]
-        expr {[shoal::delays::design [dict get $record results]] eq [::delays_test::design $kit]}
+        if {[catch {shoal::delays::design [dict get $record results]} design]} {
+            set design
+        } else {
+            expr {$design eq [::delays_test::design $kit]}
+        }
     }
 } -result {1 1}
 
-test delays-4.2 {t_dac is the longest rail settling, not a VCM restore} -body {
-    set results [dict create \
+# Switch results of the sizer with made-up times: two rail records, a
+# VCM restore and the VCM hold
+proc ::delays_test::switch_results {hold} {
+    return [dict create \
         switches [dict create t_first {delays {ss_hot_low 2 ss_cold_low 30}} records {
             {a ref} {bench rail settle {ss_hot_low 12 ss_cold_low 15}}
             {a vss} {bench rail settle {ss_hot_low 18 ss_cold_low 11}}
             {a vcm} {bench restore settle {ss_hot_low 40 ss_cold_low 140}}
-        }] \
+        } hold [dict create settle $hold]] \
         comparator {noise {ss_hot_low {decision_half 5e-10 decision_hundredth 7e-10}
             ss_cold_low {decision_half 6e-10 decision_hundredth 9e-10}}}]
-    set design [shoal::delays::design $results]
-    list [dict get $design t_dac] [dict get $design t_dac_switch]
-} -result {{ss_hot_low 18 ss_cold_low 15} {ss_hot_low {a vss} ss_cold_low {a ref}}}
+}
+
+test delays-4.2 {t_dac is the longest rail settling and the VCM hold added, not a VCM restore} -body {
+    set design [shoal::delays::design [::delays_test::switch_results {ss_hot_low 3.5 ss_cold_low 2.25}]]
+    lmap key {t_dac t_rail t_hold t_dac_switch} {dict get $design $key}
+} -result {{ss_hot_low 21.5 ss_cold_low 17.25} {ss_hot_low 18 ss_cold_low 15} {ss_hot_low 3.5 ss_cold_low 2.25} {ss_hot_low {a vss} ss_cold_low {a ref}}}
+
+test delays-4.2.1 {results without the VCM hold, or without its time at a corner, fail} -body {
+    set results [::delays_test::switch_results {ss_hot_low 3.5 ss_cold_low 2.25}]
+    set none    [dict replace $results switches [dict remove [dict get $results switches] hold]]
+    set partial [::delays_test::switch_results {ss_hot_low 3.5}]
+    list [::delays_test::failure {shoal::delays::design $none}] \
+        [::delays_test::failure {shoal::delays::design $partial}]
+} -result {{delays design: the sizer results have no 'switches hold settle'} {delays design: the VCM hold has no settling time at 'ss_cold_low'}}
 
 test delays-4.3 {results without the bottom-sampled delay at a corner fail} -body {
     set record [shoal::sizer::read_results [file join $::root doc sizer sg13g2.results]]
     set results [dict get $record results]
+    dict set results switches hold settle {ss_hot_low 1 ss_cold_low 1}
     dict unset results switches t_first delays ss_cold_low
     shoal::delays::design $results
 } -returnCodes error -result {delays design: the bottom-sampled step has no delay at 'ss_cold_low'}
@@ -458,15 +479,28 @@ test delays-6.2 {a length that is not a whole number of cells fails} -body {
     shoal::sizer::write_params sg13g2 $results [file join $::delays_test::scratch half.param]
 } -returnCodes error -result {parameter 'logic_loop_length' is not a length in delay cells: 20.5}
 
+# Copy of a kit's committed results. Results without a VCM hold, those of
+# SG13G2, which does not meet it, get the stand-in hold of KIT_design.txt.
+proc ::delays_test::committed_copy {kit path} {
+    set record [shoal::sizer::read_results [file join $::root doc sizer $kit.results]]
+    if {![dict exists $record results switches hold settle]} {
+        dict set record results switches hold settle [dict get [design $kit] t_hold]
+    }
+    shoal::spice::write $path "# [file tail $path]   copy of doc/sizer/$kit.results\n$record\n"
+    return $path
+}
+
 # Runs shoal::sizer::rerun on copies of the committed files, with the
 # step's runs stood in for by the stored logs, and its design by the
-# stored design of that name where one is given
+# stored design of that name where one is given. The copy of the results
+# before the run is kept as before.results.
 proc ::delays_test::rerun {step {kit sg13g2} {name ""}} {
     variable scratch
     variable stand_in
     set copy [file join $scratch rerun_$kit]
     file mkdir $copy
-    file copy -force [file join $::root doc sizer $kit.results] [file join $copy $kit.results]
+    committed_copy $kit [file join $copy $kit.results]
+    file copy -force [file join $copy $kit.results] [file join $copy before.results]
     file copy -force [file join $::root params $kit.param] [file join $copy $kit.param]
     set stand_in [expr {$name eq "" ? "" : [design $kit $name]}]
     rename ::shoal::delays::size ::delays_test::size
@@ -485,7 +519,7 @@ proc ::delays_test::rerun {step {kit sg13g2} {name ""}} {
 
 test delays-6.3 {the step alone replaces its figures and leaves the rest of the results and parameters} -body {
     lassign [::delays_test::rerun delays] status result copy
-    set before [shoal::sizer::read_results [file join $::root doc sizer sg13g2.results]]
+    set before [shoal::sizer::read_results [file join $copy before.results]]
     set after  [shoal::sizer::read_results [file join $copy sg13g2.results]]
     set old [split [string trim [shoal::spice::read_text [file join $::root params sg13g2.param]]] \n]
     set new [split [string trim [shoal::spice::read_text [file join $copy sg13g2.param]]] \n]
@@ -505,9 +539,65 @@ test delays-6.4 {a step alone that fails its budget records itself, writes no le
         [llength [lsearch -all -regexp $new {^\.param (logic|dly)_}]] [expr {$new eq [lrange $old 0 end-30]}]
 } -output "sizer: sky130 delay chains\n" -result {1 {delays step: loop budget at ss_hot_low:} 0 0 1}
 
-test delays-6.5 {only the delays step runs alone} -body {
+test delays-6.5 {only the array steps and the delays step run alone} -body {
     lrange [::delays_test::rerun switches] 0 1
-} -result {1 {sizer: only the delays step runs alone, not 'switches'}}
+} -result {1 {sizer: only the array steps and the delays step run alone, not 'switches'}}
+
+# Runs shoal::sizer::rerun of the array steps on copies of the committed
+# SG13G2 files, the array steps stood in for by the committed switches
+# with a VCM hold of 0.5 and 0.75 ns, and the delays step by the stored
+# logs on the stored design. Both stand-ins record what they are given.
+proc ::delays_test::rerun_array {} {
+    variable scratch
+    variable given
+    variable switches
+    set copy [file join $scratch rerun_array]
+    file mkdir $copy
+    committed_copy sg13g2 [file join $copy sg13g2.results]
+    file copy -force [file join $copy sg13g2.results] [file join $copy before.results]
+    file copy -force [file join $::root params sg13g2.param] [file join $copy sg13g2.param]
+    set switches [dict get [shoal::sizer::read_results [file join $copy before.results]] results switches]
+    dict set switches hold settle {ss_hot_low 0.5 ss_cold_low 0.75}
+    set given [dict create]
+
+    rename ::shoal::sizer::Array ::delays_test::Array
+    proc ::shoal::sizer::Array {kit folder netlist mismatch} {
+        dict set ::delays_test::given array [dict create kit $kit folder $folder netlist $netlist mismatch $mismatch]
+        return [dict create switches $::delays_test::switches]
+    }
+    rename ::shoal::delays::size ::delays_test::size
+    proc ::shoal::delays::size {kit folder design netlist args} {
+        dict set ::delays_test::given delays [dict create folder $folder design $design]
+        return [analyse $kit [::delays_test::design $kit] [::delays_test::stored $kit]]
+    }
+    set status [catch {shoal::sizer::rerun sg13g2 array [file join $copy sg13g2.results] \
+        [file join $copy sg13g2.param] [file join $copy run]} result]
+    rename ::shoal::sizer::Array ""
+    rename ::delays_test::Array ::shoal::sizer::Array
+    rename ::shoal::delays::size ""
+    rename ::delays_test::size ::shoal::delays::size
+    return [list $status $result $copy]
+}
+
+test delays-6.5.1 {the array steps run again take the committed mismatch and record their run, and the delays step follows on their hold} -body {
+    lassign [::delays_test::rerun_array] status result copy
+    set before [shoal::sizer::read_results [file join $copy before.results]]
+    set after  [shoal::sizer::read_results [file join $copy sg13g2.results]]
+    set array  [dict get $::delays_test::given array]
+    set delays [dict get $::delays_test::given delays]
+    set design [dict get $delays design]
+    set sums [lmap corner {ss_hot_low ss_cold_low} {
+        expr {[dict get $design t_dac $corner] == [dict get $design t_rail $corner] + [dict get $design t_hold $corner]}
+    }]
+    list $status [dict get $array kit] [file tail [dict get $array folder]] \
+        [::shoal::netlist::relative [dict get $array netlist]] \
+        [expr {[dict get $array mismatch] eq [dict get $before results mismatch]}] \
+        [file tail [file dirname [dict get $delays folder]]]/[file tail [dict get $delays folder]] \
+        [dict get $design t_hold] $sums [dict get $after results switches hold settle] \
+        [dict get $after results array_run command] [dict get $after results delays command] \
+        [regexp {^[0-9a-f]+( with uncommitted changes)?$} [dict get $after results array_run commit]] \
+        [expr {[dict get $after commit] eq [dict get $before commit]}] [dict get $after command]
+} -output "sizer: sg13g2 delay chains\n" -result {0 sg13g2 run build/netlist/sg13g2/sar8_comparator.spice 1 run/delays {ss_hot_low 0.5 ss_cold_low 0.75} {1 1} {ss_hot_low 0.5 ss_cold_low 0.75} {tclsh bin/shoal size --kit sg13g2 --step array} {tclsh bin/shoal size --kit sg13g2 --step array} 1 1 {make size KIT=sg13g2}}
 
 test delays-6.6 {the delays of a whole run carry the run's commit and command} -body {
     set path [shoal::sizer::write_results sg13g2 [dict create measured {} delays {params {} met 1}] \
@@ -537,7 +627,8 @@ proc ::delays_test::whole_run {} {
         }
         ::shoal::switches::size {kit folder design} {
             return {t_track {time 100} t_first {delays {ss_hot_low 2 ss_cold_low 30}} records {
-                {a ref} {bench rail settle {ss_hot_low 12 ss_cold_low 15}}}}
+                {a ref} {bench rail settle {ss_hot_low 12 ss_cold_low 15}}}
+                hold {settle {ss_hot_low 3 ss_cold_low 4.5}}}
         }
         ::shoal::sampling::size {kit folder design} {
             return {params {{smp_w 1.0 {input settling}} {smp_l 0.15 {least length}}}}
@@ -562,12 +653,12 @@ proc ::delays_test::whole_run {} {
     return [list $status $result]
 }
 
-test delays-6.7 {a whole run sizes the delays last, on the final switches and the sized comparator} -body {
+test delays-6.7 {a whole run sizes the delays last, on the final switches with their hold and the sized comparator} -body {
     lassign [::delays_test::whole_run] status result
     set delays [dict get $result delays]
     list $status [dict get $delays folder] [dict get $delays netlist] [dict get $delays design t_first] \
-        [dict get $delays design t_dac]
-} -output {*sizer: sg13g2 delay chains*} -match glob -result {0 delays comparator.spice {ss_hot_low 2 ss_cold_low 30} {ss_hot_low 12 ss_cold_low 15}}
+        [dict get $delays design t_dac] [dict get $delays design t_rail] [dict get $delays design t_hold]
+} -output {*sizer: sg13g2 delay chains*} -match glob -result {0 delays comparator.spice {ss_hot_low 2 ss_cold_low 30} {ss_hot_low 15 ss_cold_low 19.5} {ss_hot_low 12 ss_cold_low 15} {ss_hot_low 3 ss_cold_low 4.5}}
 
 # ---------------------------------------------------------------------------
 # Delay cell in the top
