@@ -11,9 +11,11 @@ namespace eval ::shoal::switches {
     # Groups of one side and their units, most significant first
     variable groups {a 32 b 32 c 32 c4 16 c3 8 c2 4 c1 2 c0 1 t 1}
 
-    # Width grid, four steps an octave from the kit minimum
+    # Width grid, four steps an octave from the kit minimum, long enough
+    # for SG13G2's VCM switch of 32 units, which needs about 130 um to
+    # hold at ss_cold_low
     variable ratio [expr {pow(2.0, 0.25)}]
-    variable steps 36
+    variable steps 44
 
     # Hand check of one rail switch against its transient
     variable hand {group a switch vss corner ss_cold_low low 0.8 high 1.6}
@@ -395,9 +397,10 @@ proc ::shoal::switches::netlist {kit design corner bench} {
         hold {
             # The group of rank 'moving' steps from VCM to VREF on side p
             # and to VSS on side n through an ideal switch. The groups
-            # above it sit at their rails, held here by ideal sources, and
-            # those below it rest on their VCM switches, whose gates are
-            # at VDD throughout.
+            # above it, at their rails in the converter, are held at VCM
+            # by ideal sources, which gives the same step. Those below it
+            # rest on their VCM switches, whose gates are at VDD
+            # throughout.
             foreach side {p n} level {vref 0} {
                 foreach group [dict keys $groups] {
                     set bottom [plate $side $group]
