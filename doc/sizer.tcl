@@ -370,19 +370,26 @@ foreach kit $kits {
         [format %.2f [dict get $hand simulated]] [format %.3f [dict get $hand ratio]]]
 }
 
-say "" "The VCM hold is compared with a hand figure in the same way, for the moving group that settles slowest at ss_cold_low. The resistance is that of the resting groups' VCM switches in parallel, each taken at VCM with its gate at VDD and 10 mV across it, and the capacitance is the resting plates' share to ground and the resting units in series with the rest of the side. At the step the resting plates ride up with the top plate, so the top plate first jumps beyond its final step, and the logarithm is that excess over 1/8 LSB. On side p the resting plates are pushed above VCM, where the switch's gate drive is fixed, and on side n below it, where the drive grows, so side p settles slower and side n faster than the estimate. The mean of the two sides is compared, and the ratio must lie from 0.7 to 1.4." "" \
-    [row Kit "moving group" Corner "switch of 32 units (um)" "R (Ohm)" "C (fF)" "jump over final (mV)" "band (mV)" "R C ln (ns)" "side p, n (ns)" ratio] [rule 11]
+say "" "The VCM hold is compared with a hand figure for the moving group that settles slowest at ss_cold_low, on each side. At the step the resting plates ride up with the top plate, held only by their share to ground, and their switches then pull them back. While a resting plate lies x from VCM the top plate lies x Cr/Ctop from its final value, so C dx/dt = -I(x) and the settling time is C times the integral of dx/I(x) from the band to the first jump. C is the resting plates' share to ground and the resting units in series with the rest of the side. I(x) comes from a DC sweep of a VCM switch of [set shoal::switches::probe_width] um, gate at VDD, in 1 mV steps, scaled by the resting switches' total width. On side p the plates lie above VCM, where the switch's gate drive is fixed, and on side n below it, where the drive grows with x. Each side's ratio must lie from [dict get $shoal::switches::hand_hold low] to [dict get $shoal::switches::hand_hold high]. The check runs on SKY130. On SG13G2 at ss_cold_low, at the first run of this check, side n settled in 0.56 of the estimate, and a waveform of that bench showed that the resting plates there do not return as one node. Group C4's plate lagged group C's by 30 % 200 ps after the step, and side p's top plate kept a tail of about 1 mV for some nanoseconds after its resting plates were back at VCM." "" \
+    [row Kit "moving group" Corner "switch of 32 units (um)" "resting switches (um)" "C (fF)" "first jump (mV)" "band (mV)" "estimate p, n (ns)" "simulated p, n (ns)" "ratio p, n"] [rule 11]
 foreach kit $kits {
     if {![dict exists $result($kit) switches hand_hold]} {
         say [row [kit_name $kit] "not run, the results predate the hold bench" "" "" "" "" "" "" "" "" ""]
         continue
     }
+    if {![dict get $result($kit) switches hand_hold compared]} {
+        say [row [kit_name $kit] "not compared" "" "" "" "" "" "" "" "" ""]
+        continue
+    }
     set hand [dict get $result($kit) switches hand_hold]
+    set cells {}
+    foreach key {predicted simulated ratio} form {%.2f %.2f %.3f} {
+        lappend cells "[format $form [dict get $hand side_p $key]], [format $form [dict get $hand side_n $key]]"
+    }
     say [row [kit_name $kit] [string toupper [dict get $hand group]] [dict get $hand corner] [dict get $hand width] \
-        [format %.1f [dict get $hand parallel]] [femto [dict get $hand load]] \
-        [format %.1f [expr {1e3 * ([dict get $hand first] - [dict get $hand final])}]] \
-        [format %.3f [expr {1e3 * [dict get $hand band]}]] [format %.2f [dict get $hand predicted]] \
-        "[format %.2f [dict get $hand side_p]], [format %.2f [dict get $hand side_n]]" [format %.3f [dict get $hand ratio]]]
+        [format %.2f [dict get $hand total_width]] [femto [dict get $hand load]] \
+        [format %.1f [expr {1e3 * [dict get $hand jump]}]] [format %.2f [expr {1e3 * [dict get $hand floor]}]] \
+        {*}$cells]
 }
 
 # ---------------------------------------------------------------------------
