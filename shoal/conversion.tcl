@@ -36,11 +36,13 @@ namespace eval ::shoal::conversion {
     # a conversion and draws about 0.1 pJ.
     variable kit_steps {sg13g2 {method gear rshunt 1e10}}
 
-    # Device bypass skips devices whose terminals have not moved. On one
-    # SKY130 conversion it left the iterations and the VREF charge within
-    # 0.013 % as they were and took 21 % less CPU. SG13G2's compiled
+    # Device bypass, which skips devices whose terminals have not moved,
+    # is off. It took 21 % off the CPU time of a SKY130 conversion at tt,
+    # but at ss_cold_low it let the comparator's latch settle into its
+    # other state about 5 ns into a held decision, on a long time step,
+    # where the run without it held the decision. SG13G2's compiled
     # models have no bypass.
-    variable bypass 1
+    variable bypass 0
 
     # Codes converted, at the centres of the model's codes on the array's
     # k and Cp at typical. Each region of the search on both signs, 6 and

@@ -91,7 +91,7 @@ test conversion-1.4 {the deck runs one thread, KLU, trtol 1, the steps and a sta
         [llength [lsearch -all -regexp $lines {^meas tran done_}]] \
         [lsearch -inline -glob $lines "VCLK *"] [lsearch -inline -glob $lines "Croute_p *"] \
         [lsearch -inline -glob $lines "meas tran charge_8 *"]
-} -result {{{.options klu} {.option trtol=1 bypass=1 method=trap} {set num_threads=1} {tran 2e-09 9e-06 0 2e-09 uic}} 8 {VCLK    clk  0 pulse(0 {vdd} 0 100e-12 100e-12 4.999e-07 1e-6)} {Croute_p xdut.top_p 0 1.369e-13} {meas tran charge_8 integ i(vref) from=8e-06 to=9e-06}}
+} -result {{{.options klu} {.option trtol=1 bypass=0 method=trap} {set num_threads=1} {tran 2e-09 9e-06 0 2e-09 uic}} 8 {VCLK    clk  0 pulse(0 {vdd} 0 100e-12 100e-12 4.999e-07 1e-6)} {Croute_p xdut.top_p 0 1.369e-13} {meas tran charge_8 integ i(vref) from=8e-06 to=9e-06}}
 
 test conversion-1.4.1 {SG13G2 takes Gear's method and a shunt, SKY130 the trapezoidal rule alone} -body {
     list [shoal::conversion::steps_of sg13g2] [shoal::conversion::steps_of sky130] \

@@ -223,9 +223,9 @@ test sweep-2.0 {a high time moves the clock's pulse, the DONE window and the hol
     set shoal::sweep::high_time ""
 } -result {{VCLK    clk  0 pulse(0 {vdd} 0 100e-12 100e-12 1.499e-07 1e-6)} {meas tran done_1 when v(done)=0.9 rise=1 td=1.15e-06} {meas tran hold_0_1 find v(d0) at=2.149e-06} {tran 2e-09 3.152e-06 0 2e-09 uic}}
 
-test sweep-2.1 {the deck takes the header, KLU, trtol 1, bypass, the method and the cells, the library after the netlist} -body {
+test sweep-2.1 {the deck takes the header, KLU, trtol 1, no bypass, the method and the cells, the library after the netlist} -body {
     lrange [sweep_test::deck 2] 1 5
-} -match glob -result {{.include */build/tests/sweep/header.spice} {.options klu} {.option trtol=1 bypass=1 method=trap} {.include */build/tests/sweep/sar8.spice} {.include */sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice}}
+} -match glob -result {{.include */build/tests/sweep/header.spice} {.options klu} {.option trtol=1 bypass=0 method=trap} {.include */build/tests/sweep/sar8.spice} {.include */sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice}}
 
 test sweep-2.2 {the supplies, the clock and the top with both top plates' wiring} -body {
     set lines [sweep_test::deck 2]
@@ -267,7 +267,7 @@ test sweep-2.5 {the run stops 2 ns after the falling edge of CLK that follows th
 test sweep-2.6 {SG13G2 takes the conversion bench's settings of its kit, and its cells} -body {
     set lines [sweep_test::deck 2 1 sg13g2]
     list [lsearch -inline -glob $lines "tran *"] [lsearch -inline -glob $lines ".option trtol=*"] [lindex $lines 5]
-} -match glob -result {{tran 2e-09 3.502e-06 0 2e-09 uic} {.option trtol=1 bypass=1 method=gear rshunt=1e10} {.include */ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice}}
+} -match glob -result {{tran 2e-09 3.502e-06 0 2e-09 uic} {.option trtol=1 bypass=0 method=gear rshunt=1e10} {.include */ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice}}
 
 test sweep-2.7 {each conversion measures DONE, D at DONE and before the next falling edge, and three charges} -body {
     set lines [sweep_test::deck]
