@@ -215,7 +215,7 @@ The bounds came out as follows, from the runs named in section 4.
 
 The unit is 5.10 um on SKY130, where the window bound wins, and 5.20 um on SG13G2, where the window bound wins. One grid step below, on SKY130 a unit of 5.05 um spreads Cp/Cu over the corners more widely than the window of 0.8 Cu, and on SG13G2 a unit of 5.15 um puts Cp/Cu above the window of k = 4 at ff_cold_high. The kit's capacitance corners move Cu by 10 to 15 % while the routing estimate stays fixed, which widens the spread.
 
-The SKY130 array takes k = 4 and a padding capacitor of 4.65 um square, with the least room of 0.009 Cu at ss_hot_low, `tclsh bin/shoal size --kit sky130 --step array` at commit d38312b.
+The SKY130 array takes k = 4 and a padding capacitor of 4.65 um square, with the least room of 0.009 Cu at ss_hot_low, `tclsh bin/shoal size --kit sky130 --step array` at commit a3dc6c2.
 
 | Corner | comparator (fF) | switch (fF) | route (fF) | padding (fF) | Cp (fF) | Cu (fF) | Cp/Cu | room (Cu) | range_ratio |
 |---|---|---|---|---|---|---|---|---|---|
@@ -224,14 +224,14 @@ The SKY130 array takes k = 4 and a padding capacitor of 4.65 um square, with the
 | ss_cold_low | 7.45 | 0.34 | 136.86 | 53.43 | 198.08 | 63.71 | 3.109 | 0.009 | 0.9930 |
 | ff_cold_high | 7.23 | 0.31 | 136.86 | 39.40 | 183.80 | 47.30 | 3.886 | 0.014 | 0.9991 |
 
-The SG13G2 array takes k = 4 and no padding, with the least room of 0.026 Cu at ff_cold_high, `make size KIT=sg13g2` at commit 8d7cdca.
+The SG13G2 array takes k = 4 and no padding, with the least room of 0.028 Cu at ff_cold_high, `tclsh bin/shoal size --kit sg13g2 --step array` at commit a3dc6c2.
 
 | Corner | comparator (fF) | switch (fF) | route (fF) | padding (fF) | Cp (fF) | Cu (fF) | Cp/Cu | room (Cu) | range_ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 10.30 | 0.65 | 133.63 | 0.00 | 144.58 | 41.39 | 3.493 | 0.393 | 0.9960 |
-| ss_hot_low | 10.25 | 0.68 | 133.63 | 0.00 | 144.56 | 45.46 | 3.180 | 0.080 | 0.9936 |
-| ss_cold_low | 10.24 | 0.66 | 133.63 | 0.00 | 144.54 | 45.44 | 3.181 | 0.081 | 0.9936 |
-| ff_cold_high | 10.36 | 0.63 | 133.63 | 0.00 | 144.62 | 37.33 | 3.874 | 0.026 | 0.9990 |
+| tt | 10.30 | 0.55 | 133.63 | 0.00 | 144.48 | 41.39 | 3.491 | 0.391 | 0.9960 |
+| ss_hot_low | 10.25 | 0.57 | 133.63 | 0.00 | 144.46 | 45.46 | 3.177 | 0.077 | 0.9936 |
+| ss_cold_low | 10.24 | 0.56 | 133.63 | 0.00 | 144.44 | 45.44 | 3.179 | 0.079 | 0.9936 |
+| ff_cold_high | 10.36 | 0.53 | 133.63 | 0.00 | 144.52 | 37.33 | 3.872 | 0.028 | 0.9990 |
 
 The room is the distance to the nearer end of the window, so the unit at the window bound leaves almost none at the corner named. The 0.1 Cu inside each end of the window is the plan's margin. range_ratio is the held full scale over 128 units, which the window holds between 127.1/128 and 127.9/128 as the linearity bench's own row will require.
 
@@ -252,11 +252,11 @@ The loop has 300 ns for up to 9 compares when CLK is high for 500 ns. It is shar
 The benches and their limits are these.
 
 - Rail settling. One group moves from VCM to VREF on one side and to VSS on the other, with the top plates floating and the other groups held at VCM by ideal sources. Each top plate must settle to 1/8 LSB of its final value within t_rail = 4 ns from the driver's input edge, so that the two sides, which approach from opposite directions, leave at most 1/4 LSB of differential error. The LSB is the group's final differential step over its units. The switch to VREF and the switch to VSS are each judged on their own side.
-- VCM hold. The same step, with the moving group driven by an ideal switch. The groups above it sit at their rails, held by ideal sources, and the groups below it rest on their VCM switches. Those plates ride up with the top plate at the step and are pulled back through their switches, so the moving group's rail switch and their VCM switches charge the same series capacitance and their settling times add. Each top plate must settle to 1/8 LSB within t_hold = 4 ns for every moving group. The bench sweeps the VCM switch of 32 units over the grid, and each group's switch is that width scaled by its units, four grid steps an octave, so every resting plate returns with the same time constant. On side p the plates are pushed above VCM, where the NMOS source is VCM and its gate drive is fixed, so side p is the slower. The delays step takes the sum of the longest rail settling and the hold's settling as the DAC step of the loop (section 8).
+- VCM hold. The same step, with the moving group driven by an ideal switch. The groups above it, which sit at their rails in the converter, are held by ideal sources, and the groups below it rest on their VCM switches. Those plates ride up with the top plate at the step and are pulled back through their switches, so the moving group's rail switch and their VCM switches charge the same series capacitance and their settling times add. Each top plate must settle to 1/8 LSB within t_hold = 4 ns for every moving group. The bench sweeps the VCM switch of 32 units over the grid, and each group's switch is that width scaled by its units, four grid steps an octave, so every resting plate returns with the same time constant. On side p the plates are pushed above VCM, where the NMOS source is VCM and its gate drive is fixed, so side p is the slower. The delays step takes the sum of the longest rail settling and the hold's settling as the DAC step of the loop (section 8).
 - Bottom-sampled step. After the top plates open, the k units of T, C0 and C1 step from the input to VCM, from VREF on one side and from VSS on the other at full scale, with the top plates floating. The differential top-plate voltage must settle to 1/16 LSB within t_first = 10 ns, and the delay it needs at the chosen width is the delay that the logic must give before the sign compare (third review of the plan, finding 16).
 - VCM restore. With the top plates held at VCM, every group returns from VREF or VSS. The differential error that the array then samples is the sum over the groups of their units times the difference of the two sides' bottom-plate errors over VREF, in LSB. The 1/4 LSB allowed is shared in proportion to the units, so every bottom plate must come within VREF / (8 x 127) of VCM, within t_restore = 150 ns. t_track, the window in which the sampling switch of section 7 must settle, is the longest restore at the chosen widths or t_restore, whichever is longer, and must not exceed 250 ns. Every VCM switch takes the widest of its hold, restore and bottom-sampled widths.
 
-The SKY130 rail switches came out as follows, `tclsh bin/shoal size --kit sky130 --step array` at commit d38312b. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
+The SKY130 rail switches came out as follows, `tclsh bin/shoal size --kit sky130 --step array` at commit a3dc6c2. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
 
 | Group | units | to VREF (um) | settling (ns) | set at | to VSS (um) | settling (ns) | set at |
 |---|---|---|---|---|---|---|---|
@@ -285,50 +285,48 @@ The VCM switch of 32 units must be 38.01 um to hold, set at ss_cold_low (15.98 u
 
 With k = 4, the bottom-sampled step needs a delay of 9.3 ns before the sign compare, set at ss_cold_low (2.3 ns at ss_hot_low and 9.3 ns at ss_cold_low), which the first delay of section 8 provides. The longest restore at the chosen widths takes 12.9 ns at ss_cold_low, so the sampling switch of section 7 has t_track = 150.0 ns to settle, within the 250 ns allowed. The converter's datasheet gives the CLK high time from t_track to 500 ns.
 
-The SG13G2 switches below predate the VCM hold bench and the single NMOS switch to VCM, `make size KIT=sg13g2` at commit 8d7cdca. Their VCM switches were transmission gates whose PMOS was twice the NMOS, sized for the restore and the bottom-sampled step alone.
-
-The SG13G2 rail switches came out as follows, `make size KIT=sg13g2` at commit 8d7cdca. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
+The SG13G2 rail switches came out as follows, `tclsh bin/shoal size --kit sg13g2 --step array` at commit a3dc6c2. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
 
 | Group | units | to VREF (um) | settling (ns) | set at | to VSS (um) | settling (ns) | set at |
 |---|---|---|---|---|---|---|---|
-| A | 32 | 2.4 | 7.9 / 7.0 | ss_hot_low and ss_cold_low | 1.01 | 7.6 / 6.5 | ss_hot_low |
-| B | 32 | 2.4 | 7.9 / 7.0 | ss_hot_low and ss_cold_low | 1.01 | 7.6 / 6.5 | ss_hot_low |
-| C | 32 | 2.4 | 7.9 / 7.0 | ss_hot_low and ss_cold_low | 1.01 | 7.6 / 6.5 | ss_hot_low |
-| C4 | 16 | 1.2 | 7.8 / 6.9 | ss_hot_low and ss_cold_low | 0.6 | 6.9 / 6.0 | ss_hot_low |
-| C3 | 8 | 0.6 | 6.9 / 6.2 | ss_hot_low | 0.25 | 7.7 / 6.7 | ss_hot_low |
-| C2 | 4 | 0.21 | 7.7 / 6.8 | ss_hot_low | 0.15 | 3.7 / 3.2 | ss_hot_low and ss_cold_low |
+| A | 32 | 5.71 | 3.5 / 3.1 | ss_hot_low | 2.02 | 3.7 / 3.1 | ss_hot_low |
+| B | 32 | 5.71 | 3.5 / 3.1 | ss_hot_low | 2.02 | 3.7 / 3.1 | ss_hot_low |
+| C | 32 | 5.71 | 3.5 / 3.1 | ss_hot_low | 2.02 | 3.7 / 3.1 | ss_hot_low |
+| C4 | 16 | 2.85 | 3.5 / 3.1 | ss_hot_low | 1.01 | 4.0 / 3.4 | ss_hot_low and ss_cold_low |
+| C3 | 8 | 1.2 | 3.6 / 3.2 | ss_hot_low | 0.5 | 4.0 / 3.5 | ss_hot_low and ss_cold_low |
+| C2 | 4 | 0.5 | 3.6 / 3.3 | ss_hot_low | 0.15 | 3.7 / 3.2 | ss_hot_low and ss_cold_low |
 | C1 | 2 | 0.15 | 3.4 / 2.7 | ss_hot_low and ss_cold_low | 0.15 | 1.6 / 1.4 | ss_hot_low and ss_cold_low |
 | C0 | 1 | 0.15 | 1.3 / 1.1 | ss_hot_low and ss_cold_low | 0.15 | 0.7 / 0.6 | ss_hot_low and ss_cold_low |
 
-Its VCM switches follow, with the bench that set each width and that bench's time. Each gate's PMOS was twice the NMOS.
+The VCM switch of 32 units must be 129.16 um to hold, set at ss_cold_low (27.15 um at ss_hot_low and 129.16 um at ss_cold_low). At that width the slowest moving group, B at ss_cold_low, settles in 0.5 ns at ss_hot_low and 3.0 ns at ss_cold_low. Its VCM switches follow, with the bench that set each width and that bench's time.
 
 | Group | NMOS (um) | set by | hold, restore or step (ns) |
 |---|---|---|---|
-| A | 4.04 | VCM restore, ss_cold_low | 19.0 / 127.4 |
-| B | 4.04 | VCM restore, ss_cold_low | 19.0 / 127.4 |
-| C | 4.04 | VCM restore, ss_cold_low | 19.0 / 127.4 |
-| C4 | 2.4 | VCM restore, ss_cold_low | 17.1 / 128.3 |
-| C3 | 1.43 | VCM restore, ss_cold_low | 15.2 / 124.3 |
-| C2 | 0.85 | VCM restore, ss_cold_low | 13.8 / 121.6 |
-| C1 | 2.4 | bottom-sampled step, ss_cold_low | 1.5 / 9.1 |
-| C0 | 1.2 | bottom-sampled step, ss_cold_low | 1.5 / 9.1 |
-| T | 1.2 | bottom-sampled step, ss_cold_low | 1.5 / 9.1 |
+| A | 129.16 | VCM hold, ss_cold_low | 0.5 / 3.0 |
+| B | 129.16 | VCM hold, ss_cold_low | 0.5 / 3.0 |
+| C | 129.16 | VCM hold, ss_cold_low | 0.5 / 3.0 |
+| C4 | 64.58 | VCM hold, ss_cold_low | 0.5 / 3.0 |
+| C3 | 32.29 | VCM hold, ss_cold_low | 0.5 / 3.0 |
+| C2 | 16.15 | VCM hold, ss_cold_low | 0.5 / 3.0 |
+| C1 | 11.42 | bottom-sampled step, ss_cold_low | 1.4 / 9.1 |
+| C0 | 5.71 | bottom-sampled step, ss_cold_low | 1.4 / 9.1 |
+| T | 5.71 | bottom-sampled step, ss_cold_low | 1.4 / 9.1 |
 
-With k = 4, the bottom-sampled step needs a delay of 9.1 ns before the sign compare, set at ss_cold_low (1.5 ns at ss_hot_low and 9.1 ns at ss_cold_low), which the first delay of section 8 provides. The longest restore at the chosen widths takes 128.3 ns at ss_cold_low, so the sampling switch of section 7 has t_track = 128.3 ns to settle, within the 250 ns allowed. The converter's datasheet gives the CLK high time from t_track to 500 ns.
+With k = 4, the bottom-sampled step needs a delay of 9.1 ns before the sign compare, set at ss_cold_low (1.4 ns at ss_hot_low and 9.1 ns at ss_cold_low), which the first delay of section 8 provides. The longest restore at the chosen widths takes 12.3 ns at ss_cold_low, so the sampling switch of section 7 has t_track = 150.0 ns to settle, within the 250 ns allowed. The converter's datasheet gives the CLK high time from t_track to 500 ns.
 
 One settling time of each kit is compared with a hand figure, the switch's on-resistance from an operating point at the corner with 10 mV across it, times the capacitance its bottom plate sees, times the logarithm of the step over the tolerance. Each side carries half of the differential step and settles to 1/8 LSB of it, so the logarithm is ln(4 units). The switch starts the step at a large drain voltage, where its resistance is higher than at the end, so the transient runs 20 to 35 % longer than the estimate. The ratio must lie from 0.8 to 1.6, which fails a factor of 2 either way.
 
 | Kit | Switch | Corner | width (um) | R_on (kOhm) | load (fF) | R C ln (ns) | transient (ns) | ratio |
 |---|---|---|---|---|---|---|---|---|
 | SKY130 | A to VSS | ss_cold_low | 3.36 | 0.228 | 1643.04 | 1.82 | 2.38 | 1.307 |
-| SG13G2 | A to VSS | ss_cold_low | 1.01 | 0.853 | 1172.01 | 4.85 | 6.39 | 1.317 |
+| SG13G2 | A to VSS | ss_cold_low | 2.02 | 0.393 | 1172.01 | 2.23 | 2.98 | 1.336 |
 
-The VCM hold is compared with a hand figure in the same way, for the moving group that settles slowest at ss_cold_low. The resistance is that of the resting groups' VCM switches in parallel, each taken at VCM with its gate at VDD and 10 mV across it, and the capacitance is the resting plates' share to ground and the resting units in series with the rest of the side. At the step the resting plates ride up with the top plate, so the top plate first jumps beyond its final step, and the logarithm is that excess over 1/8 LSB. On side p the resting plates are pushed above VCM, where the switch's gate drive is fixed, and on side n below it, where the drive grows, so side p settles slower and side n faster than the estimate. The mean of the two sides is compared, and the ratio must lie from 0.7 to 1.4.
+The VCM hold is compared with a hand figure for the moving group that settles slowest at ss_cold_low, on each side. At the step the resting plates ride up with the top plate, held only by their share to ground, and their switches then pull them back. While a resting plate lies x from VCM the top plate lies x Cr/Ctop from its final value, so C dx/dt = -I(x) and the settling time is C times the integral of dx/I(x) from the band to the first jump. C is the resting plates' share to ground and the resting units in series with the rest of the side. I(x) comes from a DC sweep of a VCM switch of 10 um, gate at VDD, in 1 mV steps, scaled by the resting switches' total width. On side p the plates lie above VCM, where the switch's gate drive is fixed, and on side n below it, where the drive grows with x. Each side's ratio must lie from 0.75 to 1.33. The check runs on SKY130. On SG13G2 at ss_cold_low, at the first run of this check, side n settled in 0.56 of the estimate, and a waveform of that bench showed that the resting plates there do not return as one node. Group C4's plate lagged group C's by 30 % 200 ps after the step, and side p's top plate kept a tail of about 1 mV for some nanoseconds after its resting plates were back at VCM.
 
-| Kit | moving group | Corner | switch of 32 units (um) | R (Ohm) | C (fF) | jump over final (mV) | band (mV) | R C ln (ns) | side p, n (ns) | ratio |
+| Kit | moving group | Corner | switch of 32 units (um) | resting switches (um) | C (fF) | first jump (mV) | band (mV) | estimate p, n (ns) | simulated p, n (ns) | ratio p, n |
 |---|---|---|---|---|---|---|---|---|---|---|
-| SKY130 | C | ss_cold_low | 38.01 | 361.0 | 1643.04 | 59.9 | 1.545 | 2.17 | 3.50, 1.36 | 1.120 |
-| SG13G2 | not run, the results predate the hold bench |  |  |  |  |  |  |  |  |  |
+| SKY130 | C | ss_cold_low | 38.01 | 38.02 | 1673.03 | 240.9 | 6.33 | 3.52, 1.25 | 3.50, 1.36 | 0.995, 1.084 |
+| SG13G2 | not compared |  |  |  |  |  |  |  |  |  |
 
 ## 7 Bootstrapped input switch
 
@@ -336,7 +334,7 @@ Each input reaches its top plate through a bootstrapped NMOS switch, drawn once 
 
 sample_settle.sp runs both sides with every unit of the array as its own kit capacitor, Cp and the padding of section 5, and the k bottom-sampled units on BOT. The inputs step by VREF differentially from VCM at the CLK edge, and the differential top-plate voltage must enter and stay within 1/4 LSB of its final value within t_track of section 6. The width is bisected on the switch grid at ss_hot_low and ss_cold_low, and the picker takes the larger least width. sample_resistance.sp gives the on-resistance at the end of the track phase, with 10 mV across the switch, at 9 input levels from VSS to VDD, and sample_linearity.sp holds 11 differential inputs across 2 VREF p-p at every locked corner.
 
-The SKY130 switch came out at 0.84 um, set at ss_hot_low, with a boot capacitor of 4.10 um square, `tclsh bin/shoal size --kit sky130 --step array` at commit d38312b. It settles as follows, against t_track of 150.0 ns.
+The SKY130 switch came out at 0.84 um, set at ss_hot_low, with a boot capacitor of 4.10 um square, `tclsh bin/shoal size --kit sky130 --step array` at commit a3dc6c2. It settles as follows, against t_track of 150.0 ns.
 
 | Corner | least width (um) | settling at 0.84 um (ns) | boost p, n (V) |
 |---|---|---|---|
@@ -357,37 +355,37 @@ Its on-resistance across the input range follows.
 | 1.417 | 2616 | 1704 |
 | 1.620 | 2705 | 1777 |
 
-The SG13G2 switch came out at 0.71 um, set at ss_hot_low and ss_cold_low, with a boot capacitor of 3.90 um square, `make size KIT=sg13g2` at commit 8d7cdca. It settles as follows, against t_track of 128.3 ns.
+The SG13G2 switch came out at 0.6 um, set at ss_hot_low and ss_cold_low, with a boot capacitor of 3.75 um square, `tclsh bin/shoal size --kit sg13g2 --step array` at commit a3dc6c2. It settles as follows, against t_track of 150.0 ns.
 
-| Corner | least width (um) | settling at 0.71 um (ns) | boost p, n (V) |
+| Corner | least width (um) | settling at 0.6 um (ns) | boost p, n (V) |
 |---|---|---|---|
-| ss_hot_low | 0.71 | 107.25 | 0.913, 0.957 |
-| ss_cold_low | 0.71 | 106.75 | 0.913, 0.957 |
+| ss_hot_low | 0.6 | 129.87 | 0.914, 0.958 |
+| ss_cold_low | 0.6 | 130.81 | 0.913, 0.956 |
 
 Its on-resistance across the input range follows.
 
 | VIN (V) | ss_hot_low (Ohm) | ss_cold_low (Ohm) |
 |---|---|---|
-| 0.000 | 1955 | 1705 |
-| 0.135 | 2117 | 1889 |
-| 0.270 | 2285 | 2093 |
-| 0.405 | 2467 | 2318 |
-| 0.540 | 2578 | 2456 |
-| 0.675 | 2784 | 2719 |
-| 0.810 | 3010 | 3014 |
-| 0.945 | 3259 | 3346 |
-| 1.080 | 3535 | 3722 |
+| 0.000 | 2363 | 2067 |
+| 0.135 | 2560 | 2293 |
+| 0.270 | 2764 | 2543 |
+| 0.405 | 2984 | 2820 |
+| 0.540 | 3118 | 2990 |
+| 0.675 | 3366 | 3312 |
+| 0.810 | 3639 | 3675 |
+| 0.945 | 3939 | 4084 |
+| 1.080 | 4272 | 4549 |
 
 One settling time of each kit is compared with R C by hand at ss_cold_low. Each side's switch has its on-resistance at the level its input steps to, VDD on the positive side and VSS on the negative, and drives its top plate, that is the units on VCM, the padding and the rest of Cp. The k units carry no charge while BOT follows the input. The estimate is the time at which both exponentials together leave 1/4 LSB. The ratio must lie from 0.7 to 1.4, which fails a factor of 2 either way.
 
 | Kit | width (um) | R p, n (Ohm) | C (fF) | tau p, n (ns) | R C (ns) | simulated (ns) | ratio |
 |---|---|---|---|---|---|---|---|
 | SKY130 | 0.84 | 1777, 1206 | 8097.64 | 14.39, 9.77 | 80.77 | 85.22 | 1.055 |
-| SG13G2 | 0.71 | 3722, 1705 | 5778.11 | 21.51, 9.85 | 119.29 | 106.75 | 0.895 |
+| SG13G2 | 0.6 | 4549, 2067 | 5778.11 | 26.29, 11.94 | 145.80 | 130.81 | 0.897 |
 
 The held differential value against the input is fitted by a polynomial of degree 5 in the input over VREF. Its harmonics for a full-scale sine give the signal-to-distortion ratio, and the cost is what that distortion takes from the 46.0 dB SNDR row if the row's own figure were noise alone. A cost above 1.0 dB at the worst corner is a miss.
 
-The SKY130 sampled input gave the following, `tclsh bin/shoal size --kit sky130 --step array` at commit d38312b.
+The SKY130 sampled input gave the following, `tclsh bin/shoal size --kit sky130 --step array` at commit a3dc6c2.
 
 | Figure | tt | ss_hot_low | ss_cold_low | ff_cold_high |
 |---|---|---|---|---|
@@ -397,15 +395,15 @@ The SKY130 sampled input gave the following, `tclsh bin/shoal size --kit sky130 
 
 The worst cost is 0.0001 dB at ss_hot_low, within the limit of 1 dB.
 
-The SG13G2 sampled input gave the following, `make size KIT=sg13g2` at commit 8d7cdca.
+The SG13G2 sampled input gave the following, `tclsh bin/shoal size --kit sg13g2 --step array` at commit a3dc6c2.
 
 | Figure | tt | ss_hot_low | ss_cold_low | ff_cold_high |
 |---|---|---|---|---|
-| SDR (dB) | 117.0 | 81.2 | 78.6 | 130.7 |
-| cost (dB) | 0.0000 | 0.0013 | 0.0024 | 0.0000 |
-| fit residual (LSB) | 0.0000 | 0.0002 | 0.0001 | 0.0000 |
+| SDR (dB) | 114.2 | 79.3 | 76.6 | 132.4 |
+| cost (dB) | 0.0000 | 0.0020 | 0.0038 | 0.0000 |
+| fit residual (LSB) | 0.0000 | 0.0002 | 0.0002 | 0.0000 |
 
-The worst cost is 0.0024 dB at ss_cold_low, within the limit of 1 dB.
+The worst cost is 0.0038 dB at ss_cold_low, within the limit of 1 dB.
 
 ## 8 Delays of the SAR loop
 
@@ -431,7 +429,7 @@ The Liberty of each slow corner is the kit's slow one nearest its supply and tem
 
 The SKY130 top delay cell has the sizes dly_wn 0.42, dly_wp 0.84, dly_l 0.15, dly_limit_w 0.42, dly_limit_lp 1.5, dly_limit_ln 5, dly_load_w 1.5, dly_load_l 1.5, dly_restore_l 1 (um).
 
-The SKY130 kit delay cell, sky130_fd_sc_hd__clkdlybuf4s50_1, the top delay cell and the comparator gave the following, `tclsh bin/shoal size --kit sky130 --step array` at commit d38312b.
+The SKY130 kit delay cell, sky130_fd_sc_hd__clkdlybuf4s50_1, the top delay cell and the comparator gave the following, `tclsh bin/shoal size --kit sky130 --step array` at commit a3dc6c2.
 
 | Corner | kit cell rise (ns) | kit cell fall (ns) | top cell rise (ns) | top cell fall (ns) | t_first (ns) | t_dac (ns) | t_dec 1/4 LSB (ps) | reset (ps) | first | loop | timeout |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -471,12 +469,12 @@ The logic latency sums the Liberty delays of the path below, each stage at the s
 
 The SG13G2 top delay cell has the sizes dly_wn 0.3, dly_wp 0.6, dly_l 0.13, dly_limit_w 0.3, dly_limit_lp 1.5, dly_limit_ln 4, dly_load_w 1.5, dly_load_l 1.5, dly_restore_l 1 (um).
 
-The SG13G2 kit delay cell, sg13g2_dlygate4sd3_1, the top delay cell and the comparator gave the following, `tclsh bin/shoal size --kit sg13g2 --step delays` at commit 8ad607f.
+The SG13G2 kit delay cell, sg13g2_dlygate4sd3_1, the top delay cell and the comparator gave the following, `tclsh bin/shoal size --kit sg13g2 --step array` at commit a3dc6c2.
 
 | Corner | kit cell rise (ns) | kit cell fall (ns) | top cell rise (ns) | top cell fall (ns) | t_first (ns) | t_dac (ns) | t_dec 1/4 LSB (ps) | reset (ps) | first | loop | timeout |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot_low | 0.5385 | 0.5673 | 7.072 | 9.162 | 1.51 | 7.95, A to VREF | 676.1 | 520.7 | 1 | 1 | 2 |
-| ss_cold_low | 0.4261 | 0.4611 | 5.519 | 5.386 | 9.07 | 7.01, A to VREF | 720.4 | 492.5 | 2 | 1 | 2 |
+| ss_hot_low | 0.5385 | 0.5673 | 7.072 | 9.162 | 1.37 | 3.98 + 0.47 hold, C3 to VSS | 676.1 | 520.7 | 1 | 1 | 2 |
+| ss_cold_low | 0.4261 | 0.4611 | 5.519 | 5.386 | 9.08 | 3.47 + 3.02 hold, C3 to VSS | 720.4 | 492.5 | 2 | 1 | 2 |
 
 The first delay takes 2 top delay cells, set at ss_cold_low. The loop delay takes 1 top delay cell, set at ss_hot_low and ss_cold_low. The timeout chain takes 2 kit cells, set at ss_hot_low and ss_cold_low.
 
