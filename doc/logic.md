@@ -229,9 +229,13 @@ A histogram of the time points of one SKY130 conversion showed them spread evenl
 | 4       | the first and loop chains replaced by the top's current-starved delay cells (section 5), 1,133 transistors | 36.1 | 20,551 | all exact |
 | 5       | device bypass as well                                                  | 25.9       | 20,659      | all exact |
 
-Attempt 4 ran on the tree of commit 8ad607f, and attempt 5 on the same tree with the bypass option that commit 50a5fe0 added to the bench. A prototype of attempt 4 had first shown the effect on one conversion: replacing the loop chain alone took the time points of the conversion's period from 3,825 to 2,214, and both chains cut the Newton iterations by 46 %. Bypass skips the devices whose terminals have not moved since the last iteration. On one SKY130 conversion it gave the same iterations, a VREF charge within 0.013 % and 21 % less CPU, and across the eight conversions the VREF charges moved by at most 0.03 %. SG13G2's compiled PSP models take no bypass, and gave the same iterations and CPU with it. The sweep bench takes 27.8 to 29.3 s a conversion at the four locked corners (sar8 datasheet, section 8), so SKY130 stays about five times over its limit.
+Attempt 4 ran on the tree of commit 8ad607f, and attempt 5 on the same tree with the bypass option that commit 50a5fe0 added to the bench. A prototype of attempt 4 had first shown the effect on one conversion: replacing the loop chain alone took the time points of the conversion's period from 3,825 to 2,214, and both chains cut the Newton iterations by 46 %. Bypass skips the devices whose terminals have not moved since the last iteration. On one SKY130 conversion at tt it gave the same iterations, a VREF charge within 0.013 % and 21 % less CPU, and across the eight conversions the VREF charges moved by at most 0.03 %. SG13G2's compiled PSP models take no bypass, and gave the same iterations and CPU with it.
 
-On SG13G2 the top with the delay cells stops ngspice with a time step too small, always at the first gate that OUTP drives in the logic. The trapezoidal rule stopped 16 ns into the first conversion at steps of 2 ns and in the second at 1 ns. Gear's method at steps of 2 and 0.5 ns, gmin of 1e-10, an iteration limit of 50 and 100, tighter and looser tolerances, a shunt of 10 or 1 Gohm and shunt capacitors of 0.1 and 1 fF on every node stopped between the first and the seventh conversion. Backward Euler ran three periods without stopping, at 242 s of CPU a period, and was not run further. Synthesis without the kit's XNOR moved the stop to the inverter that took its place. Gear's method with a shunt of 10 Gohm ran furthest, six exact conversions at about 140 s of CPU each, with 8.6 Newton iterations a time point. The cause was not found, and both rows stay listed as misses.
+Attempt 5 was withdrawn. In the sweep at ss_cold_low on the top of commit 15eef80, the comparator's latch, holding a decision with CMPCLK high, settled into its other state about 5 ns after the decision, on a time step of 0.4 ns, and the conversion of an input with code 12 gave code 0. The same run without bypass held the decision. The benches run without bypass since commit a3dc6c2, at about 40 s a conversion in the sweep (sar8 datasheet, section 8), so SKY130 stays about seven times over its limit.
+
+On SG13G2 the top with the delay cells stops ngspice with a time step too small. The log names the first gate that OUTP drives in the logic, but that is the first node of ngspice's matrix, and a netlist with that cell moved to the end names the new first cell instead, which OUTP does not drive. This is also why synthesis without the kit's XNOR moved the stop to the inverter that took its place. The trapezoidal rule stopped 16 ns into the first conversion at steps of 2 ns and in the second at 1 ns. Gear's method at steps of 2 and 0.5 ns, gmin of 1e-10, tighter and looser tolerances, a shunt of 10 or 1 Gohm and shunt capacitors of 0.1 and 1 fF on every node stopped between the first and the seventh conversion. Iteration limits of 50 and 100 were tried too, but by a reading of its source ngspice raises any limit below 100 to 100, so they changed nothing. Backward Euler ran three periods without stopping and was not run further. Gear's method with a shunt of 10 Gohm ran furthest, six exact conversions with 8.6 Newton iterations a time point. The CPU figures of those runs, 140 s a conversion and 242 s a period, were read from runs that stopped, where ngspice prints its transient analysis time at twice the total, so they may be twice the true figures.
+
+A trace of the stop under a debugger showed its mechanism. Within about 50 ns after the falling edge of CLK, while the comparator and the flip-flops switch, Newton's method diverges inside one time step, with iterates of 10^6 V and more on the comparator's latch and the flip-flops' internal nodes. The compiled PSP model limits no voltage from one iteration to the next, where SKY130's BSIM4 does, and at those voltages its junction model takes the square root of a number rounded below zero. The NaN that results stays, because after a rejected step ngspice evaluates the compiled devices at the failed solution, and the step is cut until it is too small. Changes without a physical meaning, such as the order of the netlist, the matrix solver or the path of the model file, move the stop or remove it over a short run, and each stopped again over nine periods. No setting of the project's decks cures it, and both rows stay listed as misses.
 
 ## 10 Not yet done
 
