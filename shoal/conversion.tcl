@@ -27,13 +27,13 @@ namespace eval ::shoal::conversion {
     # 0.1 ns over a conversion.
     variable steps [dict create print 2e-9 maximum 2e-9 trtol 1 method trap rshunt 0]
 
-    # Settings of one kit where they differ. On the SG13G2 top with the
-    # delay cells, ngspice stops with a time step too small at the first
-    # gate that OUTP drives, under every method, step, shunt and iteration
-    # limit tried (sar8 datasheet, section 8). Gear's method with a shunt
-    # of 10 Gohm from every node to ground runs furthest, to the seventh
-    # conversion. The shunt moves a floating top plate by under 5 ppm over
-    # a conversion and draws about 0.1 pJ.
+    # Settings of one kit where they differ. On the SG13G2 top, ngspice
+    # stops with a time step too small under every method, step, shunt
+    # and iteration limit tried, after Newton's method diverges inside the
+    # compiled PSP model (logic datasheet, section 9). Gear's method with
+    # a shunt of 10 Gohm from every node to ground runs furthest, to the
+    # seventh conversion. The shunt moves a floating top plate by under
+    # 5 ppm over a conversion and draws about 0.1 pJ.
     variable kit_steps {sg13g2 {method gear rshunt 1e10}}
 
     # Device bypass, which skips devices whose terminals have not moved,
