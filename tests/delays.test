@@ -11,10 +11,10 @@
 # kept to their lines of figures. Both kits meet the loop budget, so
 # sky130_over_budget_design.txt keeps the longer t_first and rail settling
 # that SKY130 had under the earlier switch budget, whose loop does not
-# fit. The design must give a VCM hold, which SG13G2's results and the
-# earlier budget lack, so those two designs carry a stand-in hold of
-# 0.01 ns that leaves their lengths and budgets as they were. small.lib
-# holds hand-written Liberty cells. No test runs ngspice.
+# fit. The design must give a VCM hold, which the earlier budget lacks,
+# so that design carries a stand-in hold of 0.01 ns that leaves its
+# lengths and budget as they were. small.lib holds hand-written Liberty
+# cells. No test runs ngspice.
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -300,10 +300,42 @@ test delays-4.2.1 {results without the VCM hold, or without its time at a corner
 test delays-4.3 {results without the bottom-sampled delay at a corner fail} -body {
     set record [shoal::sizer::read_results [file join $::root doc sizer sg13g2.results]]
     set results [dict get $record results]
-    dict set results switches hold settle {ss_hot_low 1 ss_cold_low 1}
     dict unset results switches t_first delays ss_cold_low
     shoal::delays::design $results
 } -returnCodes error -result {delays design: the bottom-sampled step has no delay at 'ss_cold_low'}
+
+test delays-4.3.1 {a design without t_rail or t_hold at a corner fails} -body {
+    set design [::delays_test::design sg13g2]
+    lmap key {t_rail t_hold} corner {ss_cold_low ss_hot_low} {
+        set short $design
+        dict unset short $key $corner
+        list [::delays_test::failure {shoal::delays::check_design [dict remove $design $key]}] \
+            [::delays_test::failure {shoal::delays::check_design $short}]
+    }
+} -result {{{delays design has no 't_rail' at 'ss_hot_low'} {delays design has no 't_rail' at 'ss_cold_low'}} {{delays design has no 't_hold' at 'ss_hot_low'} {delays design has no 't_hold' at 'ss_hot_low'}}}
+
+test delays-4.3.2 {a t_rail or t_hold of zero, below zero or garbled fails, just above zero passes} -body {
+    set design [::delays_test::design sg13g2]
+    set rows {}
+    foreach key {t_rail t_hold} corner {ss_cold_low ss_hot_low} {
+        foreach value {0 1e-6 3.0x -0.5} {
+            lappend rows [::delays_test::failure {shoal::delays::check_design [dict replace $design $key \
+                [dict replace [dict get $design $key] $corner $value]]}]
+        }
+    }
+    set rows
+} -result {{delays design: t_rail at 'ss_cold_low' is not a positive time in ns: '0'} {no error} {delays design: t_rail at 'ss_cold_low' is not a positive time in ns: '3.0x'} {delays design: t_rail at 'ss_cold_low' is not a positive time in ns: '-0.5'} {delays design: t_hold at 'ss_hot_low' is not a positive time in ns: '0'} {no error} {delays design: t_hold at 'ss_hot_low' is not a positive time in ns: '3.0x'} {delays design: t_hold at 'ss_hot_low' is not a positive time in ns: '-0.5'}}
+
+test delays-4.3.3 {a design without t_rail fails the analysis before any log is read} -body {
+    ::delays_test::analyse sg13g2 {} [dict remove [::delays_test::design sg13g2] t_rail]
+} -returnCodes error -result {delays design has no 't_rail' at 'ss_hot_low'}
+
+test delays-4.3.4 {the required figures carry the design's t_rail and t_hold at each corner} -body {
+    set required [dict get [::delays_test::analyse sg13g2] required]
+    lmap corner {ss_hot_low ss_cold_low} {
+        list $corner {*}[lmap key {t_dac t_rail t_hold t_dac_switch} {dict get $required $corner $key}]
+    }
+} -result {{ss_hot_low 4.445289 3.9753 0.46998900000000005 {c3 vss}} {ss_cold_low 6.49171 3.46824 3.02347 {c3 vss}}}
 
 test delays-4.4 {the chain takes the delay cell of the RTL, each cell loaded by the next} -body {
     lmap kit {sky130 sg13g2} {
@@ -479,13 +511,9 @@ test delays-6.2 {a length that is not a whole number of cells fails} -body {
     shoal::sizer::write_params sg13g2 $results [file join $::delays_test::scratch half.param]
 } -returnCodes error -result {parameter 'logic_loop_length' is not a length in delay cells: 20.5}
 
-# Copy of a kit's committed results. Results without a VCM hold, those of
-# SG13G2, which does not meet it, get the stand-in hold of KIT_design.txt.
+# Copy of a kit's committed results
 proc ::delays_test::committed_copy {kit path} {
     set record [shoal::sizer::read_results [file join $::root doc sizer $kit.results]]
-    if {![dict exists $record results switches hold settle]} {
-        dict set record results switches hold settle [dict get [design $kit] t_hold]
-    }
     shoal::spice::write $path "# [file tail $path]   copy of doc/sizer/$kit.results\n$record\n"
     return $path
 }

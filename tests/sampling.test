@@ -374,7 +374,7 @@ test sampling-4.5 {a width that never meets t_track fails with its shortfall} -b
         set logs [sampling_test::replaced sky130 settle_ss_hot_low_$index settle_ts 2.9E-07 $logs]
     }
     sampling_test::failure {sampling_test::choose sky130 [sampling_test::top_failing sky130 $logs ss_hot_low]}
-} -result {input settling never meets t_track of 148.3 ns at ss_hot_low on the grid up to 180.83 um: 290.0 ns there, 141.7 ns over}
+} -result {input settling never meets t_track of 148.3 ns at ss_hot_low on the grid up to 723.31 um: 290.0 ns there, 141.7 ns over}
 
 test sampling-4.6 {a pass below a failure fails the step} -body {
     set logs [sampling_test::replaced sky130 settle_ss_hot_low_8 settle_ts 1.5E-07]
@@ -393,7 +393,7 @@ test sampling-4.8 {the search asks for the middle of the open bracket} -body {
         [shoal::sampling::next_index [shoal::sampling::bracket sky130 $design $runs ss_hot_low]] \
         [shoal::sampling::next_index [shoal::sampling::bracket sky130 $design [dict create 3 {time 100 final 0 band 1}] ss_hot_low]] \
         [shoal::sampling::next_index [shoal::sampling::bracket sky130 $design [dict create 0 {time 100 final 0 band 1}] ss_hot_low]]
-} -result {17 12 1 -1}
+} -result {21 12 1 -1}
 
 test sampling-4.9 {a hand-check ratio just inside 0.7 and 1.4 passes} -body {
     lmap ratio {0.701 1.399} {

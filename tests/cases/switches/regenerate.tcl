@@ -7,11 +7,12 @@
 #
 # Runs the switch step of each kit, both kits without an argument, with
 # the provisional designs of tests/switches.test, which the table below
-# must match and which each file names in its first line. Every run's log goes beside this script as KIT_NAME.out,
-# kept to its lines of figures. SKY130 also gets KIT_params.txt from
-# analyse. SG13G2 cannot meet the VCM hold on the grid, so its analysis
-# fails, its logs are still written and it has no parameter file. The
-# runs are left in build/tests/switches/regenerate/KIT.
+# must match and which each file names in its first line. Every run's
+# log goes beside this script as KIT_NAME.out, kept to its lines of
+# figures, and each kit whose analysis passes gets KIT_params.txt from
+# analyse. A kit whose analysis fails keeps its logs, loses its parameter
+# file and makes the script exit 1. The runs are left in
+# build/tests/switches/regenerate/KIT.
 #
 # The decks and the analysis are those of shoal::switches::size, with
 # two ngspice runs at a time instead of its three.
@@ -82,16 +83,11 @@ foreach kit $kits {
         shoal::spice::write [file join $here ${kit}_$name.out] "[join [concat [list $first] $lines] \n]\n"
     }
 
-    # Only SKY130 meets the hold and keeps a parameter file
+    # Parameter file of a passing analysis
     set params [file join $here ${kit}_params.txt]
-    set failed [catch {shoal::switches::analyse $kit $design $logs} result]
-    if {$kit ne "sky130"} {
-        puts "$script: $kit analysis: [expr {$failed ? $result : "passes"}]"
-        file delete $params
-        continue
-    }
-    if {$failed} {
+    if {[catch {shoal::switches::analyse $kit $design $logs} result]} {
         puts stderr "$script: $kit analysis fails: $result"
+        file delete $params
         set status 1
         continue
     }
