@@ -24,8 +24,11 @@ namespace eval ::shoal::conversion {
     # decision of 130 mV the wrong way (maximum step 0.5 ns) and the delay
     # chains ran up to 1.7 ns late (0.25 ns). At trtol 1 a maximum step of
     # 0.5, 1 or 2 ns gave the same decisions and compare times within
-    # 0.1 ns over a conversion.
-    variable steps [dict create print 2e-9 maximum 2e-9 trtol 1 method trap rshunt 0]
+    # 0.1 ns over a conversion at tt. At ss_cold_low a maximum step of
+    # 2 ns let a held state of the comparator or the logic flip on a long
+    # step now and then, and gave codes 32 to 192 off in 4 to 6 of 32
+    # conversions, where 1 ns gave every code (sar8 datasheet, section 8).
+    variable steps [dict create print 1e-9 maximum 1e-9 trtol 1 method trap rshunt 0]
 
     # Settings of one kit where they differ. On the SG13G2 top, ngspice
     # stops with a time step too small under every method, step, shunt

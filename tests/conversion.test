@@ -91,20 +91,20 @@ test conversion-1.4 {the deck runs one thread, KLU, trtol 1, the steps and a sta
         [llength [lsearch -all -regexp $lines {^meas tran done_}]] \
         [lsearch -inline -glob $lines "VCLK *"] [lsearch -inline -glob $lines "Croute_p *"] \
         [lsearch -inline -glob $lines "meas tran charge_8 *"]
-} -result {{{.options klu} {.option trtol=1 bypass=0 method=trap} {set num_threads=1} {tran 2e-09 9e-06 0 2e-09 uic}} 8 {VCLK    clk  0 pulse(0 {vdd} 0 100e-12 100e-12 4.999e-07 1e-6)} {Croute_p xdut.top_p 0 1.369e-13} {meas tran charge_8 integ i(vref) from=8e-06 to=9e-06}}
+} -result {{{.options klu} {.option trtol=1 bypass=0 method=trap} {set num_threads=1} {tran 1e-09 9e-06 0 1e-09 uic}} 8 {VCLK    clk  0 pulse(0 {vdd} 0 100e-12 100e-12 4.999e-07 1e-6)} {Croute_p xdut.top_p 0 1.369e-13} {meas tran charge_8 integ i(vref) from=8e-06 to=9e-06}}
 
 test conversion-1.4.1 {SG13G2 takes Gear's method and a shunt, SKY130 the trapezoidal rule alone} -body {
     list [shoal::conversion::steps_of sg13g2] [shoal::conversion::steps_of sky130] \
         [shoal::conversion::options [shoal::conversion::steps_of sg13g2] 1] \
         [shoal::conversion::options [shoal::conversion::steps_of sky130] 0] \
         [conversion_test::failure {shoal::conversion::steps_of nokit}]
-} -match glob -result {{print 2e-9 maximum 2e-9 trtol 1 method gear rshunt 1e10} {print 2e-9 maximum 2e-9 trtol 1 method trap rshunt 0} {.option trtol=1 bypass=1 method=gear rshunt=1e10} {.option trtol=1 bypass=0 method=trap} {unknown kit 'nokit'*}}
+} -match glob -result {{print 1e-9 maximum 1e-9 trtol 1 method gear rshunt 1e10} {print 1e-9 maximum 1e-9 trtol 1 method trap rshunt 0} {.option trtol=1 bypass=1 method=gear rshunt=1e10} {.option trtol=1 bypass=0 method=trap} {unknown kit 'nokit'*}}
 
 test conversion-1.5 {a quarter step and the default solver} -body {
     set lines [split [shoal::conversion::deck sky130 $conversion_test::netlist $conversion_test::design \
         [conversion_test::inputs] 0.25 default] \n]
     list [lsearch -all -inline -regexp $lines {^(\.options klu|tran .*)$}]
-} -result {{{tran 5e-10 9e-06 0 5e-10 uic}}}
+} -result {{{tran 2.5e-10 9e-06 0 2.5e-10 uic}}}
 
 test conversion-1.6 {the inputs hold a level a period, the start-up at the first} -body {
     set lines [split [shoal::conversion::deck sky130 $conversion_test::netlist $conversion_test::design \

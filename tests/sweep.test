@@ -221,7 +221,7 @@ test sweep-2.0 {a high time moves the clock's pulse, the DONE window and the hol
         [lsearch -inline -glob $lines "meas tran hold_0_1 *"] [lsearch -inline -glob $lines "tran *"]
 } -cleanup {
     set shoal::sweep::high_time ""
-} -result {{VCLK    clk  0 pulse(0 {vdd} 0 100e-12 100e-12 1.499e-07 1e-6)} {meas tran done_1 when v(done)=0.9 rise=1 td=1.15e-06} {meas tran hold_0_1 find v(d0) at=2.149e-06} {tran 2e-09 3.152e-06 0 2e-09 uic}}
+} -result {{VCLK    clk  0 pulse(0 {vdd} 0 100e-12 100e-12 1.499e-07 1e-6)} {meas tran done_1 when v(done)=0.9 rise=1 td=1.15e-06} {meas tran hold_0_1 find v(d0) at=2.149e-06} {tran 1e-09 3.152e-06 0 1e-09 uic}}
 
 test sweep-2.1 {the deck takes the header, KLU, trtol 1, no bypass, the method and the cells, the library after the netlist} -body {
     lrange [sweep_test::deck 2] 1 5
@@ -262,12 +262,12 @@ test sweep-2.4 {over the whole sweep the difference is the input times VDD and t
 test sweep-2.5 {the run stops 2 ns after the falling edge of CLK that follows the last conversion} -body {
     list [lsearch -inline -glob [sweep_test::deck] "tran *"] [lsearch -inline -glob [sweep_test::deck 2] "tran *"] \
         [lsearch -inline -glob [sweep_test::deck 2 0.25] "tran *"]
-} -result {{tran 2e-09 3.3502e-05 0 2e-09 uic} {tran 2e-09 3.502e-06 0 2e-09 uic} {tran 5e-10 3.502e-06 0 5e-10 uic}}
+} -result {{tran 1e-09 3.3502e-05 0 1e-09 uic} {tran 1e-09 3.502e-06 0 1e-09 uic} {tran 2.5e-10 3.502e-06 0 2.5e-10 uic}}
 
 test sweep-2.6 {SG13G2 takes the conversion bench's settings of its kit, and its cells} -body {
     set lines [sweep_test::deck 2 1 sg13g2]
     list [lsearch -inline -glob $lines "tran *"] [lsearch -inline -glob $lines ".option trtol=*"] [lindex $lines 5]
-} -match glob -result {{tran 2e-09 3.502e-06 0 2e-09 uic} {.option trtol=1 bypass=0 method=gear rshunt=1e10} {.include */ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice}}
+} -match glob -result {{tran 1e-09 3.502e-06 0 1e-09 uic} {.option trtol=1 bypass=0 method=gear rshunt=1e10} {.include */ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice}}
 
 test sweep-2.7 {each conversion measures DONE, D at DONE and before the next falling edge, and three charges} -body {
     set lines [sweep_test::deck]
