@@ -168,7 +168,7 @@ The test runs at the typical Liberty only, and Icarus checks no setup or hold ti
 
 The first draft of the top schematic, xschem/sar8.sch, holds both arrays of kit capacitors with the k bottom-sampled units and the padding, every group's switches with their drivers, both bootstrapped input switches, the comparator and the logic macro's subcircuit. It is typed out by xschem/generate_sar8.tcl for both kits, and `make netlist` writes build/netlist/KIT/sar8.spice. The top-plate wiring is still a capacitor of the unit step's routing estimate in the bench, 136.9 fF a side on SKY130, until the top is laid out.
 
-The bench benches/conversion.tcl (`make conversion KIT=sky130` or `KIT=sg13g2`) converts eight fixed inputs at tt in one ngspice run with KLU, after one start-up period, with a CLK high time of 500 ns in a period of 1 us. The inputs are the centres of codes 6, 40, 77, 109, 146, 178, 215 and 249, which cover the three regions of the search on both signs. Each code is read at the rising edge of DONE. The .tran print step and maximum step are both 2 ns, with trtol set to 1.
+The bench benches/conversion.tcl (`make conversion KIT=sky130` or `KIT=sg13g2`) converts eight fixed inputs at tt in one ngspice run with KLU, after one start-up period, with a CLK high time of 500 ns in a period of 1 us. The inputs are the centres of codes 6, 40, 77, 109, 146, 178, 215 and 249, which cover the three regions of the search on both signs. Each code is read at the rising edge of DONE. The .tran print step and maximum step are both 1 ns since commit 38644f6, and were 2 ns in the runs below, with trtol set to 1. At ss_cold_low a step of 2 ns let held states flip (sar8 datasheet, section 8).
 
 The results of both kits follow, from `make conversion KIT=sky130` and `make conversion KIT=sg13g2` on the tree of commit 8639e0c on this machine, with 8 cores shared with other runs. Every code equals the behavioural model's. The busy share runs from the rising edge of CLK to DONE, and the charge is drawn from VREF over the conversion's period.
 
