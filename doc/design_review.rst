@@ -322,3 +322,50 @@ covers each, or will.
        planted line to survive. Run
      - none
 
+5 Findings of the project's own runs
+====================================
+
+The sweep bench found two faults that no review had named. They are
+entered below in the order found, with the fix and the run that covers
+each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 40 20
+
+   * - No
+     - Finding
+     - Fix, covered by, and state
+     - Pending row
+   * - P1
+     - the plan takes the loop's settling to be the rail switches' alone,
+       and the VCM switches to restore the array only while CLK is high,
+       but the groups that rest at VCM ride up with the top plate at
+       every step and return through their VCM switches, which at
+       ss_cold_low held them with a time constant of 13 to 22 ns, so
+       codes near the major carries came out up to 5 LSB off
+     - the VCM switch is one NMOS of the kit's VCM device, nfet_01v8_lvt
+       on SKY130 and sg13_lv_nmos on SG13G2, and the sizer's hold bench
+       sizes it so that the top plates settle within t_hold of the DAC
+       step, with the groups below the moving one on their VCM switches.
+       The rail bench takes the rest of t_dac, and the delays step sizes
+       the loop for both. Covered by the hold bench and its hand check
+       (sizer report, section 6; tests/switches.test) and by the sweep at
+       ss_cold_low (sar8 datasheet, section 5). Run
+     - none
+   * - P2
+     - a held state of the comparator's latch or of the logic flips in
+       the simulation at ss_cold_low on a long time step, so a correct
+       converter gives codes 32 to 192 off
+     - device bypass is off and the maximum step is 1 ns. A transient of
+       the comparator's latch with bypass showed the flip 5 ns into a
+       held decision, and without bypass it held. Without bypass, a
+       maximum step of 2 ns still gave 6 gross errors in 32 conversions
+       at ss_cold_low and 1 ns gave none (sar8 datasheet, section 8).
+       Run. At 1 ns the kit latch that holds C0's direction lost its
+       value in one conversion at tt, where 2 ns held it, and whether
+       that is the circuit or the simulation was not found (sar8
+       datasheet, section 5)
+     - ``sar8_sky130:spec:busy/schematic``,
+       ``shoal:miss:conversion_cpu_sky130``
+
