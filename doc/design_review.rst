@@ -362,10 +362,10 @@ each.
        held decision, and without bypass it held. Without bypass, a
        maximum step of 2 ns still gave 6 gross errors in 32 conversions
        at ss_cold_low and 1 ns gave none (sar8 datasheet, section 8).
-       Run. At 1 ns the kit latch that holds C0's direction lost its
-       value in one conversion at tt, where 2 ns held it, and whether
-       that is the circuit or the simulation was not found (sar8
-       datasheet, section 5)
+       Run. At 1 ns the kit latch that holds C0's direction flipped in
+       one conversion at tt with its enable held off, where 2 ns held
+       it, so the trapezoidal rule still flips held states now and then
+       (sar8 datasheet, section 5)
      - ``sar8_sky130:spec:busy/schematic``,
        ``shoal:miss:conversion_cpu_sky130``
 

@@ -97,7 +97,7 @@ The sweep ran on the SKY130 schematic top at the four locked corners, by `tclsh 
 | ss_cold_low  | 61.6     | 0.857            | 13.76       | 6.27      | 7.56     | -0.07     | 1.014            | 0           | 0           | 0.028              |
 | ff_cold_high | 54.5     | 0.861            | 19.59       | 7.08      | 12.66     | -0.14     | 1.020            | 0           | 0           | 0.004              |
 
-At ss_hot_low, ss_cold_low and ff_cold_high every code equals the model's, D holds from DONE to the next falling edge of CLK in every conversion, busy stays below 80 % and the DAC energy ratio below 0.9. At tt one conversion is off, the 30th, which gives code 233 for the model's 235 with its input 0.458 LSB from a transition. The bench fails there, so signoff takes no figure at tt, and the busy, dac_energy and energy rows stay open on the schematic. The figures at tt are given as the bench printed them before it failed. A run of the same deck that wrote the waveforms of that conversion found the bit. The comparator decided all nine compares the right way. The kit latch that holds C0's direction, closed by the state flip-flop after the eighth compare, held 1 until the ninth compare started, 5 ns later, and then took the comparator's output in reset, 0, so C0 went to its other rail and D[1] read 0. At a step of 2 ns the same input converted correctly. Whether the latch's enable glitched or its held state flipped in the simulation, as the comparator's did with device bypass (section 8), was not found.
+At ss_hot_low, ss_cold_low and ff_cold_high every code equals the model's, D holds from DONE to the next falling edge of CLK in every conversion, busy stays below 80 % and the DAC energy ratio below 0.9. At tt one conversion is off, the 30th, which gives code 233 for the model's 235 with its input 0.458 LSB from a transition. The bench fails there, so signoff takes no figure at tt, and the busy, dac_energy and energy rows stay open on the schematic. The figures at tt are given as the bench printed them before it failed. A run of the same deck that wrote the waveforms of that conversion found the bit. The comparator decided all nine compares the right way. The kit latch that holds C0's direction, closed by the state flip-flop after the eighth compare, held 1 until the ninth compare started, 5 ns later, and then took the comparator's output in reset, 0, so C0 went to its other rail and D[1] read 0. At a step of 2 ns the same input converted correctly. A second run that wrote the latch's enable showed it high, the latch closed, from the eighth compare to the end of the conversion, so the latch's held state flipped in the simulation, as the comparator's did with device bypass (section 8), at the first activity after 2.5 ns of quiet.
 
 The latest DONE at tt comes 56.8 % of the period after the rising edge of CLK, for a CLK high time of 500 ns, the first delay and nine compares.
 
