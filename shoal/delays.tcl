@@ -232,6 +232,11 @@ proc ::shoal::delays::check_design {design} {
                 error "delays design: $key at '$corner' is not a positive time in ns: '$value'"
             }
         }
+        set dac [dict get $design t_dac $corner]
+        set sum [expr {[dict get $design t_rail $corner] + [dict get $design t_hold $corner]}]
+        if {abs($dac - $sum) > 1e-9} {
+            error "delays design: t_dac at '$corner' is $dac ns, not t_rail and t_hold added, $sum ns"
+        }
     }
 }
 

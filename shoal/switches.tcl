@@ -631,6 +631,32 @@ proc ::shoal::switches::read_hold {kit logs corner cap} {
     return $result
 }
 
+# The slowest moving group at each width of the hold grid: its time, a
+# flag that every group settled, and its name
+proc ::shoal::switches::slowest {hold} {
+    set times {}
+    set flags {}
+    set groups {}
+    set count [llength [dict get [lindex [dict values $hold] 0] times]]
+    for {set index 0} {$index < $count} {incr index} {
+        set time 0
+        set flag 1
+        set slowest ""
+        dict for {group data} $hold {
+            set group_time [lindex [dict get $data times] $index]
+            if {$slowest eq "" || $group_time > $time} {
+                set time $group_time
+                set slowest $group
+            }
+            set flag [expr {$flag && [lindex [dict get $data flags] $index] == 1}]
+        }
+        lappend times $time
+        lappend flags $flag
+        lappend groups $slowest
+    }
+    return [dict create times $times flags $flags groups $groups]
+}
+
 # Restore run of one corner: for every group the slower side's restore
 # time (ns), and a flag that both sides ended within their band
 proc ::shoal::switches::read_restore {kit logs corner} {
@@ -806,28 +832,7 @@ proc ::shoal::switches::analyse {kit design logs} {
         }
         dict set first $corner [read_first $kit $design $logs $corner [dict get $cap $corner]]
 
-        # The slowest moving group at each width of the hold grid
-        set hold [read_hold $kit $logs $corner [dict get $cap $corner]]
-        set times {}
-        set flags {}
-        set slowest {}
-        for {set index 0} {$index < [llength $widths]} {incr index} {
-            set time 0
-            set flag 1
-            set group_at ""
-            dict for {group data} $hold {
-                set group_time [lindex [dict get $data times] $index]
-                if {$group_at eq "" || $group_time > $time} {
-                    set time $group_time
-                    set group_at $group
-                }
-                set flag [expr {$flag && [lindex [dict get $data flags] $index] == 1}]
-            }
-            lappend times $time
-            lappend flags $flag
-            lappend slowest $group_at
-        }
-        dict set holding $corner [dict create times $times flags $flags groups $slowest]
+        dict set holding $corner [slowest [read_hold $kit $logs $corner [dict get $cap $corner]]]
     }
 
     # Rail switches
@@ -865,8 +870,7 @@ proc ::shoal::switches::analyse {kit design logs} {
         set record [hold_group $hold $widths $group]
         set candidates {}
         if {$group in [moving]} {
-            set what [string toupper $group]
-            set what "VCM switch of group $what"
+            set what "VCM switch of group [string toupper $group]"
             set data [dict get $restoring $group]
             lappend candidates [record $what restore $data [passing $what $data $limit $widths] $widths $limit]
         }
@@ -1000,6 +1004,12 @@ proc ::shoal::switches::params {kit records} {
 # Hand check
 # ---------------------------------------------------------------------------
 
+# Capacitance that bottom plates see: their own to fixed nodes, and their
+# units in series with the rest of the side's top plate
+proc ::shoal::switches::plate_load {ground plates top} {
+    return [expr {$ground + $plates * ($top - $plates) / $top}]
+}
+
 # The rail switch to VSS of group A at its chosen width. Its on-resistance
 # at the end of the step (gate at VDD, 10 mV across) times the capacitance
 # its bottom plate sees, times ln(step / tolerance), against the settling
@@ -1041,8 +1051,8 @@ proc ::shoal::switches::hand_check {kit design logs records cap} {
     set top   [dict get $cap $corner top]
     set count [units $group]
     set group_capacitance [expr {$count * $unit}]
-    set load [expr {[dict get $design bottom_share] * $group_capacitance
-        + $group_capacitance * ($top - $group_capacitance) / $top}]
+    set load [plate_load [expr {[dict get $design bottom_share] * $group_capacitance}] \
+        $group_capacitance $top]
 
     # A side moves half the differential step, and its band is the rail
     # fraction of an LSB, the differential step over the group's units
@@ -1131,7 +1141,7 @@ proc ::shoal::switches::hand_hold {kit design logs hold cap} {
     set first   [expr {$step * $count * $unit / ($count * $unit + $fixed + $series)}]
     set final   [expr {$step * $count * $unit / $top}]
     set band    [expr {2 * $final * [dict get [bands [dict get $cap $corner vdd]] hold] / $count}]
-    set load    [expr {$ground + $plates * ($top - $plates) / $top}]
+    set load    [plate_load $ground $plates $top]
     set jump    [expr {($first - $final) * $top / $plates}]
     set floor   [expr {$band * $top / $plates}]
 

@@ -319,12 +319,26 @@ test delays-4.3.2 {a t_rail or t_hold of zero, below zero or garbled fails, just
     set rows {}
     foreach key {t_rail t_hold} corner {ss_cold_low ss_hot_low} {
         foreach value {0 1e-6 3.0x -0.5} {
-            lappend rows [::delays_test::failure {shoal::delays::check_design [dict replace $design $key \
-                [dict replace [dict get $design $key] $corner $value]]}]
+            set changed [dict replace $design $key [dict replace [dict get $design $key] $corner $value]]
+            if {[string is double -strict $value]} {
+                set other [expr {$key eq "t_rail" ? "t_hold" : "t_rail"}]
+                dict set changed t_dac $corner [expr {$value + [dict get $design $other $corner]}]
+            }
+            lappend rows [::delays_test::failure {shoal::delays::check_design $changed}]
         }
     }
     set rows
 } -result {{delays design: t_rail at 'ss_cold_low' is not a positive time in ns: '0'} {no error} {delays design: t_rail at 'ss_cold_low' is not a positive time in ns: '3.0x'} {delays design: t_rail at 'ss_cold_low' is not a positive time in ns: '-0.5'} {delays design: t_hold at 'ss_hot_low' is not a positive time in ns: '0'} {no error} {delays design: t_hold at 'ss_hot_low' is not a positive time in ns: '3.0x'} {delays design: t_hold at 'ss_hot_low' is not a positive time in ns: '-0.5'}}
+
+test delays-4.3.5 {a t_dac just off t_rail and t_hold added fails, just inside passes} -body {
+    set design [::delays_test::design sg13g2]
+    set sum [expr {[dict get $design t_rail ss_cold_low] + [dict get $design t_hold ss_cold_low]}]
+    lmap offset {0 0.5e-9 -0.5e-9 2e-9 -2e-9} {
+        set message [::delays_test::failure {shoal::delays::check_design \
+            [dict set design t_dac ss_cold_low [expr {$sum + $offset}]]}]
+        string match "no error" $message
+    }
+} -result {1 1 1 0 0}
 
 test delays-4.3.3 {a design without t_rail fails the analysis before any log is read} -body {
     ::delays_test::analyse sg13g2 {} [dict remove [::delays_test::design sg13g2] t_rail]
