@@ -205,14 +205,12 @@ pending list as a ``shoal:miss`` row until a test of that part holds it.
        time, the settling benches run at the least and the busy benches
        at the greatest. The sizer now sets t_track from the VCM restore at
        both slow corners and fails when it exceeds 250 ns (sizer report,
-       section 4). The sampling switch adds its settling in the second
+       section 6). The sampling switch adds its settling in the second
        part of the sizer, and the pin table comes with the top
-     - ``shoal:miss:clock_high_time``. The sar8 datasheet, section 3,
-       gives the window, 150 to 500 ns on SKY130 and 130 to 500 ns on
-       SG13G2. The sweep bench drives 500 ns at every locked corner. Runs
-       at 150 ns held every SKY130 code at ss_hot_low and left 18 off at
-       ss_cold_low, where the VCM switches are too weak (section 3 of the
-       datasheet). SG13G2 has no sweep run
+     - ``shoal:miss:clock_high_time``. The sizer's sampling bench steps
+       from VCM, half the largest step between two samples, so the sar8
+       datasheet, section 3, gives only a CLK high time of 500 ns, which
+       the sweep bench drives at every locked corner
    * - 4
      - the range rule for Cp leaves the end codes unreachable at full-scale
        input

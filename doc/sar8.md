@@ -4,7 +4,7 @@
 
 sar8 is an 8-bit differential successive-approximation ADC with asymmetric binary search switching, at 1 MS/s, drawn for SKY130 at 1.8 V and SG13G2 at 1.2 V. Each side holds 128 units of the kit's MIM capacitor in the groups A, B and C of 32 units, C4 to C0 and T, with a padding capacitor from the top plate to VSS. The top plates sample the input through bootstrapped switches, and T, C0 and C1 sample it on their bottom plates too, so that the DAC covers 2 VREF p-p. A StrongARM comparator decides each compare, and the asynchronous logic macro moves the bottom plates among VREF, VCM and VSS through one switch and one driver each. The first and loop delays of the logic are chains of a current-starved delay cell of the top.
 
-The top is typed out by xschem/generate_sar8.tcl into xschem/sar8.sch, one schematic for both kits, and `make netlist KIT=sky130` or `KIT=sg13g2` writes build/netlist/KIT/sar8.spice. Neither kit's top is laid out yet, so every figure below is of the schematic, with the unit step's routing estimate as a capacitor on each top plate in the benches.
+The top is typed out by xschem/generate_sar8.tcl into xschem/sar8.sch, one schematic for both kits, and `make netlist KIT=sky130` or `KIT=sg13g2` writes build/netlist/KIT/sar8.spice. Neither kit's top is laid out yet, so every figure below is of the schematic, with the unit step's routing estimate as a capacitor on each top plate in the benches. The kit cells of the logic run from the kit's plain cell netlists, which carry no junction areas and no wiring, so the VDD energy and the total energy below are lower than the laid-out converter draws.
 
 The top holds the following blocks.
 
@@ -38,25 +38,18 @@ Every group's bottom-plate net is labelled bp_g on side p and bn_g on side n (g 
 
 A period of 1 us starts at the rising edge of CLK, and the input is tracked while CLK is high. The falling edge starts the asynchronous loop, which runs the first delay, up to nine compares and the code mapping, and DONE rises once D has settled. D and DONE hold until the next falling edge of CLK, so a register clocked by DONE and one clocked by the next rising edge of CLK both take the new code.
 
-The CLK high time may lie anywhere in the window below. Its least value is the longest settling of the sampling switch and of the VCM restore at both slow corners (sizer report, sections 6 and 7), rounded up to 10 ns. Its greatest value leaves the loop 300 ns, which the loop budget of the logic datasheet, section 5, fits at both slow corners.
+The CLK high time is 500 ns on both kits. It leaves the loop 300 ns, which the loop budget of the logic datasheet, section 5, fits at both slow corners, and the sweep bench drives it at every locked corner.
 
-| Kit    | Least CLK high time (ns) | Set by                          | Greatest CLK high time (ns) |
-|--------|--------------------------|---------------------------------|-----------------------------|
-| SKY130 | 130                      | sampling, 127.1 ns at ss_hot_low | 500                        |
-| SG13G2 | 140                      | sampling, 130.8 ns at ss_cold_low | 500                       |
+No shorter high time is given. The sampling figures of the sizer report, section 7, are of a step from VCM to one end of the range, half the largest step between two samples, since the top plates start each track phase from the previous sample once the bottom plates are back at VCM. A full-scale step needs more time to settle to the same 1/4 LSB than those figures give. The sweep also ran at each slow corner with a CLK high time of 130 ns, by `tclsh benches/sweep.tcl --kit sky130 --corner CORNER --high 130` with the bench of commit 38644f6 on the netlist of commit 15eef80, whose top equals that of this release. Its inputs rise by 1/32 of the range a period, so only its first step after the start-up is large. The results follow.
 
-The VCM switches, sized to hold the plates during the loop, restore the array in 12.9 ns on SKY130 and 12.3 ns on SG13G2, so the sampling switch sets the least high time on both kits.
+| Corner      | CLK high time (ns) | Code errors | Hold errors |
+|-------------|--------------------|-------------|-------------|
+| ss_hot_low  | 130                | 1           | 0           |
+| ss_cold_low | 130                | 0           | 0           |
 
-The busy time is the time from the rising edge of CLK to the rising edge of DONE, as a share of the period. With the greatest high time it stays below 80 % at every locked corner, as the sweep prints it (section 5).
+At ss_hot_low the first conversion after the start-up gives 5 for the model's 4, so SKY130 fails at 130 ns. SG13G2 has no sweep run at any high time (section 8). The case stays listed as shoal:miss:clock_high_time.
 
-The sweep bench drives the greatest high time at every locked corner. It was run once more at each slow corner with the least high time of SKY130, 130 ns, by `tclsh benches/sweep.tcl --kit sky130 --corner CORNER --high 130` with the bench of commit 38644f6 on the netlist of commit 15eef80, whose top equals that of this release. The results follow.
-
-| Corner      | CLK high time (ns) | busy (%) | dac_energy_ratio | Code errors | Hold errors |
-|-------------|--------------------|----------|------------------|-------------|-------------|
-| ss_hot_low  | 130                | 23.5     | 0.874            | 1           | 0           |
-| ss_cold_low | 130                | 24.6     | 0.857            | 0           | 0           |
-
-At ss_cold_low every code equals the model's and holds, with a busy time of 246 ns. At ss_hot_low one code is off. The first conversion after the start-up gives 5 for the model's 4, with its input 0.137 LSB from a transition, and a run at a step of 2 ns gave the same. The sampling switch is sized to settle to 1/4 LSB within the least high time, which leaves more error than that input's distance to its transition, so the code check cannot pass there, and the case stays listed as shoal:miss:clock_high_time.
+The busy time is the time from the rising edge of CLK to the rising edge of DONE, as a share of the period. At the high time of 500 ns it stays below 80 % at every locked corner, as the sweep prints it (section 5).
 
 ## 4 Sweep bench
 
@@ -103,7 +96,7 @@ The latest DONE at tt comes 56.8 % of the period after the rising edge of CLK, f
 
 One fault of the converter and two of the simulation were found on the way, each at ss_cold_low. The groups that rest at VCM ride up with the top plate at every step of the loop, and the VCM switches, then sized only to restore the array while CLK was high, pulled them back with a time constant of 13 to 22 ns, so codes near the major carries came out up to 5 LSB off. The VCM switch is now a single NMOS of the kit's VCM device, nfet_01v8_lvt on SKY130, sized by the sizer's hold bench so that the top plates settle within 4 ns of each DAC step with the resting groups on their switches (sizer report, section 6). A transmission gate's PMOS is off at mid-rail there and was dropped. Device bypass let the comparator's latch flip into its other state 5 ns into a held decision, and a maximum step of 2 ns still let held states flip now and then, giving codes 32 to 192 off in 4 to 6 of the 32 conversions. Both are removed (section 8). The design review, section 5, enters these as findings P1 and P2.
 
-The transistor-level VREF energy at tt is 1.027 times the energy model's asymmetric energy on the measured capacitances, within the bench's 3 %.
+The VDD energy and the total energy of the table take the logic's kit cells from their plain netlists, without junction areas or wiring (section 1), so both are lower than the laid-out converter draws. The transistor-level VREF energy at tt is 1.027 times the energy model's asymmetric energy on the measured capacitances, within the bench's 3 %.
 
 SG13G2 has no sweep figures. Its top stops ngspice with a time step too small (logic datasheet, section 9), and a run of the deck of `make conversion KIT=sg13g2` with Gear's method and the shunt, on the netlist of commit 8ad607f, gave the model's codes in the first six of its eight conversions before it stopped: 6, 40, 77, 109, 146 and 178, with busy from 55.5 to 56.6 % and VREF charges of 1.476, 2.149, 1.913, 1.413, 1.414 and 1.910 pC. That netlist predates the VCM switches of this release.
 
@@ -124,7 +117,7 @@ The hand figure of a SKY130 unit is 2 fF/um^2 over the unit widened by 0.15 um o
 
 ## 7 Crossings
 
-The sweep ran outside CI at the crossings that the specification's ranges allow on SKY130, with `tclsh benches/sweep.tcl --kit sky130` and the crossing options, with the bench of commit 38644f6 on the netlist of commit 15eef80. Slow transistors at -40 C and the low supply is the locked ss_cold_low, and the kit's corner files carry the passives, so the passives are crossed by the options --res and --cap.
+The sweep ran outside CI at three crossings of the specification's ranges on SKY130, with `tclsh benches/sweep.tcl --kit sky130` and the crossing options, with the bench of commit 38644f6 on the netlist of commit 15eef80. Slow transistors at -40 C and the low supply is the locked ss_cold_low, and the kit's corner files carry the passives, so the passives are crossed by the options --res and --cap.
 
 The three crossing runs gave the following. Each is a full sweep of 32 conversions with a CLK high time of 500 ns.
 
@@ -136,7 +129,9 @@ The three crossing runs gave the following. Each is a full sweep of 32 conversio
 
 Busy stays below 80 % at every crossing. Both crossings of the passives hold the DAC energy ratio, and the fast one with high passives every code. The slow crossing with low passives gives one code off, 123 for the model's 124, with its input 0.003 LSB from a transition, the margin case of section 4.
 
-At the fast transistors, 125 C and the low supply the converter draws 1.549 times the Vcm-based reference from VREF, over the row's 0.9, and 1.834 times the model's asymmetric energy, and three codes lie one off, 0.003 to 0.016 LSB from a transition. Two runs of 8 conversions there on the top of the last release, one as it was and one with its VCM switches' PMOS removed and their NMOS of the kit's VCM device, took VCM's return from 1.21 to 0.35 pJ a conversion and the VREF energy from 1.75 to 1.43 times the model's, so part of the excess was the VCM PMOS's leakage from VREF into VCM. The rest was not traced. The rail switches to VREF are PMOS whose source sits at VREF while they are off, and this release's are twice as wide. The case stays listed as shoal:miss:dac_energy_fast_hot.
+At the fast transistors, 125 C and the low supply the converter draws 1.549 times the Vcm-based reference from VREF, over the row's 0.9, and 1.834 times the model's asymmetric energy, and three codes lie one off, 0.003 to 0.016 LSB from a transition. Two runs of 8 conversions there on the top of the last release, one as it was and one with its VCM switches' PMOS removed and their NMOS of the kit's VCM device, took VCM's return from 1.21 to 0.35 pJ a conversion and the VREF energy from 1.75 to 1.43 times the model's, so part of the excess was the VCM PMOS's leakage from VREF into VCM. The rest was not traced. The rail switches to VREF are PMOS whose source sits at VREF while they are off, and this release's are twice as wide.
+
+At fast transistors and 125 C the row fails at both ends of the supply range. The high supply, 1.98 V, was seen failing too, but the project's own sweep has not run there, so it has no figure here. The case stays listed as shoal:miss:dac_energy_fast_hot.
 
 SG13G2 has no crossing runs, since its sweep does not run (section 8).
 
@@ -151,7 +146,7 @@ SKY130 runs take the trapezoidal rule, a print and maximum step of 1 ns and trto
 | Gear's method, maximum step 2 ns, no bypass                 | 0           | 53.2                 |
 | trapezoidal, maximum step 1 ns, no bypass                   | 0           | 42.5                 |
 
-The gross errors of the last release's runs at the least CLK high time at ss_cold_low, 171 as 68 among them, came from runs with device bypass and a step of 2 ns, and were not traced further. In these runs the step of 1 ns cost about the same CPU as 2 ns, and its 32 codes equal those of Gear's method.
+The gross errors of the last release's runs at a CLK high time of 150 ns at ss_cold_low, 171 as 68 among them, came from runs with device bypass and a step of 2 ns, and were not traced further. In these runs the step of 1 ns cost about the same CPU as 2 ns, and its 32 codes equal those of Gear's method.
 
 SG13G2 runs take Gear's method with a shunt of 10 Gohm from every node to ground, because ngspice stops on the SG13G2 top with a time step too small under every setting tried (logic datasheet, section 9). That setting ran furthest, to the seventh conversion, so SG13G2's configuration holds no sweep bench.
 
@@ -189,6 +184,7 @@ The following parts are open, and each stands in the pending list.
 - The top is not laid out, so every figure is of the schematic with a routing estimate on the top plates, and no row of the sweep is signed off.
 - The midpoints of the sweep lie as close as 0.004 LSB to the model's transitions, so its code check has almost no room (section 4).
 - The top delay cell's falling edge in the loop is about half that of the sizer's stage bench (logic datasheet, section 5).
-- The SG13G2 top stops ngspice, so SG13G2 has no sweep figures, no crossing runs and no run at the least CLK high time (section 8).
+- The SG13G2 top stops ngspice, so SG13G2 has no sweep figures and no crossing runs (section 8).
+- No CLK high time below 500 ns is given, since the sizer's sampling bench steps only half the largest step between two samples (section 3).
 - A transistor-level conversion takes about seven times its limit on SKY130 (section 8), and the first-compare fault is not planted for want of CI time.
-- At fast transistors, 125 C and the low supply the converter draws about 1.5 times the Vcm-based reference from VREF (section 7).
+- At fast transistors and 125 C the converter fails the DAC energy row at both ends of the supply range. It draws about 1.5 times the Vcm-based reference from VREF at the low supply, and the high supply has not been run by the project's own sweep (section 7).

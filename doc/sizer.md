@@ -283,7 +283,7 @@ The VCM switch of 32 units must be 38.01 um to hold, set at ss_cold_low (15.98 u
 | C0 | 2.0 | bottom-sampled step, ss_cold_low | 2.3 / 9.3 |
 | T | 2.0 | bottom-sampled step, ss_cold_low | 2.3 / 9.3 |
 
-With k = 4, the bottom-sampled step needs a delay of 9.3 ns before the sign compare, set at ss_cold_low (2.3 ns at ss_hot_low and 9.3 ns at ss_cold_low), which the first delay of section 8 provides. The longest restore at the chosen widths takes 12.9 ns at ss_cold_low, so the sampling switch of section 7 has t_track = 150.0 ns to settle, within the 250 ns allowed. The converter's datasheet gives the CLK high time from t_track to 500 ns.
+With k = 4, the bottom-sampled step needs a delay of 9.3 ns before the sign compare, set at ss_cold_low (2.3 ns at ss_hot_low and 9.3 ns at ss_cold_low), which the first delay of section 8 provides. The longest restore at the chosen widths takes 12.9 ns at ss_cold_low, so the sampling switch of section 7 has t_track = 150.0 ns to settle, within the 250 ns allowed. The converter's datasheet gives no CLK high time below 500 ns (section 7).
 
 The SG13G2 rail switches came out as follows, `tclsh bin/shoal size --kit sg13g2 --step array` at commit a3dc6c2. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
 
@@ -312,7 +312,7 @@ The VCM switch of 32 units must be 129.16 um to hold, set at ss_cold_low (27.15 
 | C0 | 5.71 | bottom-sampled step, ss_cold_low | 1.4 / 9.1 |
 | T | 5.71 | bottom-sampled step, ss_cold_low | 1.4 / 9.1 |
 
-With k = 4, the bottom-sampled step needs a delay of 9.1 ns before the sign compare, set at ss_cold_low (1.4 ns at ss_hot_low and 9.1 ns at ss_cold_low), which the first delay of section 8 provides. The longest restore at the chosen widths takes 12.3 ns at ss_cold_low, so the sampling switch of section 7 has t_track = 150.0 ns to settle, within the 250 ns allowed. The converter's datasheet gives the CLK high time from t_track to 500 ns.
+With k = 4, the bottom-sampled step needs a delay of 9.1 ns before the sign compare, set at ss_cold_low (1.4 ns at ss_hot_low and 9.1 ns at ss_cold_low), which the first delay of section 8 provides. The longest restore at the chosen widths takes 12.3 ns at ss_cold_low, so the sampling switch of section 7 has t_track = 150.0 ns to settle, within the 250 ns allowed. The converter's datasheet gives no CLK high time below 500 ns (section 7).
 
 One settling time of each kit is compared with a hand figure, the switch's on-resistance from an operating point at the corner with 10 mV across it, times the capacitance its bottom plate sees, times the logarithm of the step over the tolerance. Each side carries half of the differential step and settles to 1/8 LSB of it, so the logarithm is ln(4 units). The switch starts the step at a large drain voltage, where its resistance is higher than at the end, so the transient runs 20 to 35 % longer than the estimate. The ratio must lie from 0.8 to 1.6, which fails a factor of 2 either way.
 
@@ -332,7 +332,7 @@ The VCM hold is compared with a hand figure for the moving group that settles sl
 
 Each input reaches its top plate through a bootstrapped NMOS switch, drawn once in xschem (sar8_sample) from the kit's own devices. While CLK is high the boot capacitor, charged to VDD during hold, lifts the main device's gate to about VIN + VDD, so its on-resistance stays low across the input range. A second NMOS on the same gate drives BOT, the bottom plates of the k bottom-sampled units. The other devices are fixed fractions of the main width, and the boot capacitor is a square kit capacitor with 8 times the gate load that it lifts, the gate capacitance per um taken from a probe device at each slow corner.
 
-sample_settle.sp runs both sides with every unit of the array as its own kit capacitor, Cp and the padding of section 5, and the k bottom-sampled units on BOT. The inputs step by VREF differentially from VCM at the CLK edge, and the differential top-plate voltage must enter and stay within 1/4 LSB of its final value within t_track of section 6. The width is bisected on the switch grid at ss_hot_low and ss_cold_low, and the picker takes the larger least width. sample_resistance.sp gives the on-resistance at the end of the track phase, with 10 mV across the switch, at 9 input levels from VSS to VDD, and sample_linearity.sp holds 11 differential inputs across 2 VREF p-p at every locked corner.
+sample_settle.sp runs both sides with every unit of the array as its own kit capacitor, Cp and the padding of section 5, and the k bottom-sampled units on BOT. The inputs step by VREF differentially from VCM at the CLK edge, and the differential top-plate voltage must enter and stay within 1/4 LSB of its final value within t_track of section 6. In the converter the top plates start each track phase from the previous sample, so a step between two samples is up to twice this one, and the settling times below do not bound the converter's CLK high time. Its datasheet gives none below 500 ns. The width is bisected on the switch grid at ss_hot_low and ss_cold_low, and the picker takes the larger least width. sample_resistance.sp gives the on-resistance at the end of the track phase, with 10 mV across the switch, at 9 input levels from VSS to VDD, and sample_linearity.sp holds 11 differential inputs across 2 VREF p-p at every locked corner.
 
 The SKY130 switch came out at 0.84 um, set at ss_hot_low, with a boot capacitor of 4.10 um square, `tclsh bin/shoal size --kit sky130 --step array` at commit a3dc6c2. It settles as follows, against t_track of 150.0 ns.
 
