@@ -283,7 +283,7 @@ The VCM switch of 32 units must be 38.01 um to hold, set at ss_cold_low (15.98 u
 | C0 | 2.0 | bottom-sampled step, ss_cold_low | 2.3 / 9.3 |
 | T | 2.0 | bottom-sampled step, ss_cold_low | 2.3 / 9.3 |
 
-With k = 4, the bottom-sampled step needs a delay of 9.3 ns before the sign compare, set at ss_cold_low (2.3 ns at ss_hot_low and 9.3 ns at ss_cold_low), which the first delay of section 8 provides. The longest restore at the chosen widths takes 12.9 ns at ss_cold_low, so the sampling switch of section 7 has t_track = 150.0 ns to settle, within the 250 ns allowed. The converter's datasheet gives no CLK high time below 500 ns (section 7).
+With k = 4, the bottom-sampled step needs a delay of 9.3 ns before the sign compare, set at ss_cold_low (2.3 ns at ss_hot_low and 9.3 ns at ss_cold_low), which the first delay of section 8 provides. The longest restore at the chosen widths takes 12.9 ns at ss_cold_low, so the sampling switch of section 7 has t_track = 150.0 ns to settle, within the 250 ns allowed.
 
 The SG13G2 rail switches came out as follows, `tclsh bin/shoal size --kit sg13g2 --step array` at commit a3dc6c2. Times are at ss_hot_low and ss_cold_low, and the last column names the corner that set each width.
 
@@ -312,7 +312,7 @@ The VCM switch of 32 units must be 129.16 um to hold, set at ss_cold_low (27.15 
 | C0 | 5.71 | bottom-sampled step, ss_cold_low | 1.4 / 9.1 |
 | T | 5.71 | bottom-sampled step, ss_cold_low | 1.4 / 9.1 |
 
-With k = 4, the bottom-sampled step needs a delay of 9.1 ns before the sign compare, set at ss_cold_low (1.4 ns at ss_hot_low and 9.1 ns at ss_cold_low), which the first delay of section 8 provides. The longest restore at the chosen widths takes 12.3 ns at ss_cold_low, so the sampling switch of section 7 has t_track = 150.0 ns to settle, within the 250 ns allowed. The converter's datasheet gives no CLK high time below 500 ns (section 7).
+With k = 4, the bottom-sampled step needs a delay of 9.1 ns before the sign compare, set at ss_cold_low (1.4 ns at ss_hot_low and 9.1 ns at ss_cold_low), which the first delay of section 8 provides. The longest restore at the chosen widths takes 12.3 ns at ss_cold_low, so the sampling switch of section 7 has t_track = 150.0 ns to settle, within the 250 ns allowed.
 
 One settling time of each kit is compared with a hand figure, the switch's on-resistance from an operating point at the corner with 10 mV across it, times the capacitance its bottom plate sees, times the logarithm of the step over the tolerance. Each side carries half of the differential step and settles to 1/8 LSB of it, so the logarithm is ln(4 units). The switch starts the step at a large drain voltage, where its resistance is higher than at the end, so the transient runs 20 to 35 % longer than the estimate. The ratio must lie from 0.8 to 1.6, which fails a factor of 2 either way.
 
